@@ -7,18 +7,27 @@ PYTHON ?= python3
 
 all: sim
 
+# the Python packages of requirements.txt, installed once for this interpreter (a stamp in build/
+# records it), so that `make` and `make check` set up a fresh machine themselves
+DEPS := build/.deps-$(subst /,_,$(shell $(PYTHON) -c 'import sys; print(sys.prefix)' 2>/dev/null))
+$(DEPS): requirements.txt
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+	@mkdir -p build && touch $@
+
+deps: $(DEPS)
+
 # Iup and Idn at mid-rail (pump), then Iup, Idn and mismatch at 9 points against V(OUT) (window),
 # at the typical corner, on the schematic
-sim:
+sim: $(DEPS)
 	signoff sim signoff/bohem.toml pump --corner tt
 	signoff sim signoff/bohem.toml window --corner tt
 	@grep '^# point' build/signoff/bohem.sim.window/spec/window/tt/command.log
 
-test:
+test: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
 # every check of every configuration; the verdict is the last line of each run
-signoff:
+signoff: $(DEPS)
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 check: test signoff
@@ -26,9 +35,6 @@ check: test signoff
 # the matching budget's pair run (outside CI, about half a minute); its table is committed
 pair-run:
 	$(PYTHON) -m bohem.pairrun 40 > docs/pair-run.md
-
-deps:
-	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 
 lock:
 	signoff lock

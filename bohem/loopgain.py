@@ -1,11 +1,14 @@
 """Loop bench of Bohem: python3 -m bohem.loopgain, run by signoff at each corner.
 
-Tian's method on a copy of $SIGNOFF_NETLIST in which one loop is cut:
-  up   the Up mirror's local loop, at the gate of its output device XM3 (node A drives it),
-  dn   the Down mirror's, the same way,
-  fol  the follower's feedback, at the gates of its inverting-input devices XMINV* (X drives them),
-  srv_up, srv_dn  the servos in cp_bias that set each level shifter's current, at the gate of their
-       output devices XMSRVN and XMSRVP.
+Tian's method on a copy of $SIGNOFF_NETLIST in which one loop is cut. Each cut is found by nets,
+not by instance names (an extracted netlist renumbers its devices):
+  up   the Up mirror's local loop, at the gate of its output device M3: every device whose gate is
+       node A (IIN_UP) and whose drain is the mirror's output (pu), in the schematic cp_mirror_up
+       or in the extracted, flat cp_core,
+  dn   the Down mirror's, the same way (IIN_DN, pn),
+  fol  the follower's feedback, at the gates on X of its inverting-input devices,
+  srv_up, srv_dn  the servos in cp_bias that set each level shifter's current, at the gate of
+       their output devices (gate suo, drain vbsn; gate sdo, drain vbsp).
 At the cut a voltage source (+ on the cut gate side, - on the driving net) and a current source
 into the gate side are inserted; two AC runs give the loop gain (measure.tian_loop_gain).
 OUT is held at each point through a 1 H inductor from a DC source, with the loop filter on it.
@@ -34,8 +37,21 @@ class CutError(measure.MeasureError):
     """The netlist could not be cut as asked."""
 
 
-def _split_subckt(text: str, name: str) -> tuple[int, int, list[str]]:
-    lines = text.splitlines()
+def logical_lines(text: str) -> list[str]:
+    """The netlist's lines with SPICE continuation lines ('+ ...') joined onto the line before,
+    so that one device is one line."""
+    out: list[str] = []
+    for ln in text.splitlines():
+        if ln.lstrip().startswith("+") and out:
+            out[-1] = out[-1] + " " + ln.lstrip()[1:].strip()
+        else:
+            out.append(ln)
+    return out
+
+
+def subckt_span(lines: list[str], name: str) -> tuple[int, int] | None:
+    """First and .ends line of subcircuit `name` (any case), or None if it is not defined; a
+    subcircuit defined twice raises."""
     start = end = None
     for k, ln in enumerate(lines):
         tok = ln.split()
@@ -45,51 +61,56 @@ def _split_subckt(text: str, name: str) -> tuple[int, int, list[str]]:
             start = k
         elif start is not None and end is None and tok and tok[0].lower() == ".ends":
             end = k
-    if start is None or end is None:
-        raise CutError(f"subcircuit {name} not found")
-    return start, end, lines
+    if start is None:
+        return None
+    if end is None:
+        raise CutError(f"subcircuit {name} has no .ends")
+    return start, end
 
 
-def cut_loop(text: str, subckt: str, prefix: str, exact: bool,
-             probe_drain: bool) -> tuple[str, str]:
-    """Cut, inside `subckt`, the gate net of the instances named `prefix` (exact) or starting with
-    it, and insert Tian's sources Vtian (+ tian_r, - driving net, AC {tian_v}) and Itian (into
-    tian_r, AC {tian_i}). With probe_drain, the (single) instance's drain also goes through a
-    0 V source Vtian_d (+ the device's drain pin, - the net), which reads its current. Returns
-    the new text and the driving net's name."""
-    start, end, lines = _split_subckt(text, subckt)
-    gate_nets = set()
-    drain_net = None
+def _is_mos(tok: list[str]) -> bool:
+    """A MOS device line: M name d g s b model, or an X instance of a kit fet (d g s b model)."""
+    if len(tok) < 6:
+        return False
+    if tok[0][0].lower() == "m":
+        return True
+    return tok[0][0].lower() == "x" and "fet" in tok[5].lower()
+
+
+def cut_loop(text: str, subckt: str, gate: str, drain: str | None) -> str:
+    """Cut, inside `subckt`, the gate of every MOS device whose gate is net `gate` (and, when
+    `drain` is given, one of whose channel ends is net `drain`), and insert Tian's sources Vtian
+    (+ tian_r, - the gate net, AC {tian_v}) and Itian (into tian_r, AC {tian_i}). With `drain`,
+    each cut device's channel end on that net goes through its own 0 V source Vtian_dK (+ the
+    device's pin, - the net), whose currents add up to the devices' current. Devices are found by
+    their nets, not by their names, so that an extracted, renumbered netlist is cut as the
+    schematic is. Returns the new text and the number of devices cut."""
+    lines = logical_lines(text)
+    span = subckt_span(lines, subckt)
+    if span is None:
+        raise CutError(f"subcircuit {subckt} not found")
+    start, end = span
     hits = 0
+    extra = []
     for k in range(start + 1, end):
         tok = lines[k].split()
-        if not tok:
+        if not _is_mos(tok) or tok[2].lower() != gate.lower():
             continue
-        name = tok[0].lower()
-        match = name == prefix.lower() if exact else name.startswith(prefix.lower())
-        if not match:
-            continue
-        if len(tok) < 6:
-            raise CutError(f"{tok[0]}: instance line too short to hold d g s b model")
-        hits += 1
-        gate_nets.add(tok[2])
+        if drain is not None:
+            ends = [j for j in (1, 3) if tok[j].lower() == drain.lower()]
+            if not ends:
+                continue
+            tok[ends[0]] = f"tian_d{hits}"
+            extra.append(f"Vtian_d{hits} tian_d{hits} {drain} 0")
         tok[2] = "tian_r"
-        if probe_drain:
-            drain_net = tok[1]
-            tok[1] = "tian_d"
         lines[k] = " ".join(tok)
+        hits += 1
     if hits == 0:
-        raise CutError(f"no instance {prefix}{'' if exact else '*'} in {subckt}")
-    if len(gate_nets) != 1:
-        raise CutError(f"instances {prefix}* in {subckt} have gates on {sorted(gate_nets)}")
-    if probe_drain and hits != 1:
-        raise CutError(f"{hits} instances {prefix} in {subckt}: the drain probe needs one")
-    net = gate_nets.pop()
-    extra = [f"Vtian tian_r {net} DC 0 AC {{tian_v}}", "Itian 0 tian_r DC 0 AC {tian_i}"]
-    if probe_drain:
-        extra.append(f"Vtian_d tian_d {drain_net} 0")
+        what = f"gate {gate}" + (f" and drain {drain}" if drain else "")
+        raise CutError(f"no device in {subckt} with {what}")
+    extra = [f"Vtian tian_r {gate} DC 0 AC {{tian_v}}", "Itian 0 tian_r DC 0 AC {tian_i}"] + extra
     lines[end:end] = extra
-    return "\n".join(lines) + "\n", net
+    return "\n".join(lines) + "\n", hits
 
 
 @dataclass(frozen=True)
@@ -104,15 +125,58 @@ class Case:
         return f"{self.loop}_{self.vpt:.3f}_u{self.ul}d{self.dl}".replace(".", "p")
 
 
-LOOPS = {  # subckt, instance, exact name, drain probe, hierarchy path of the cut cell
-    "up": ("cp_mirror_up", "XM3", True, True, "xfx.xdut.xcore.xmup"),
-    "dn": ("cp_mirror_dn", "XM3", True, True, "xfx.xdut.xcore.xmdn"),
-    "fol": ("cp_follower", "XMINV", False, False, "xfx.xdut.xfol"),
-    "srv_up": ("cp_bias", "XMSRVN", True, False, "xfx.xdut.xbias"),
-    "srv_dn": ("cp_bias", "XMSRVP", True, False, "xfx.xdut.xbias"),
-}
+@dataclass(frozen=True)
+class Cut:
+    """Where one loop is cut: the subcircuit, the gate net, the net of the cut devices' drain
+    (only for the mirrors, whose output current is read there), the hierarchy path of that
+    subcircuit's instance in the bench, and the probe of the mirror's node d."""
+    subckt: str
+    gate: str
+    drain: str | None
+    path: str
+    node_d: str | None = None
+
+
+CORE = "xfx.xdut.xcore"
 FIGURE = {"up": "pm_up", "dn": "pm_dn", "fol": "pm_fol", "srv_up": "pm_srv", "srv_dn": "pm_srv"}
 NODE_A = {"up": "xfx.xdut.iin_up", "dn": "xfx.xdut.iin_dn"}
+
+
+def core_is_flat(text: str) -> bool:
+    """True when the netlist holds cp_core as one flat subcircuit (the extracted core), False
+    when the mirrors are subcircuits of their own (the schematic: cp_core instantiates
+    cp_mirror_up, or cp_core comes from cells/cp_core.sp and is not in the netlist at all)."""
+    lines = logical_lines(text)
+    span = subckt_span(lines, "cp_core")
+    if span is None:
+        if subckt_span(lines, "cp_mirror_up") is None or subckt_span(lines, "cp_mirror_dn") is None:
+            raise CutError("the netlist holds neither cp_core nor both mirrors")
+        return False
+    start, end = span
+    for ln in lines[start + 1:end]:
+        tok = [t for t in ln.split() if "=" not in t]
+        if tok and tok[0][0].lower() == "x" and tok[-1].lower() in ("cp_mirror_up",
+                                                                     "cp_mirror_dn"):
+            return False
+    return True
+
+
+def cuts(text: str) -> dict[str, Cut]:
+    """The cut of each loop in this netlist. Each mirror is cut at its output device M3, the
+    device whose gate is node A (IIN) and whose drain is the mirror's output (pu or pn): in the
+    schematic inside cp_mirror_up/dn, in the extracted core inside the flat cp_core, whose nets
+    carry the flat names (xmup/d becomes xmup_d). The follower is cut at the gates on X, each servo
+    at its output device's gate."""
+    if core_is_flat(text):
+        up = Cut("cp_core", "IIN_UP", "pu", CORE, f"{CORE}.xmup_d")
+        dn = Cut("cp_core", "IIN_DN", "pn", CORE, f"{CORE}.xmdn_d")
+    else:
+        up = Cut("cp_mirror_up", "IIN", "OUT", f"{CORE}.xmup", f"{CORE}.xmup.d")
+        dn = Cut("cp_mirror_dn", "IIN", "OUT", f"{CORE}.xmdn", f"{CORE}.xmdn.d")
+    return {"up": up, "dn": dn,
+            "fol": Cut("cp_follower", "X", None, "xfx.xdut.xfol"),
+            "srv_up": Cut("cp_bias", "suo", "vbsn", "xfx.xdut.xbias"),
+            "srv_dn": Cut("cp_bias", "sdo", "vbsp", "xfx.xdut.xbias")}
 
 
 def cases(vdd: float) -> list[Case]:
@@ -126,9 +190,10 @@ def cases(vdd: float) -> list[Case]:
     return out
 
 
-def body(loop: str, todo: list[Case], net: str) -> str:
-    """The loop deck's netlist and .control block; net is the cut's driving net."""
-    path = LOOPS[loop][4]
+def body(loop: str, todo: list[Case], cut: Cut, probes: int) -> str:
+    """The loop deck's netlist and .control block; `probes` is the number of drain probes that
+    cut_loop inserted (the mirrors' output current is their sum)."""
+    path = cut.path
     lines = [".param vpt=0.9 ul=0 dl=0 tian_v=1 tian_i=0",
              "Vdd vdd 0 {vdd}",
              "Xfx vdd out pump_fixture vnom={vdd} tup=1 tdn=1 ul={ul} dl={dl} per=1 b4=1",
@@ -148,12 +213,13 @@ def body(loop: str, todo: list[Case], net: str) -> str:
                 lines += ["op", "let g_out = v(out)", "let g_x = v(xfx.xdut.x)",
                           f'echo "c{n}_vout = $&g_out"', f'echo "c{n}_vx = $&g_x"']
                 if loop in NODE_A:
+                    isum = " + ".join(f"i(v.{path}.vtian_d{k})" for k in range(probes))
                     lines += [f"let g_a = v({NODE_A[loop]})",
-                              f"let g_i = i(v.{path}.vtian_d)", f"let g_d = v({path}.d)",
+                              f"let g_i = {isum}", f"let g_d = v({cut.node_d})",
                               f'echo "c{n}_va = $&g_a"', f'echo "c{n}_iout = $&g_i"',
                               f'echo "c{n}_vd = $&g_d"']
                 elif loop.startswith("srv"):
-                    lines += [f"let g_s = v({path}.{net})", f'echo "c{n}_vsrv = $&g_s"']
+                    lines += [f"let g_s = v({path}.{cut.gate})", f'echo "c{n}_vsrv = $&g_s"']
             lines += [AC, f"let vr = real(v({path}.tian_r))", f"let vi = imag(v({path}.tian_r))",
                       f"let ir = real(i(v.{path}.vtian))", f"let ii = imag(i(v.{path}.vtian))",
                       f"wrdata {c.tag}_{run + 1}.dat vr vi ir ii"]
@@ -193,13 +259,15 @@ def main() -> int:
     gains = {}
     node_d = []
     servo_out = {}
-    for loop, (subckt, inst, exact, probe, _) in LOOPS.items():
+    for loop, cut in cuts(original).items():
         todo = [c for c in cases(corner.vdd) if c.loop == loop]
-        cut = corner.folder / f"cut_{loop}.spice"
-        text, net = cut_loop(original, subckt, inst, exact, probe)
-        cut.write_text(text)
-        out = spice.run(corner.folder, spice.deck(corner, body(loop, todo, net),
-                                                  f"bohem loop {loop}", netlist=cut),
+        path = corner.folder / f"cut_{loop}.spice"
+        text, probes = cut_loop(original, cut.subckt, cut.gate, cut.drain)
+        if cut.drain is None:
+            probes = 0
+        path.write_text(text)
+        out = spice.run(corner.folder, spice.deck(corner, body(loop, todo, cut, probes),
+                                                  f"bohem loop {loop}", netlist=path),
                         f"loop_{loop}")
         g = measure.parse_figures(out)
         for n, c in enumerate(todo):

@@ -10,6 +10,7 @@ from __future__ import annotations
 
 import os
 import re
+import tomllib
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -19,7 +20,9 @@ from typing import Callable
 from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["cells/cp_core.sp", "cells/cp_top.sp"]
+CORE_LEVEL = "cells/cp_core.sp"
+TOP_LEVEL = "cells/cp_top.sp"
+CONFIG = ROOT / "signoff" / "bohem.toml"
 BENCH_PIECES = ["benches/fixture.sp", "benches/loopfilter.sp"]
 TIMEOUT_S = 1200
 
@@ -60,6 +63,36 @@ class Corner:
                    header=header, netlist=netlist, folder=Path(os.environ["SIGNOFF_DIR"]))
 
 
+def defines(text: str, name: str) -> bool:
+    """True when the netlist text defines subcircuit `name` (any case)."""
+    pat = re.compile(r"^\s*\.subckt\s+" + re.escape(name) + r"\s", re.IGNORECASE | re.MULTILINE)
+    return bool(pat.search(text))
+
+
+def drawn_cells(config: Path = CONFIG) -> set[str]:
+    """The cells that the configuration lists with a layout (drawn, simulated extracted)."""
+    try:
+        data = tomllib.loads(config.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as exc:
+        raise SimError(f"{config}: {exc}") from None
+    out = {c["name"] for c in data.get("cell", []) if c.get("layout")}
+    if data.get("library", {}).get("layout"):
+        out |= set(data["library"].get("cells", []))
+    return out
+
+
+def levels(netlist_text: str, config: Path = CONFIG) -> list[str]:
+    """The levels above the leaf cells that a command bench's deck includes: cells/cp_core.sp only
+    when the netlist holds no cp_core (the schematic core, its three children being leaf cells),
+    then cells/cp_top.sp. A cp_core that the configuration draws must be in the netlist (its
+    extraction): else the rows would run on the schematic while labelled extracted."""
+    has_core = defines(netlist_text, "cp_core")
+    if "cp_core" in drawn_cells(config) and not has_core:
+        raise SimError("cp_core is drawn, but the netlist holds no cp_core: the extracted core "
+                       "is missing")
+    return ([] if has_core else [CORE_LEVEL]) + [TOP_LEVEL]
+
+
 def deck(corner: Corner, body: str, title: str, at_trim_conditions: bool = False,
          netlist: Path | None = None) -> str:
     """A whole deck: title, the corner's header, optionally the trim conditions (27 C, 1.8 V,
@@ -67,8 +100,9 @@ def deck(corner: Corner, body: str, title: str, at_trim_conditions: bool = False
     lines = [f"* {title}", f".include {corner.header}"]
     if at_trim_conditions:
         lines += [".temp 27", ".param vdd=1.8"]
-    lines.append(f".include {netlist or corner.netlist}")
-    lines += [f".include {ROOT / p}" for p in LEVELS + BENCH_PIECES]
+    cells = netlist or corner.netlist
+    lines.append(f".include {cells}")
+    lines += [f".include {ROOT / p}" for p in levels(Path(cells).read_text()) + BENCH_PIECES]
     lines.append(body)
     lines.append(".end")
     return "\n".join(lines) + "\n"

@@ -12,15 +12,15 @@ CASES = Path(__file__).parent / "cases"
 
 def test_cut_mirror_gate_and_drain():
     text = (CASES / "cut_mirror.spice").read_text()
-    out, net = loopgain.cut_loop(text, "cp_mirror_up", "XM3", True, True)
-    assert net == "IIN"
+    out, hits = loopgain.cut_loop(text, "cp_mirror_up", "IIN", "OUT")
+    assert hits == 1
     lines = out.splitlines()
-    assert "XM3 tian_d tian_r d VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1" in lines
+    assert "XM3 tian_d0 tian_r d VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1" in lines
     assert "Vtian tian_r IIN DC 0 AC {tian_v}" in lines
     assert "Itian 0 tian_r DC 0 AC {tian_i}" in lines
-    assert "Vtian_d tian_d OUT 0" in lines
+    assert "Vtian_d0 tian_d0 OUT 0" in lines
     # inside the subcircuit, before its .ends; the compensation cap stays on node A
-    assert lines.index("Vtian_d tian_d OUT 0") < lines.index(".ends cp_mirror_up")
+    assert lines.index("Vtian_d0 tian_d0 OUT 0") < lines.index(".ends cp_mirror_up")
     assert "XC1 IIN VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30" in lines
     # the other subcircuit is untouched
     assert "XMINVN n1 X tail VSS sky130_fd_pr__nfet_01v8 w=10 l=1" in lines
@@ -28,23 +28,64 @@ def test_cut_mirror_gate_and_drain():
 
 def test_cut_follower_all_inverting_gates():
     text = (CASES / "cut_mirror.spice").read_text()
-    out, net = loopgain.cut_loop(text, "cp_follower", "XMINV", False, False)
-    assert net == "X"
+    out, hits = loopgain.cut_loop(text, "cp_follower", "X", None)
+    assert hits == 2
     assert "XMINVN n1 tian_r tail VSS sky130_fd_pr__nfet_01v8 w=10 l=1" in out
     assert "XMINVP p1 tian_r ptail VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1" in out
     assert "XMNONN n2 OUT tail VSS" in out          # the non-inverting input is not cut
     assert "Vtian tian_r X DC 0 AC {tian_v}" in out
+    assert "Vtian_d" not in out
 
 
-@pytest.mark.parametrize("subckt,prefix,exact", [
-    ("cp_mirror_dn", "XM3", True),          # no such subcircuit
-    ("cp_mirror_up", "XM9", True),          # no such instance
-    ("cp_follower_bad", "XMINV", False),    # inverting gates on two nets
+@pytest.mark.parametrize("subckt,gate,drain", [
+    ("cp_mirror_dn", "IIN", "OUT"),         # no such subcircuit
+    ("cp_mirror_up", "VCAS", "OUT"),        # no device with that gate
+    ("cp_mirror_up", "IIN", "VDD"),         # M3's body is VDD, not a channel end
+    ("cp_follower", "OUT", "X"),            # gates on OUT, but no channel end on X
 ])
-def test_cut_refuses(subckt, prefix, exact):
+def test_cut_refuses(subckt, gate, drain):
     text = (CASES / "cut_mirror.spice").read_text()
     with pytest.raises(loopgain.CutError):
-        loopgain.cut_loop(text, subckt, prefix, exact, False)
+        loopgain.cut_loop(text, subckt, gate, drain)
+
+
+def test_cut_flat_renumbered_core():
+    """The extracted core: one flat cp_core, devices renamed, M3 in two fingers (one with its
+    channel ends swapped, one on a continuation line), nets with flat names."""
+    text = (CASES / "flat_core.spice").read_text()
+    assert loopgain.core_is_flat(text)
+    cs = loopgain.cuts(text)
+    assert (cs["up"].subckt, cs["up"].gate, cs["up"].drain) == ("cp_core", "IIN_UP", "pu")
+    assert cs["up"].node_d == "xfx.xdut.xcore.xmup_d"
+    assert cs["dn"].node_d == "xfx.xdut.xcore.xmdn_d"
+    out, hits = loopgain.cut_loop(text, "cp_core", "IIN_UP", "pu")
+    assert hits == 2
+    lines = out.splitlines()
+    assert "X1 tian_d0 tian_r xmup_d VDD sky130_fd_pr__pfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=10 l=1" \
+        in lines
+    assert ("X2 xmup_d tian_r tian_d1 VDD sky130_fd_pr__pfet_01v8_lvt ad=1 pd=1 as=1 ps=1 "
+            "w=10 l=1") in lines
+    assert "Vtian_d0 tian_d0 pu 0" in lines and "Vtian_d1 tian_d1 pu 0" in lines
+    # M1 (gate VCASP, drain IIN_UP), the switch on pu, the MIM and the resistor are not cut
+    assert "X3 IIN_UP VCASP xmup_b VDD sky130_fd_pr__pfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=40 l=2" \
+        in lines
+    assert "X6 OUT gpmain pu VDD sky130_fd_pr__pfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=5 l=0.35" \
+        in lines
+    assert "X5 IIN_UP VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50" in lines
+    out, hits = loopgain.cut_loop(text, "cp_core", "IIN_DN", "pn")
+    assert hits == 1 and "X4 tian_d0 tian_r xmdn_d VSS" in out
+
+
+def test_core_hierarchical_when_mirrors_are_subcircuits():
+    text = (CASES / "cut_mirror.spice").read_text()
+    hier = text + ".subckt cp_mirror_dn VDD VSS IIN VCAS IBS OUT\n.ends cp_mirror_dn\n"
+    assert not loopgain.core_is_flat(hier)
+    assert loopgain.cuts(hier)["up"].node_d == "xfx.xdut.xcore.xmup.d"
+    core = hier + (".subckt cp_core VDD VSS IIN_UP IIN_DN VCASP VCASN IBS_N IBS_P UP DN OUT X\n"
+                   "XMUP VDD VSS IIN_UP VCASP IBS_N pu cp_mirror_up\n.ends cp_core\n")
+    assert not loopgain.core_is_flat(core)
+    with pytest.raises(loopgain.CutError):
+        loopgain.core_is_flat("* nothing\n")
 
 
 def test_cases_cover_states_and_points():
