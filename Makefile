@@ -3,7 +3,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all sim test check signoff deps lock clean pair-run
+.PHONY: all sim test check signoff deps lock clean pair-run crossings
 
 all: sim
 
@@ -35,6 +35,12 @@ check: test signoff
 # the matching budget's pair run (outside CI, about half a minute); its table is committed
 pair-run:
 	$(PYTHON) -m bohem.pairrun 40 > docs/pair-run.md
+
+# the shortest benches once at each crossing (outside CI, about half an hour on 6 cores); the
+# record, misses included, is committed as docs/crossings.md
+crossings: $(DEPS)
+	$(PYTHON) -m bohem.crossings > build/crossings.md
+	mv build/crossings.md docs/crossings.md
 
 lock:
 	signoff lock
