@@ -20,9 +20,4 @@ XMUP VDD VSS IIN_UP VCASP IBS_N pu cp_mirror_up
 XMDN VDD VSS IIN_DN VCASN IBS_P pn cp_mirror_dn
 * steering: pu and pn to OUT or to X
 XSW VDD VSS UP DN pu pn OUT X cp_switch
-* wire-load estimates (schematic only, removed once drawn): mirror outputs to the switch quad
-Cw_pu pu VSS 15f
-Cw_pn pn VSS 15f
-Cw_out OUT VSS 20f
-Cw_x X VSS 20f
 .ends cp_core

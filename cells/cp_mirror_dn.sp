@@ -46,8 +46,4 @@ XRL IBS c sky130_fd_pr__res_generic_po w=1 l=2
 * bench pm_dn 63.9 deg at tt (UGF 2.0 MHz), 56.1 slow_cold, 65.1 slow_hot, 67.8 fast_hot (4.05 pF with
 * this shifter gave 52.2 at slow_cold)
 XCC IIN VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* wire-load estimates (schematic only, removed once drawn)
-Cw_b b VSS 10f
-Cw_c c VSS 30f
-Cw_d d VSS 20f
 .ends cp_mirror_dn

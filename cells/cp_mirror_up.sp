@@ -38,8 +38,4 @@ XRL IBS c sky130_fd_pr__res_generic_po w=1 l=2
 * the Up servo's wider loads (cp_bias) 4.05 pF gave pm_up 53.4 deg at fast_hot; loop bench now
 * pm_up 80.9 deg at tt (UGF 1.5 MHz), 87.4 slow_cold, 78.7 slow_hot, 56.8 fast_hot
 XCC IIN VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* wire-load estimates (schematic only, removed once drawn)
-Cw_b b VSS 10f
-Cw_c c VSS 30f
-Cw_d d VSS 20f
 .ends cp_mirror_up

@@ -77,13 +77,4 @@ XMNdn3 gntwin dnt VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.12
 * DN path b, stage 2 PMOS: as path a's
 XMPdn3 gntwin dnt VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 *
-* wire-load estimates (schematic only, removed once drawn)
-Cw_pu PU VSS 10f
-Cw_pn PN VSS 10f
-Cw_out OUT VSS 10f
-Cw_x X VSS 10f
-Cw_gpmain gpmain VSS 2f
-Cw_gptwin gptwin VSS 2f
-Cw_gnmain gnmain VSS 2f
-Cw_gntwin gntwin VSS 2f
 .ends cp_switch
