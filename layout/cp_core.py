@@ -132,13 +132,13 @@ class Row:
         self.xs = defaultdict(list)   # (net, 's'|'g') -> x of each via or bus end
 
     def ys(self, net):
-        return self.y0 - 0.8 - self.sl[net] * LP
+        return self.y0 - 1.6 - self.sl[net] * LP
 
     def yg(self, net):
         return self.y0 + self.w + 1.25 + self.gl[net] * LP
 
     def bottom(self):
-        return self.y0 - 0.8 - (len(self.sl) - 1) * LP - BW / 2
+        return self.y0 - 1.6 - (len(self.sl) - 1) * LP - BW / 2
 
     def top(self):
         return self.y0 + self.w + 1.25 + (len(self.gl) - 1) * LP + BW / 2
@@ -150,7 +150,7 @@ class Row:
         via1(xc, y)
         self.xs[(net, "s")].append(xc)
 
-    def mos(self, x0, kind, w, l, sds, gates, tap=None, lvt=False):
+    def mos(self, x0, kind, w, l, sds, gates, tap=None, lvt=False, strip=True):
         """one diffusion strip with len(gates) fingers of width w; sds: the len(gates)+1
         source/drain nets; gate 'DUM' is a dummy tied to its outer neighbour (a rail);
         tap: (side 'L'|'R', net) adds a well tap column. Returns the x extent."""
@@ -204,7 +204,23 @@ class Row:
             t0 = x1 + TAPGAP if side == "R" else x0 - TAPGAP - 0.5
             self.tapcol(t0, timp, net, w)
             xa, xb = min(xa, t0), max(xb, t0 + 0.5)
+            if strip:
+                self.tapstrip(xa, xb, timp, side)
         return xa, xb
+
+    def tapstrip(self, xa, xb, imp, join="R"):
+        """a tap strip under the row's diffusion from xa to xb (keeps every finger within the
+        latch-up distance of a tap); it joins the tap column at xb or xa through li"""
+        y0 = self.y0
+        rect("tap", xa, y0 - 1.02, xb, y0 - 0.6)
+        rect(imp, xa - 0.2, y0 - 1.22, xb + 0.2, y0 - 0.2)
+        rect("li", xa + 0.05, y0 - 0.935, xb - 0.05, y0 - 0.685)
+        x = xa + 0.2
+        while x + 0.17 < xb - 0.12:
+            rect("licon", x, y0 - 0.895, x + 0.17, y0 - 0.725)
+            x += 0.5
+        xt = xb - 0.25 if join == "R" else xa + 0.25
+        rect("li", xt - 0.125, y0 - 0.935, xt + 0.125, y0 + 0.45)
 
     def tapcol(self, t0, imp, net, w):
         """a well or substrate tap column 0.5 wide from t0, tied down to the net's bus"""
@@ -387,7 +403,7 @@ def build():
     x0 = x + 0.8
     xa, xb = d3.mos(x0, "p", ls["w"] / ls["nf"], ls["l"], ["VSS", "s_dn"] * ls["nf"] + ["VSS"],
                     ["d_dn"] * (2 * ls["nf"]), tap=("R", "s_dn"), lvt=True)
-    rect("nwell", nw0, d3.y0 - 0.6, xb + 0.6, d3.y0 + ls["w"] / ls["nf"] + 0.6)
+    rect("nwell", nw0, d3.y0 - 1.6, xb + 0.6, d3.y0 + ls["w"] / ls["nf"] + 0.6)
     x = xb + 2.2
     m = d["m1"]
     x = d3.mos(x, "n", m["w"] / m["nf"], m["l"], ["b_dn", "IIN_DN"] * (m["nf"] // 2) + ["b_dn"],
@@ -410,6 +426,8 @@ def build():
         x = max(xn, xp) + 1.2
     sn_tap = sn.tapcol(x, "psdm", "VSS", wsn)
     sp_tap = sp.tapcol(x, "nsdm", "VDD", wsp)
+    sn.tapstrip(0.3, sn_tap, "psdm")
+    sp.tapstrip(0.3, sp_tap, "nsdm")
     xr += [sn_tap, sp_tap]
 
     # ---------- Up mirror ----------
@@ -420,7 +438,7 @@ def build():
     x0 = dnw0 + 2.0
     xa, xb = u3.mos(x0, "n", ls["w"] / ls["nf"], ls["l"], ["VDD", "c_up"] * (ls["nf"] // 2) + ["VDD"],
                     ["d_up"] * ls["nf"], tap=("R", "c_up"), lvt=True)
-    dnw = (dnw0, u3.y0 - 2.0, xb + 2.0, u3.y0 + ls["w"] / ls["nf"] + 2.0)
+    dnw = (dnw0, u3.y0 - 2.6, xb + 2.0, u3.y0 + ls["w"] / ls["nf"] + 2.0)
     rect("dnwell", *dnw)
     x = dnw[2] + 1.2
     m = u["m1"]
@@ -434,7 +452,7 @@ def build():
     xmax = max(xr)
 
     # n-well over the Up mirror and the PMOS band, less the isolated p-well of the Up shifter
-    nw = db.Region(db.Box(um(-0.2), um(sp.y0 - 0.8), um(xmax + 0.6), um(VDD_RAIL[1] - 0.2)))
+    nw = db.Region(db.Box(um(-0.2), um(sp.y0 - 1.6), um(xmax + 0.6), um(VDD_RAIL[1] - 0.2)))
     nw -= db.Region(db.Box(um(dnw[0] + 1.1), um(dnw[1] + 1.1), um(dnw[2] - 1.1), um(dnw[3] - 1.1)))
     G["nwell"] += nw
 
