@@ -310,6 +310,10 @@ def mim(x0, y0, w, l, plate_to, island):
     for i in range(nx):
         for j in range(ny):
             sq("via3", x0 + 0.5 + i * (w - 1.0) / max(1, nx - 1), y0 + 0.5 + j * (l - 1.0) / max(1, ny - 1), 0.2)
+    xv = x0                                   # bottom plate onto the rail
+    while xv <= x0 + w:
+        via2(xv, (plate_to[0] + plate_to[1]) / 2)
+        xv += 1.0
     xi, yi = island
     ym = min(max(yi, y0 + 1.0), y0 + l - 1.0)
     rect("met4", xi - 0.4, min(yi, ym) - 0.4, xi + 0.4, max(yi, ym) + 0.4)
@@ -494,11 +498,6 @@ def build():
     mim(0.5, VDD_RAIL[0] - 0.6 - cu["l"], cu["w"], cu["l"], VDD_RAIL,
         (-1.5, u3.ys("IIN_UP")))
     mim(0.5, VSS_RAIL[1] + 0.6, cd["w"], cd["l"], VSS_RAIL, (-1.5, d3.ys("IIN_DN")))
-    for y in (VDD_RAIL, VSS_RAIL):
-        xv = 0.5
-        while xv < 0.5 + max(cu["w"], cd["w"]):
-            via2(xv, (y[0] + y[1]) / 2)
-            xv += 1.0
 
 
 def write(path):
