@@ -344,21 +344,30 @@ def rail(net, y0, y1, x0, x1, kind):
     LABELS.append((net, "met1", (x0 + x1) / 2, ym))
 
 
+def cc_rows(nfr):
+    """unit order of the two matched rows, finger by finger: D A.. M.. B.. D over D B.. M.. A.. D
+    (nfr fingers of each unit in each row), so A, M and B share one centroid"""
+    return [["D"] + [u for u in order for _ in range(nfr)] + ["D"] for order in ("AMB", "BMA")]
+
+
 def matched_rows(rows, x0, kind, d, lvt, rail_net, side):
-    """M2 (M), M4A (A), M4B (B): row 1 D A M B D, row 2 D B M A D, each unit nfr fingers in
-    each row with sources (the rail) at both ends of the unit; every finger's source runs the
-    same way to the rail bus; node c reaches the active gates only."""
+    """M2 (M), M4A (A), M4B (B) in the cc_rows order, with sources (the rail) at both ends of
+    each unit: every finger's source runs the same way to the rail bus; node c reaches the active
+    gates only; each dummy has gate, drain and source on the rail."""
     nfr, w, l = d["nfr"], d["w"] / (2 * d["nfr"]), d["l"]
+    assert nfr % 2 == 0, "an even finger count puts the rail at both ends of each unit"
     unit = {"A": "d_" + side, "B": "d_" + side, "M": "b_" + side}
     ext = 0
-    for row, order in zip(rows, ("AMB", "BMA")):
-        gates, sds = ["DUM"], [rail_net, rail_net]
-        for u in order:
-            for f in range(nfr):
+    for row, order in zip(rows, cc_rows(nfr)):
+        gates, sds = [], [rail_net]
+        for f, un in enumerate(order):
+            if un == "D":
+                gates.append("DUM")
+                sds.append(rail_net)
+            else:
+                k = order.index(un)          # first finger of this unit in the row
                 gates.append("c_" + side)
-                sds.append(unit[u] if f % 2 == 0 else rail_net)
-        gates.append("DUM")
-        sds.append(rail_net)
+                sds.append(unit[un] if (f - k) % 2 == 0 else rail_net)
         ext = row.mos(x0, kind, w, l, sds, gates, tap=("R", rail_net), lvt=lvt)
     return ext
 
