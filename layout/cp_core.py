@@ -479,6 +479,11 @@ def build():
         trunk(net, XL[k], [sn, sp])
     for k, net in enumerate(["IIN_DN", "c_dn", "d_dn", "b_dn"]):
         trunk(net, XL[k], [dm1, dm2, d3])
+    # each mirror's rail bus fed from both ends: at the left to its rail here, at the right below
+    trunk("VDD", XL[4], [u3, um1, um2])
+    rect("met1", XL[4] - SW / 2, u3.ys("VDD"), XL[4] + SW / 2, VDD_RAIL[1] - 0.5)
+    trunk("VSS", XL[4], [dm1, dm2, d3])
+    rect("met1", XL[4] - SW / 2, VSS_RAIL[0] + 0.5, XL[4] + SW / 2, d3.ys("VSS"))
     for net, row, kind in (("IIN_UP", u3, "s"), ("VCASP", u3, "g"), ("IBS_N", u3, "s"),
                            ("IIN_DN", d3, "s"), ("VCASN", d3, "g"), ("IBS_P", d3, "s"),
                            ("UP", sn, "s"), ("DN", sn, "s")):
