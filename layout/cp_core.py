@@ -68,8 +68,8 @@ LY = dict(nwell=(64, 20), dnwell=(64, 18), diff=(65, 20), tap=(65, 44), poly=(66
 LABEL = dict(met1=(68, 5), met2=(69, 5))
 SD = 0.5      # source/drain column between gates
 CUT = 0.17    # licon and mcon
-LP = 0.7      # pitch of bus levels
-BW = 0.4      # met2 bus width
+LP = 0.52     # pitch of bus levels
+BW = 0.34     # met2 bus width
 SW = 0.32     # met1 strip width (via1 0.15 with 0.085 each side)
 TAPGAP = 0.4  # diffusion to tap column
 
