@@ -125,3 +125,23 @@ block deck outside the project) and whether it was on the schematic. All of them
 - Cause: the bench's sweep began at 10 Hz, above the follower's dominant pole (about 5 Hz at that
   point), and the guard took the low-frequency phase for a sign error.
 - Fix: the sweep begins at 0.01 Hz, where every loop's phase is near 0 deg; the guard is kept.
+
+## F10. The first drawn core failed Magic's latch-up rules
+
+- Seen: `signoff run signoff/cp_core.toml --only drc` on the first layout: Magic reported LU.2
+  (18 N-diffusions, Down rows and NMOS band), LU.3 (34 P-diffusions, Up rows and PMOS band) and
+  LU.2.1 (3 in the Up shifter's isolated p-well), each more than 15 um from a tap; KLayout's deck
+  had no error.
+- Cause: each row had one tap column at its right end, and the matched rows are 45 to 50 um long.
+- Fix: a tap strip under every row's diffusion, joined to the row's tap column through li (the
+  Up shifter's deep n-well grown by 0.6 um to keep the strip inside the isolated p-well). After:
+  zero errors in both decks.
+
+## F11. A narrower MIM left met3 specks on its rail
+
+- Seen: a resize trial of layout/cp_core.py (Up MIM 45 x 52 um, not committed): Magic met3.6 and
+  KLayout m3.6 (met3 area under 0.24 um2) on the VDD rail beyond the Up MIM.
+- Cause: the via2s that tie each bottom plate to its rail were placed over the wider of the two
+  MIMs for both, each with its own 0.4 um met3 square.
+- Fix: each MIM places its rail via2s within its own plate (mim()). The trial then passed DRC, LVS
+  and the core_icp row.
