@@ -21,7 +21,8 @@ import klayout.db as db
 # ---- device sizes (from cells/*.sp); the drawing follows these, so resize here ----
 # w: total width of one unit; nfr: fingers of each unit in each of the two matched rows;
 # nf: fingers of a plain device. Finger width = w / (2 nfr) or w / nf (7 um or more keeps
-# the mirror fingers in the kit's widest model bin).
+# the mirror fingers in the kit's widest model bin). nfr and nf are even, so that every device
+# starts and ends on its source.
 UP = dict(m24=dict(w=100, l=3, nfr=4),      # M2, M4A, M4B pfet_01v8_lvt (300 um2 each)
           m1=dict(w=40, l=2, nf=4),          # cascode pfet_01v8_lvt
           m3=dict(w=100, l=1, nf=8),         # output pfet_01v8_lvt
@@ -374,6 +375,9 @@ def matched_rows(rows, x0, kind, d, lvt, rail_net, side):
 
 def build():
     u, d = UP, DN
+    for side in (u, d):
+        for k in ("m1", "m3", "ls"):
+            assert side[k]["nf"] % 2 == 0, f"{k}: an even finger count"
     # ---------- row stack, bottom up ----------
     VSS_RAIL = (0.0, 2.0)
     stack = []
