@@ -61,7 +61,8 @@ cp_trim), OUT and X at the right edge.
 
 ## Sign-off (signoff/cp_core.toml)
 
-Whole `signoff run signoff/cp_core.toml` at the commit that added this file: SIGNOFF PASS.
+Whole `signoff run signoff/cp_core.toml` at commit a36c858: SIGNOFF PASS (lock, drc, lvs, pex,
+spec, faults).
 
 - DRC: zero errors in Magic's full rules and in the kit's KLayout deck (sky130A_mr.drc, front and
   back end, off-grid).
@@ -73,6 +74,11 @@ Whole `signoff run signoff/cp_core.toml` at the commit that added this file: SIG
   20.03 uA at slow_cold, 20.03 / 20.10 uA at fast_hot; worst error 0.48% (fast_hot) against the
   row's 5%. The schematic in the same bench (`--schematic`): 20.01 / 20.04, 19.90 / 20.02,
   20.03 / 20.09 uA.
+- Fault dummy_gate_on_c (tests/faults/dummy_gate_on_c.patch): the matched rows' dummies with
+  their gates on node c; LVS refuses it (one more nfet_01v8 and one more pfet_01v8_lvt class, and
+  node c unmatched in each mirror).
+- tests/test_layout.py: one centroid for A, M and B in the row order; the drawn matched fingers
+  against the device table; every port labelled; the picture script refusing a missing GDS.
 - Extracted wiring capacitance (Magic, C only; cp_core.wiring_fF 1718 fF in all): OUT 20.0 fF,
   X 19.3 fF, PU 26.6 fF, PN 16.3 fF; Up c 183 fF (most of it the isolated p-well's junction to
   its deep n-well), d 110 fF, b 53 fF; Down c 75 fF, d 64 fF, b 36 fF, s 31 fF; about 0.23 pF
