@@ -3,7 +3,8 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 # the layout script needs the klayout module: $PYTHON_EXE has it, else the first python that does
-KPYTHON := $(or $(PYTHON_EXE),$(shell for p in python3 python; do $$p -c 'import klayout.db' 2>/dev/null && command -v $$p && break; done))
+# (looked up when used, so after requirements.txt, which brings klayout, is installed)
+KPYTHON = $(or $(PYTHON_EXE),$(shell for p in python3 python; do $$p -c 'import klayout.db' 2>/dev/null && command -v $$p && break; done))
 
 .PHONY: all sim test check signoff deps lock clean pair-run crossings layout layout-png
 
