@@ -36,19 +36,20 @@
 *   following the ramp, IOUT within 1% of its final value 0.41 to 0.59 us after VDD's 90% point
 *   (tt, ss -20 C, ss 85 C, ff 85 C); behind the real cp_bias 0.77 to 1.03 us, set there by
 *   cp_bias's own VBN overshoot at start-up. In the macro (project start-up bench, code 16):
-*   settle_us 1.49 (tt) and 1.69 (ss -20 C 1.62 V), against 3.89 and 3.89 with the plain diode.
+*   settle_us 1.49 (tt) and 1.69 (ss -20 C 1.62 V); a plain diode on VBL took about 4 us (the
+*   gates of 41 long bit units charged by 0.5 uA), which is why VBL has a current-gain loop.
 * Not simulated: TRIM pins switching during operation, mismatch at corners other than tt,
 * start-up under mismatch.
 .subckt cp_trim VDD VSS VBN VCN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IOUT
 *
 * ---- base: 9.2 uA ----
-* base leg 1 of 4: N unit scaled in W only (10 -> 9.2, 0.92 x 2.5 uA), same L as the IREF diode; 4 legs, 184 um2, sized for the 0.6% ratio budget (not yet checked against cp_bias)
+* base leg 1 of 4: N unit scaled in W only (10 -> 9.2, 0.92 x 2.5 uA), same L as the IREF diode; 4 legs, 184 um2, sized for the 0.6% ratio budget against the IREF diode (pair run, docs/pair-run.md)
 XMB1 nb VBN VSS VSS sky130_fd_pr__nfet_01v8 w=9.2 l=5 ad=2.668 as=2.668 pd=18.98 ps=18.98
-* base leg 2 of 4: N unit scaled in W only (10 -> 9.2, 0.92 x 2.5 uA), same L as the IREF diode; 4 legs, 184 um2, sized for the 0.6% ratio budget (not yet checked against cp_bias)
+* base leg 2 of 4: N unit scaled in W only (10 -> 9.2, 0.92 x 2.5 uA), same L as the IREF diode; 4 legs, 184 um2, sized for the 0.6% ratio budget against the IREF diode (pair run, docs/pair-run.md)
 XMB2 nb VBN VSS VSS sky130_fd_pr__nfet_01v8 w=9.2 l=5 ad=2.668 as=2.668 pd=18.98 ps=18.98
-* base leg 3 of 4: N unit scaled in W only (10 -> 9.2, 0.92 x 2.5 uA), same L as the IREF diode; 4 legs, 184 um2, sized for the 0.6% ratio budget (not yet checked against cp_bias)
+* base leg 3 of 4: N unit scaled in W only (10 -> 9.2, 0.92 x 2.5 uA), same L as the IREF diode; 4 legs, 184 um2, sized for the 0.6% ratio budget against the IREF diode (pair run, docs/pair-run.md)
 XMB3 nb VBN VSS VSS sky130_fd_pr__nfet_01v8 w=9.2 l=5 ad=2.668 as=2.668 pd=18.98 ps=18.98
-* base leg 4 of 4: N unit scaled in W only (10 -> 9.2, 0.92 x 2.5 uA), same L as the IREF diode; 4 legs, 184 um2, sized for the 0.6% ratio budget (not yet checked against cp_bias)
+* base leg 4 of 4: N unit scaled in W only (10 -> 9.2, 0.92 x 2.5 uA), same L as the IREF diode; 4 legs, 184 um2, sized for the 0.6% ratio budget against the IREF diode (pair run, docs/pair-run.md)
 XMB4 nb VBN VSS VSS sky130_fd_pr__nfet_01v8 w=9.2 l=5 ad=2.668 as=2.668 pd=18.98 ps=18.98
 * base cascode: same density as the N-unit cascode (w=10 l=1 per 2.5 uA), 4 legs
 XMBC IOUT VCN nb VSS sky130_fd_pr__nfet_01v8 w=9.2 l=1 ad=2.668 as=2.668 pd=18.98 ps=18.98 m=4
