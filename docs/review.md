@@ -12,7 +12,7 @@ bench of signoff/bohem.toml; all runs so far are on the schematic.
 | R2 | The loop bench had no operating point | bohem.loopgain holds OUT through 1 H from a DC source and fails a case unless V(OUT) is within 1 mV, node A is 100 mV from both rails, the mirror's current is within 5% of 20 uA and \|T\| crosses 0 dB; both steering states; tests/test_loopgain.py::test_check_op_guards shows each guard failing, test_phase_margin_refuses_bad_loops a loop that never crosses 0 dB | answered |
 | R3 | The level shifter had no bias | cp_mirror_up/dn: the shifter is a follower of the opposite type whose current comes in on IBS from cp_bias (set by a servo) and does not pass through M4; the power bench counts it | answered; its drift over corners is case S1 |
 | R4 | Edge points were measured outside the window | bohem.bench.interval_shift: each pulse starts that far below (UP) or above (DN) its point, so its averaging interval is centred on the point; bohem.window prints each current with its interval's mean V(OUT). At the edges the inward pulse starts 33 mV outside the window: centring and starting inside cannot both hold there, and centring is what the locked row defines | answered |
-| R5 | The follower's input pairs may leave a dead band | cp_follower: complementary pairs in weak inversion; loop bench at 0.4, 0.7, VDD/2 and VDD - 0.4 V in three steering states. The sweep of X - OUT across the window at slow_cold and slow_hot waits for the corners | partly; the sweep is pending (bohem:follower-sweep) |
+| R5 | The follower's input pairs may leave a dead band | cp_follower: complementary pairs in weak inversion; loop bench at 0.4, 0.7, VDD/2 and VDD - 0.4 V in three steering states; bench `follower` (benches/follower.sp) sweeps OUT across the whole window (DC, 41 points) in the three steering states and prints the largest \|X - OUT\|, project row follower_track (20 mV), at every corner. `signoff sim` of that bench, core extracted: 0.13 mV at slow_cold, 1.07 mV at slow_hot | answered |
 | R6 | X droops on every single-sided event | C_X of 5 pF MIM or more in cp_follower, two-stage class-AB output; charge bench prints stagger_excess_fc (1 and 5 ns either way) and x_peak_mv, rows stagger_charge and x_peak | answered on the schematic |
 | R7 | The follower's stability was gated by nothing | locked row pm_fol, from the loop bench in all three steering states at each point | answered |
 | R8 | Headroom was budgeted at the wrong temperature | the locked corner slow_hot is run by every row; the crossings (sf, fs, ff at 85 C and 1.62 V, passives against transistors, ss at -20 C and 1.98 V) are not run yet | partly; crossings pending |
@@ -27,3 +27,12 @@ bench of signoff/bohem.toml; all runs so far are on the schematic.
 |---|---|---|---|
 | S1 | The level shifters cannot hold M4's drain at 0.15 to 0.2 V over the corners: VDS(M4) = VGS(M4) - VGS(shifter) with devices of opposite type | held: both mirrors with cp_bias, operating point at nine process, supply and temperature points, showed node d at 0.05 to 0.34 V from its rail and current errors of 1.4 to 5.9% (docs/failures.md F5). Now a servo a side in cp_bias sets the shifter current from a replica toward a resistor-made target, the Down shifter carries a series poly resistor so that its current range stays narrow, and the loop bench prints node d in every mirror case against the project row node_d (0.15 to 0.2 V) | fixed at the four locked corners (about 2 mV of margin at slow_hot and fast_hot); sf and fs wait for the crossings |
 | S2 | The start-up row passes a pump that starts into a wrong, steady current | benches/startup.sp prints final_err_pct, the larger error of the last Iup and Idn against 20 uA, and bohem.post fails unless OUT is inside the window on the last pulses; project row startup_final (5%); tests/test_measure.py::test_startup_settle_wrong_steady_state_passes_settle_only and tests/test_bench.py::test_post_startup_known | fixed |
+
+## Second round of the review: the built first cut, and the plan for layout, recovery and model
+
+| id | finding | answered by | state |
+|---|---|---|---|
+| L1 | The loop bench cannot cut the extracted core | bohem.loopgain finds each cut by its nets (every MOS device whose gate is node A, IIN_UP or IIN_DN, with a channel end on the mirror's output, pu or pn; the follower's gates on X; each servo's output device by its gate and drain), in the schematic mirror or in the flat extracted cp_core, and probes node d by its flat name (xmup_d) there; a 0 V source on each cut finger's drain, their currents summed. tests/test_loopgain.py::test_cut_flat_renumbered_core cuts a flat, renumbered netlist with M3 in two fingers (one with its channel ends swapped, one on a continuation line); the loop bench runs on the extracted core in `signoff run` | answered |
+| L2 | The drawn core's configuration | signoff/bohem.toml: cp_core is a [[cell]] with layout = build/layout/cp_core.gds and schematic = cells/cp_core.sp and its three children, the library lists cp_bias, cp_follower and cp_trim; the command benches list cp_core; bohem.spice.levels adds cells/cp_core.sp only when the netlist holds no cp_core and fails when the configuration draws cp_core and the netlist lacks it (tests/test_spice.py); the run's netlists hold cp_core "extracted by Magic" | answered |
+| L3 | Dummies on the c line fail LVS or sink the loops | layout/cp_core.py: each matched row's dummies have gate, drain and source on their rail, the c bar touches active fingers only (docs/layout.md); LVS matches in `signoff run signoff/cp_core.toml`; the planted layout fault dummy_gate_on_c (dummies' gates on c) is caught by LVS there | answered |
+| B5 | A fresh machine needs a third command | the Makefile's sim, test, signoff and layout targets depend on a stamp that runs `pip install -r requirements.txt` for the interpreter in use; run in a clean clone with a fresh venv lacking numpy and an empty HOME: `make test` installed the packages and passed | answered |
