@@ -46,7 +46,7 @@
 * XMSRVN needs 0.23 V, so XMSUL2 sat in triode (VSD 0.23 V, vdsat 0.25 V) and the Up loop gain was
 * 13 dB (Up d 0.146 V); now 27 dB there (Up d 0.152 V). At ss/-20 C the Up servo has 10 dB (its
 * input XMSUB near triode with XMSRVN at ~29 uA), Up d 0.186 V (target 0.189 V).
-* Up copy path low-passed (XRCF/XCCF, ~0.3 MHz); the Up mirror's XCC is 5 pF: that path had cut
+* Up copy path low-passed (XRCF/XCCF, ~0.3 MHz); the Up mirror's XCC is ~7.3 pF: that path had cut
 * pm_up at fast_hot to 40 deg.
 * Up start-up detector (XMPSX/XMNSX/XMSXA/XMSXB): all-off held itself (startup bench failed at tt).
 * Loop cut points for Tian's method: XMSRVN (gate net suo, Up servo) and XMSRVP (gate net sdo,

@@ -7,13 +7,15 @@
 *   VCAS  in   gate of the cascode M1, from cp_bias VCASP (~0.975 V at tt), no DC current
 *   IBS   in   the servo-set shifter current sunk out of it by cp_bias IBS_N (cp_bias also senses c here): the level shifter's standing current,
 *              it does not pass through M4; pin ~VDD - 0.56 V at tt
-*   OUT   out  PU, sources 20 uA; compliance up to ~VDD - 0.25 V at tt (window edge PU ~VDD - 0.36 V)
+*   OUT   out  PU, sources 20 uA; DC compliance up to ~VDD - 0.22 V at tt (window edge PU ~VDD - 0.39 V)
 * Internal nets: b (M2 drain / M1 source), c (M2 and M4 gates), d (M4 drain / M3 source,
 * ~VDD - 0.18 V).
 * Loop: more current sunk from IIN than M2 gives pulls node A down, XM3 conducts more, node d
 * and (through the shifter) node c fall until M2 carries IIN; M4 = 2 x M2 carries 2 x IIN.
 * Currents from the rails: 20 uA at OUT, 10 uA at IIN, the servo-set IBS (6.9 uA at tt; 60 at
-* slow_cold, 4.7 at slow_hot, 1.2 at fast_hot, op with cp_bias); nothing else.
+* slow_cold, 4.7 at slow_hot, 1.2 at fast_hot, op with cp_bias); nothing else. Off the locked
+* corners the shifter's need spans more than the servo reaches: 0.08 uA at fs (pm_up 22.6 deg there)
+* and above the servo's ~60 uA at sf (node d 0.25 V from VDD), op and loop bench with cp_bias.
 * Simulated: schematic only, tt/27 C/1.8 V with ideal bench sources and with cp_bias
 * (Iout vs OUT, node voltages, loop gain by Tian's method); in the whole macro, the project benches
 * loop, window, startup at the four sign-off corners and pump, dac, power at tt, with this file.
@@ -27,17 +29,23 @@ XM4B d c VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=3 ad=29.0 as=29.0 pd=200.58
 XM2 b c VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=3 ad=29.0 as=29.0 pd=200.58 ps=200.58
 * M1 cascode on M2, gate on VCAS (not a diode: node A gain gm2*gm1*ro1*ro2); l=2 for ro1
 XM1 IIN VCAS b VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* M3 output device (gate = node A): 20 uA at VSD ~0.18 V at the window edge, vdsat ~0.09 V; l=1 for ro3
-XM3 OUT IIN d VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29.0 as=29.0 pd=200.58 ps=200.58
+* M3 output device (gate = node A): W/L 200 for a low vdsat (the top edge leaves it ~0.19 V at
+* slow_hot, 0.13 V at sf, where the Up servo cannot hold d), l=1.5 for ro3: within a 50 ns pulse the
+* local loop barely acts, so the output resistance at the edge is M3's own. w=300 l=1.5 against
+* w=100 l=1 (window-lite block deck, slow_hot and sf): Up at VDD - 0.4 V -0.67% and -1.30% of its
+* mid-rail value, against -0.93% and -2.02%. Its drain junction loads PU: Up pulse current -0.3%
+* at tt (ramp x junction), which the trim takes
+XM3 OUT IIN d VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=1.5 ad=87.0 as=87.0 pd=600.58 ps=600.58
 * level shifter, nfet_01v8_lvt follower (gate d, source c, body tied to c: needs an isolated p-well in deep n-well when drawn): its current (IBS) is set by the cp_bias servo so that VSD(M4) = VSG(M4) - VGS ~0.17 V at tt
 XMLS VDD d c c sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 ad=58.0 as=58.0 pd=400.58 ps=400.58
 * series poly link from the IBS pin to node c (~0.1 kOhm, ~0.7 mV at 6.9 uA): keeps c an
 * internal net; in series with a current source it has no effect on the loop
 XRL IBS c sky130_fd_pr__res_generic_po w=1 l=2
-* compensation at node A (kit MIM, 5 pF to VDD, was 4.05): dominant pole of the local loop; with
-* the Up servo's wider loads (cp_bias) 4.05 pF gave pm_up 53.4 deg at fast_hot; loop bench now
-* pm_up 80.9 deg at tt (UGF 1.5 MHz), 87.4 slow_cold, 78.7 slow_hot, 56.8 fast_hot
-XCC IIN VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* compensation at node A (kit MIM, ~7.3 pF to VDD, with M3's gate ~10 pF on A in all): dominant
+* pole of the local loop, sized for ~60 deg at fast_hot, where the Up shifter carries only ~1.2 uA
+* and the node-c pole is lowest. Loop bench (schematic): pm_up 82.2 deg at tt (UGF 1.0 MHz), 87.9
+* slow_cold, 80.7 slow_hot, 60.5 fast_hot; 5 pF gave 57.6 at fast_hot
+XCC IIN VDD sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 * wire-load estimates (schematic only, removed once drawn)
 Cw_b b VSS 10f
 Cw_c c VSS 30f

@@ -23,20 +23,23 @@
 * Simulated (schematic; ideal 20 uA bench sources into PU and out of PN, each with 1 pF and
 * 10 MOhm to its rail; the project loop filter on OUT; X held at V(OUT) through 1 kOhm, 5 pF;
 * UP/DN through 500 Ohm with 100 ps edges):
-*   tt 27 C: drops 27 mV (PMOS, OUT = 1.22 V) and 21 mV (NMOS, OUT = 0.4 V) at 1.62 V;
+*   tt 27 C: drops 27 mV (PMOS at w=5, OUT = 1.22 V) and 21 mV (NMOS, OUT = 0.4 V) at 1.62 V;
 *   net charge per coincident 1 ns event -0.07 fC (VDD/2), -0.47 fC (0.4 V), +0.19 fC (1.4 V);
 *   UP-only / DN-only 1 ns pulses +20.00 / -20.13 fC; PU and PN move under 8 mV at any edge;
 *   input load 5 to 7 fF; drivers draw about 2.8 uW from VDD at one coincident event per 40 ns.
 *   Nominal corners (ss/ff/sf/fs, -20/27/85 C, 1.62/1.8/1.98 V): net charge within -1.04..+0.51 fC,
 *   edge drops at most 34 mV (ss, 85 C, 1.62 V). Mismatch, extracted layout and real mirrors
-*   on PU/PN were not simulated.
+*   on PU/PN were not simulated. Those block figures are from the PMOS pair at w=5.
+* In the whole macro with the PMOS pair at w=10 (schematic, DC with UP held high, OUT at
+* VDD - 0.4 V): PU - OUT 11 mV at tt, 16 mV at slow_hot (33 mV at w=5), which M3 of cp_mirror_up
+* keeps as headroom at the window's top edge.
 .subckt cp_switch VDD VSS UP DN PU PN OUT X
 *
 * ---- steering switches ----
-* PMOS main switch, on while UP is high: lvt (pfet_01v8 needs VSG near 1.24 V); w=5 l=0.35 drops 27 mV at 20 uA, OUT = VDD - 0.4, 1.62 V, tt
-XMPM OUT gpmain PU VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* PMOS main switch, on while UP is high: lvt (pfet_01v8 needs VSG near 1.24 V); w=10 l=0.35 drops 16 mV at 20 uA at OUT = VDD - 0.4 V (slow_hot): the Up output stack's headroom at the top edge
+XMPM OUT gpmain PU VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * PMOS twin to X, on while UP is low: same size as the main switch, so PU sits at the same level in both states
-XMPD X gptwin PU VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPD X gptwin PU VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * NMOS main switch, on while DN is high: w=1.5 l=0.15 drops 21 mV at 20 uA, OUT = 0.4 V, 1.62 V, tt; small for low injection
 XMNM OUT gnmain PN VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * NMOS twin to X, on while DN is low: same size as the main switch, so PN sits at the same level in both states
