@@ -42,10 +42,11 @@ XRS c s VSS sky130_fd_pr__res_high_po w=0.69 l=25
 * series poly link from the IBS pin to node c (~0.1 kOhm, ~1.2 mV at 11.6 uA): keeps c an
 * internal net; in series with a current source it has no effect on the loop
 XRL IBS c sky130_fd_pr__res_generic_po w=1 l=2
-* compensation at node A (kit MIM, 5 pF to VSS, was 4.05): dominant pole of the local loop; loop
-* bench pm_dn 63.9 deg at tt (UGF 2.0 MHz), 56.1 slow_cold, 65.1 slow_hot, 67.8 fast_hot (4.05 pF with
-* this shifter gave 52.2 at slow_cold)
-XCC IIN VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* compensation at node A (kit MIM, ~6.6 pF to VSS): dominant pole of the local loop, sized for
+* ~60 deg at slow_cold, where the Down shifter carries its least (3.5 uA); loop bench (schematic)
+* pm_dn 68.4 deg at tt (UGF 1.6 MHz), 61.0 slow_cold, 69.5 slow_hot, 71.8 fast_hot (5 pF: 56.1 at
+* slow_cold)
+XCC IIN VSS sky130_fd_pr__cap_mim_m3_1 w=57 l=57
 * wire-load estimates (schematic only, removed once drawn)
 Cw_b b VSS 10f
 Cw_c c VSS 30f
