@@ -15,42 +15,42 @@
 * push-pull output (XMPO, XMNO), and cascoded Miller compensation from X into both output-side
 * folding nodes. X reaches the inverting inputs only as the gates of XMINVN and XMINVP; nothing else
 * in the cell connects to those gates.
-* Second round (in the integrated pump): the cascoded Miller path forms an inner loop
-* X -> XCC1/XCC2 -> folding node -> cascode XM8/XM12 -> gate of XMPO/XMNO -> X that the loop bench's cut
-* at the XMINV* gates does not open. With 2.5 uA cascodes (gm ~40 uS) and 1.37 pF Miller caps the
-* cascodes' pole gm/Cc (~4 MHz) sat far below that loop's crossover and X rang at ~21 MHz on every
-* single-sided event (X - OUT -40..+2 mV, OUT current +-2%). Now the summing branches carry 10 uA
-* (cascode gm ~145 uS p, ~220 uS n), the output devices are short (l=0.5, more gm per gate capacitance)
-* at 25 uA rest, and the Miller caps are 1.09 pF: no ringing, the outer loop 4.3 to 7 MHz.
+* The cascoded Miller path forms an inner loop X -> XCC1/XCC2 -> folding node -> cascode XM8/XM12 ->
+* gate of XMPO/XMNO -> X that the loop bench's cut at the XMINV* gates does not open: the summing
+* branches carry 10 uA (cascode gm ~145 uS p, ~220 uS n) so that the cascodes' pole gm/Cc stays above
+* that loop's crossover, and the output devices are short (l=0.5, more gm per gate capacitance) at
+* 25 uA rest. The Miller caps (~1.5 pF) set the outer loop near 60 deg at fast_hot with UP alone
+* (the output nfet near its least current); 1.09 pF gave 53.7 deg there.
+* The OUT-side input devices' gate capacitance is the only path from this cell's inner nodes to OUT:
+* on a single-sided event the idle mirror's 20 uA steps into X, the tails move with X - OUT and that
+* capacitance carries the move onto OUT (docs/failures.md F10). The pairs are at a quarter of their
+* former gate area at the same W/L (same gm in weak inversion): n w=10 l=0.5, p w=20 l=0.5.
 *
-* Currents (schematic, tt, 27 C, 1.8 V, OUT = 0.9 V, idle): about 57 uA from VDD at rest (the macro's
-* supply rose from 141.4 to 168.8 uA with this cell), plus what X sources. Branches: p tail 5, top
-* folding sources 2 x 12.5 (n tail 5 and the two 10 uA summing branches come out of these), class-AB
-* bias stacks 2 x 2.5, output stage about 25 uA at rest.
+* Currents (schematic, tt, 27 C, 1.8 V, OUT = 0.9 V, idle): about 57 uA from VDD at rest, plus what X
+* sources. Branches: p tail 5, top folding sources 2 x 12.5 (n tail 5 and the two 10 uA summing
+* branches come out of these), class-AB bias stacks 2 x 2.5, output stage about 25 uA at rest.
 *
 * Simulated, schematic, in the integrated macro through the project's benches (real cp_bias, switch
-* and mirrors on X), tt 27 C 1.8 V: pump bench peak |X - OUT| 20.6 mV on the single-sided 50 ns
-* pulses (most of it the lag behind OUT's 1 mV/ns ramp, no ringing), OUT current within 2% of its
-* average 0.28 ns (UP) and 0.27 ns (DN) after the edge; charge bench peak |X - OUT| 15.3 mV;
-* loop bench (cut at the XMINV* gates) PM 66.9 to 77.0 deg, UGF 4.3 to 7.0 MHz in the
-* three steering states at 0.4 V, 0.7 V, VDD/2, VDD - 0.4 V; X - OUT DC 0.19 to 0.50 mV over those
-* points (tt). Corners (ss -20 C 1.62 V, ss 85 C 1.62 V, ff 85 C 1.98 V): loop PM 70.7, 62.2, 52.8 deg
-* at worst; pump peak |X - OUT| 19.8, 29.2, 31.7 mV; settling at most 0.88 ns.
-* Earlier (first round, ideal bench): tt at 1.62, 1.8, 1.98 V and a quick corner look; those sizes changed.
+* and mirrors on X). Loop bench (cut at the XMINV* gates, three steering states at 0.4 V, 0.7 V,
+* VDD/2, VDD - 0.4 V): PM at least 72.9 deg at tt, 76.4 slow_cold, 69.4 slow_hot, 61.6 fast_hot;
+* UGF 2.3 to 5.3 MHz. Pump bench: peak |X - OUT| 25.9 mV at tt (most of it the lag behind OUT's
+* 1 mV/ns ramp), 25.1 slow_cold, 33.7 slow_hot, 32.8 fast_hot; OUT current within 2% of its average
+* at most 0.69 ns after the edge; from 1 ns after an edge it stays within 0.31% (UP) and 0.40% (DN)
+* of its settled value at tt. Charge bench: peak |X - OUT| at most 21.5 mV (fast_hot).
 * Not simulated: mismatch, noise, start-up of this cell alone, layout.
 .subckt cp_follower VDD VSS VBN VCN VBP VCP OUT X
 * n-pair tail: two VBN units wide (5 uA), no cascode so the tail needs only ~0.15 V for the input-pair overlap
 XMTN tn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* n pair, inverting input (gate on X): lvt, 2.5 uA in weak inversion for the overlap budget (gm ~61 uS, tt)
-XMINVN ta X tn VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* n pair, inverting input (gate on X): lvt, 2.5 uA in weak inversion for the overlap budget; W/L 20 at l=0.5, small gate (OUT coupling)
+XMINVN ta X tn VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * n pair, non-inverting input (gate on OUT, senses only); same size as XMINVN
-XMNONN tb OUT tn VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMNONN tb OUT tn VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * p-pair tail: two VBP units wide (5 uA), no cascode
 XMTP tp VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* p pair, inverting input (gate on X): lvt, own n-well on its source (no body effect), weak inversion
-XMINVP ba X tp tp sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* p pair, inverting input (gate on X): lvt, own n-well on its source (no body effect), weak inversion; W/L 40 at l=0.5, small gate
+XMINVP ba X tp tp sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * p pair, non-inverting input (gate on OUT); same size as XMINVP
-XMNONP bb OUT tp tp sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMNONP bb OUT tp tp sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * top folding source, five VBP units wide: 12.5 uA = n-pair side 2.5 + summing branch 10
 XM5 ta VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=75 l=5 ad=21.75 as=21.75 pd=150.58 ps=150.58
 * top folding source, output side; same as XM5
@@ -87,10 +87,10 @@ XMS2 vbn2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30
 XMD4 vbn2 vbn2 d3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * replica of the output nfet, 1/8 of its width at 2.5 uA, same length
 XMD3 d3 d3 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* cascoded Miller capacitor into the top folding node, ~1.09 pF: sets the outer loop (PM >= 52.8 deg at fast_hot; 0.82 pF gave 44.7)
-XCC1 tb X sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-* cascoded Miller capacitor into the bottom folding node, ~1.09 pF
-XCC2 bb X sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+* cascoded Miller capacitor into the top folding node, ~1.5 pF: sets the outer loop (PM >= 61.6 deg at fast_hot)
+XCC1 tb X sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* cascoded Miller capacitor into the bottom folding node, ~1.5 pF
+XCC2 bb X sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 * C_X, part 1 of 4: 1.26 pF each, 5.06 pF on X in all (at least 5 pF; more would slow the tracking of OUT's ramp)
 XCX1 X VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * C_X, part 2 of 4: 1.26 pF each, 5.06 pF on X in all (at least 5 pF)
