@@ -125,3 +125,55 @@ block deck outside the project) and whether it was on the schematic. All of them
 - Cause: the bench's sweep began at 10 Hz, above the follower's dominant pole (about 5 Hz at that
   point), and the guard took the low-frequency phase for a sign error.
 - Fix: the sweep begins at 0.01 Hz, where every loop's phase is near 0 deg; the guard is kept.
+
+## F10. The OUT current rang for 20 ns after every UP or DN edge (second review, B3)
+
+- Seen: pump bench at tt (schematic, commit 06d1e55): from 1 ns after the UP edge the OUT current
+  dipped to 19.57 uA, rose to 19.90 uA at 9 ns, fell to 19.82 uA at 15 ns and settled at 19.86 uA
+  after about 20 ns: a 1.49% dip and a ring of period about 14 ns (near 70 MHz); the DN pulse the
+  same, 1.61%. The settle figures passed (0.28 ns) only because the ring stayed inside 2%.
+- Cause: not a loop of the mirrors. A copy of the pump bench at tt with more nodes saved (block
+  deck outside the project) showed each mirror's nodes A, c and d moving under 0.2 mV over the
+  event, and with a 0 V source in series with the follower's OUT input, the OUT current plus the
+  current into that input stayed constant within 0.02 uA: the whole dip and ring was current drawn
+  by the follower's OUT-side input gates (XMNONN, XMNONP). On a single-sided event the idle mirror's
+  20 uA steps into X, X falls at 20 uA / 5 pF until the follower's output stage takes the load (its
+  gate node gp swings 50 mV and rings at about 70 MHz), the input pairs' tails follow X - OUT, and
+  the OUT-side devices' gate-source capacitance (about 0.2 pF, 60 um2 of gate in weak inversion)
+  carries that movement onto OUT.
+- Fix: the input pairs at the same W/L and a quarter of the gate area (nfet_01v8_lvt w=10 l=0.5,
+  pfet_01v8_lvt w=20 l=0.5): the same gm in weak inversion, a quarter of the coupling. No device
+  added. After (pump bench, tt, schematic, commit aac1a69): from 1 ns after the edge the current
+  stays within 0.31% (UP) and 0.40% (DN) of its settled value, and within 0.13% and 0.09% from 5 ns;
+  pm_fol rose 1.1 deg at fast_hot (loop bench). What is left in the first 0.5 ns is the switches'
+  own edge charge (+0.8% for 0.5 ns, UP).
+
+## F11. The Up side lost 2% flatness at the window's top edge at sf (second review, B2)
+
+- Seen: window bench on the crossing sf (27 C, 1.8 V, nominal passives; a configuration outside
+  signoff/, schematic, commit 06d1e55): flatness 2.04%, Iup 2% low at VDD - 0.4 V. At slow_hot,
+  Iup -0.93% at VDD - 0.4 V (window bench).
+- Cause: within a 50 ns pulse the mirror's local loop (UGF near 1 MHz) barely acts, so the current
+  over the pulse follows M3's own output resistance as OUT ramps; at the top edge M3 is near triode.
+  At DC with the loop settled the Up current holds to 0.1% up to VDD - 0.24 V at slow_hot and
+  VDD - 0.28 V at sf (block deck). The stack at the top edge: node d 0.198 V from VDD at slow_hot and 0.248 V at sf,
+  where the Up servo sits at its largest shifter current (about 60 uA) and cannot hold d at its
+  target; the PMOS switch dropped 33 mV at slow_hot; M3 (w=100 l=1) had 0.17 V at slow_hot and
+  0.13 V at sf.
+- Fix: the PMOS switch pair at w=10 (drop 16 mV at slow_hot, 11 mV at tt) and M3 at w=300 l=1.5
+  (W/L 200 for a lower vdsat, the longer channel for its output resistance). After (window bench,
+  schematic, commit 8c5f514 and its two successors): flatness 0.79% at tt, 0.85% slow_cold, 0.72%
+  slow_hot, 0.59% fast_hot; crossings sf 1.20%, fs 0.56%, ff 85 C 1.62 V 0.48%, ss -20 C 1.62 V
+  passives low 0.84%, ff 85 C 1.98 V passives high 0.57%, ss -20 C 1.98 V 0.93%.
+- Cost: the larger PU junction (M3's drain, the wider switches) takes ramp current: the Up pulse
+  current fell 0.3% at tt (taken by the trim) and rises about 0.5% toward the bottom edge against
+  mid-rail, so the window mismatch's worst point moved to 0.4 V: +1.30% at slow_hot (was +0.80%).
+- Left open: at the crossing ss -20 C 1.62 V with passives low the window mismatch reaches +2.25%
+  (+1.75% before; trim code 21 against 20). Most of it is an offset over the whole window (+1.25%
+  at mid-rail): the code chosen at 27 C, 1.8 V drifts at -20 C, 1.62 V. There the Up servo again sits
+  at its largest current (70 uA; the target resistor is low, 0.142 V) and node d is 0.181 V from VDD
+  (block op). The Up shifter's current spans more than the servo reaches off the locked corners:
+  0.08 uA at fs (pm_up 22.6 deg, pm_srv 45.1 deg there; 26.9 and 32.8 deg before these changes) and
+  more than 60 uA at sf (the loop bench stops: the Up servo has no loop gain). The Down side had the
+  same spread and was cured with a series resistor in its shifter (F5); the Up side needs the like,
+  a device added to the core, not made here.

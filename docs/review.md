@@ -27,3 +27,11 @@ bench of signoff/bohem.toml; all runs so far are on the schematic.
 |---|---|---|---|
 | S1 | The level shifters cannot hold M4's drain at 0.15 to 0.2 V over the corners: VDS(M4) = VGS(M4) - VGS(shifter) with devices of opposite type | held: both mirrors with cp_bias, operating point at nine process, supply and temperature points, showed node d at 0.05 to 0.34 V from its rail and current errors of 1.4 to 5.9% (docs/failures.md F5). Now a servo a side in cp_bias sets the shifter current from a replica toward a resistor-made target, the Down shifter carries a series poly resistor so that its current range stays narrow, and the loop bench prints node d in every mirror case against the project row node_d (0.15 to 0.2 V) | fixed at the four locked corners (about 2 mV of margin at slow_hot and fast_hot); sf and fs wait for the crossings |
 | S2 | The start-up row passes a pump that starts into a wrong, steady current | benches/startup.sp prints final_err_pct, the larger error of the last Iup and Idn against 20 uA, and bohem.post fails unless OUT is inside the window on the last pulses; project row startup_final (5%); tests/test_measure.py::test_startup_settle_wrong_steady_state_passes_settle_only and tests/test_bench.py::test_post_startup_known | fixed |
+
+## Second round
+
+| id | finding | answered by | state |
+|---|---|---|---|
+| B2 | The Up mirror's top edge has the least headroom | PMOS switch pair at w=10 and M3 at w=300 l=1.5 (docs/failures.md F11). Window bench, schematic: flatness at most 0.85% and mismatch within -1.10 to +1.30% at the four corners; at the crossings (a configuration outside signoff/) flatness at most 1.20% (sf, was 2.04%) and mismatch within -1.17 to +1.22%, except ss -20 C 1.62 V with passives low: +2.25% (was +1.75%), an offset the trim code takes at 27 C and loses at -20 C, 1.62 V, where the Up servo sits at its largest current | top edge answered on the schematic; the ss -20 C 1.62 V passives-low crossing open: the Up shifter's current range (0.08 uA at fs, over 60 uA at sf) needs a series resistor as the Down side has (a device in the core) |
+| B3 | A ring rides on every edge | found to be the follower's edge transient carried onto OUT by its OUT-side input gates, not a mirror loop (F10); the input pairs at a quarter of the gate area. Pump bench at tt: from 1 ns after the edge within 0.31% (UP) and 0.40% (DN) of the settled current, was 1.49% and 1.61% | answered on the schematic; the settle figures on an extracted core wait for the layout |
+| B4 | Loop margins leave nothing for extraction | Up compensation ~7.3 pF, Down ~6.6 pF, follower Miller caps ~1.5 pF. Loop bench, schematic: pm_up at least 60.5 deg (fast_hot), pm_dn 61.0 (slow_cold), pm_fol 61.6 (fast_hot), pm_srv 75.5 (fast_hot), every case of the four corners | answered on the schematic at the locked corners; the extracted core waits for the layout; at the crossing fs pm_up is 22.6 deg (B2's Up shifter range) |
