@@ -167,7 +167,9 @@ block deck outside the project) and whether it was on the schematic. All of them
   passives low 0.84%, ff 85 C 1.98 V passives high 0.57%, ss -20 C 1.98 V 0.93%.
 - Cost: the larger PU junction (M3's drain, the wider switches) takes ramp current: the Up pulse
   current fell 0.3% at tt (taken by the trim) and rises about 0.5% toward the bottom edge against
-  mid-rail, so the window mismatch's worst point moved to 0.4 V: +1.30% at slow_hot (was +0.80%).
+  mid-rail, so the window mismatch's worst point moved to 0.4 V: +1.30% at slow_hot (was +0.80%);
+  trim bench at tt, 30 samples: trimmed mismatch at 0.4 V 0.84 to 1.41% (was at most 1.01%),
+  at VDD - 0.4 V -0.78 to -0.22%, at mid-rail -0.27 to +0.22%, untrimmed sigma 1.41%.
 - Left open: at the crossing ss -20 C 1.62 V with passives low the window mismatch reaches +2.25%
   (+1.75% before; trim code 21 against 20). Most of it is an offset over the whole window (+1.25%
   at mid-rail): the code chosen at 27 C, 1.8 V drifts at -20 C, 1.62 V. There the Up servo again sits
