@@ -25,17 +25,17 @@ import klayout.db as db
 # starts and ends on its source.
 UP = dict(m24=dict(w=100, l=3, nfr=4),      # M2, M4A, M4B pfet_01v8_lvt (300 um2 each)
           m1=dict(w=40, l=2, nf=4),          # cascode pfet_01v8_lvt
-          m3=dict(w=100, l=1, nf=8),         # output pfet_01v8_lvt
+          m3=dict(w=300, l=1.5, nf=24),      # output pfet_01v8_lvt
           ls=dict(w=200, l=0.5, nf=16),      # shifter nfet_01v8_lvt, isolated p-well on c
           rl=dict(w=1, l=2),                 # XRL res_generic_po
-          cc=dict(w=50, l=50))               # XCC cap_mim_m3_1, node A to VDD
+          cc=dict(w=60, l=60))               # XCC cap_mim_m3_1, node A to VDD
 DN = dict(m24=dict(w=40, l=5, nfr=2),       # M2, M4A, M4B nfet_01v8 (200 um2 each)
           m1=dict(w=20, l=2, nf=2),          # cascode nfet_01v8
           m3=dict(w=40, l=1, nf=4),          # output nfet_01v8
           ls=dict(w=20, l=0.35, nf=2),       # each of XMLSA, XMLSB pfet_01v8_lvt, n-well on s
           rs=dict(w=0.69, l=25),             # XRS res_high_po
           rl=dict(w=1, l=2),                 # XRL res_generic_po
-          cc=dict(w=50, l=50))               # XCC cap_mim_m3_1, node A to VSS
+          cc=dict(w=57, l=57))               # XCC cap_mim_m3_1, node A to VSS
 # switch band: name: (kind, w, l, drain/source nets left to right, gate)
 # kind p = pfet_01v8, pl = pfet_01v8_lvt, n = nfet_01v8
 SW_P = [("MPup1", "p", 0.84, 0.15, ["VDD", "upb"], "UP"),
@@ -46,8 +46,8 @@ SW_P = [("MPup1", "p", 0.84, 0.15, ["VDD", "upb"], "UP"),
         ("MPdnt", "p", 0.84, 0.2, ["DN", "dnt"], "VSS"),
         ("MPdn2", "p", 2.0, 0.15, ["VDD", "gnmain"], "dnb"),
         ("MPdn3", "p", 2.0, 0.15, ["VDD", "gntwin"], "dnt"),
-        ("XMPM", "pl", 5.0, 0.35, ["pu", "OUT"], "gpmain"),   # twins: alike, same orientation
-        ("XMPD", "pl", 5.0, 0.35, ["pu", "X"], "gptwin")]
+        ("XMPM", "pl", 10.0, 0.35, ["pu", "OUT"], "gpmain"),   # twins: alike, same orientation
+        ("XMPD", "pl", 10.0, 0.35, ["pu", "X"], "gptwin")]
 SW_N = [("MNup1", "n", 0.42, 0.15, ["VSS", "upb"], "UP"),
         ("MNupt", "n", 0.42, 0.2, ["UP", "upt"], "VDD"),
         ("MNup2", "n", 1.0, 0.15, ["VSS", "gptwin"], "upb"),
