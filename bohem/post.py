@@ -1,6 +1,6 @@
 """Figures of Bohem's plain decks, read from the files each deck writes in $SIGNOFF_DIR.
 
-    python3 -m bohem.post pump | charge | power | startup | dac
+    python3 -m bohem.post pump | charge | power | startup | dac | recovery
 
 signoff runs this after each run of the deck (the bench's `post`). Each figure is printed as
 "name = number"; a missing or garbled file, or a figure that cannot be measured, exits non-zero.
@@ -27,6 +27,15 @@ SU_FIRST_UP = 1.2e-6
 SU_DN_DELAY = 200e-9
 SU_PERIOD = 400e-9
 SU_PULSES = 29
+# recovery deck
+REC_RUNS = ("up_fast", "up_slow", "dn_fast", "dn_slow")
+REC_T_RETURN = 5e-6      # OUT leaves the rail side
+REC_T_STOP = 10e-6
+REC_SKIP = 20e-9         # the peak is read from this long after the return starts: the 10 ns
+                         # return's edge drives OUT's own capacitance at 85 V/us (bench.SKIP alike)
+REC_FINAL = 0.5e-6       # the settled value: mean over the run's last 0.5 us
+REC_EDGE = 0.4           # the window's edge from each rail, V
+REC_FINAL_TOL = 0.10     # a settled current this far from Icp is no recovery to measure
 
 
 def _folder() -> Path:
@@ -120,6 +129,56 @@ def startup(folder: Path, vdd: float) -> dict[str, float]:
     return {"settle_us": settle * 1e6, "final_err_pct": err}
 
 
+def recovery_run(t: np.ndarray, i: np.ndarray, v: np.ndarray, kind: str,
+                 vdd: float) -> tuple[float, float, float]:
+    """One run of the recovery deck: the source's current i (positive into the source's + side, so
+    the Up mirror's current reads positive) and V(OUT) against t. Returns the peak output current
+    after the return as a ratio to Icp, the time (s) from OUT crossing back into the window to the
+    moment from which the current stays within 2% of its settled value (0 if it never leaves the
+    band), and the settled current (A), the mean over the run's last REC_FINAL. The peak is read
+    from REC_SKIP after the return starts, past the fast return's edge."""
+    if kind not in ("up", "dn"):
+        raise measure.MeasureError(f"recovery: run kind {kind!r}")
+    t = np.asarray(t, float)
+    if t[0] > 0 or t[-1] < REC_T_STOP * (1 - 1e-6):
+        raise measure.MeasureError(f"recovery {kind}: the record {t[0]:.4g} to {t[-1]:.4g} s does "
+                                   f"not span the run")
+    sign = 1 if kind == "up" else -1
+    iout = sign * np.asarray(i, float)
+    v = np.asarray(v, float)
+    final = measure.mean(t, iout, t[-1] - REC_FINAL, t[-1])
+    if abs(final / measure.ICP - 1) > REC_FINAL_TOL:
+        raise measure.MeasureError(f"recovery {kind}: settled current {final * 1e6:.3g} uA is not "
+                                   f"within {REC_FINAL_TOL:.0%} of Icp")
+    # OUT back inside the window: the first crossing of the edge after the return starts, going
+    # down (Up, from VDD - 0.05 V) or up (Down, from 0.05 V)
+    edge = vdd - REC_EDGE if kind == "up" else REC_EDGE
+    after = t >= REC_T_RETURN
+    ta, va = t[after], sign * (edge - v[after])      # positive once inside the window
+    if va.size < 2 or va[0] >= 0:
+        raise measure.MeasureError(f"recovery {kind}: OUT is not outside the window when the "
+                                   f"return starts")
+    inside = np.nonzero(va > 0)[0]
+    if inside.size == 0:
+        raise measure.MeasureError(f"recovery {kind}: OUT never comes back inside the window")
+    k = int(inside[0])
+    t_in = float(ta[k - 1] + va[k - 1] / (va[k - 1] - va[k]) * (ta[k] - ta[k - 1]))
+    peak = float(np.max(iout[t >= REC_T_RETURN + REC_SKIP]))
+    settle = measure.settle_time(t, iout, t_in, t[-1], 0.02, final=final)
+    return peak / measure.ICP, settle, final
+
+
+def recovery(folder: Path, vdd: float) -> dict[str, list[float]]:
+    out: dict[str, list[float]] = {"peak_ratio": [], "settle_us": [], "final_ua": []}
+    for run in REC_RUNS:
+        d = measure.read_wrdata(folder / f"recovery_{run}.dat", ["i", "v"])
+        peak, settle, final = recovery_run(d["scale"], d["i"], d["v"], run[:2], vdd)
+        out["peak_ratio"].append(peak)
+        out["settle_us"].append(settle * 1e6)
+        out["final_ua"].append(final * 1e6)
+    return out
+
+
 def dac(folder: Path) -> dict[str, float]:
     """The DAC bench's figures from dac.txt: one line a code, 'code current'."""
     path = folder / "dac.txt"
@@ -140,8 +199,9 @@ def dac(folder: Path) -> dict[str, float]:
 
 
 def main(argv: list[str]) -> int:
-    if len(argv) != 1 or argv[0] not in ("pump", "charge", "power", "startup", "dac"):
-        print("usage: python3 -m bohem.post pump|charge|power|startup|dac", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in ("pump", "charge", "power", "startup", "dac", "recovery"):
+        print("usage: python3 -m bohem.post pump|charge|power|startup|dac|recovery",
+              file=sys.stderr)
         return 2
     folder = _folder()
     which = argv[0]
@@ -153,6 +213,8 @@ def main(argv: list[str]) -> int:
         figs = power(folder)
     elif which == "dac":
         figs = dac(folder)
+    elif which == "recovery":
+        figs = recovery(folder, _vdd())
     else:
         figs = startup(folder, _vdd())
     for name, val in figs.items():
