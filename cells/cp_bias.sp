@@ -16,6 +16,9 @@
 *   IBS_N   out  sinks the servo-set shifter current (2 x the vbsn diode) from cp_mirror_up IBS;
 *                its voltage (node c of the Up mirror) also drives the copy device XMCP2
 *   IBS_P   out  sources the servo-set shifter current (2 x the vbsp diode) into cp_mirror_dn IBS
+*   IIN_UP  in   node A of the Up mirror (cp_trim sinks the Up reference from it): read by the Up
+*                anti-windup's hold amplifier (a gate), sourced into only while OUT is near VDD
+*   OUT     in   the pump's output: two detector gates (~2 fF each), no current
 * Currents: VCN and VCP branches 2.5 each, NMOS feed 10, Down replica 5 (half-size replica) + its
 * shifter, Up replica I(M2) (9.2 to 10.8 uA with the trim code) + its shifter, Up copy I(M2)/4, each
 * servo 2.5 tail + 2.5 target + its shifter-line diode; plus 10 uA IIN_DN and the servo-set IBS_P
@@ -55,10 +58,25 @@
 * pm_srv 81.2 to 82.8 deg at tt, 83.9 to 108.2 at slow_cold, 81.8 and 83.1 at slow_hot, 73.9 to
 * 76.9 at fast_hot. Neither servo sits at a range end at the four sign-off corners; sf and fs were
 * not run with this file.
+* Anti-windup (review B1, L4; docs/failures.md F10): with OUT near a rail a mirror's loop runs out of
+* headroom, its node A (5 pF) winds to a rail, node c runs past its level, and the current bursts
+* when OUT comes back. A comparator on OUT a side (Up: above ~VDD - 0.32 V, let go at ~VDD - 0.20
+* V; Down: below ~0.32 V) enables, for that mirror, two holds: node c at its replica's c (ruc, rdc)
+* by current at the IBS pin, which moves only the shifter's drop, and node A at an M3 replica's
+* level (sau, sad) by current into or out of A, which stands in for what M2 lacks. Inside the window
+* the holds and their amplifiers carry no current and leak pA into A and c; the detectors (Up 12.5
+* uA, Down 7.5 uA) and the M3 replicas (5 uA each) run always. In windup the Up replica's feed gate
+* is switched from the copy path to VBN (nominal 10 uA), so that the c hold's current, which drops
+* across the mirror's XRL before the IBS_N pin the copy reads, does not move VCASP or ruc.
+* Recovery bench, this file, peak x Icp for up_fast, up_slow, dn_fast, dn_slow: 1.158, 1.133,
+* 1.191, 1.051 at tt; 1.133, 1.176, 1.209, 1.074 at slow_cold; 1.376, 1.149, 1.205, 1.062 at
+* slow_hot; 1.113, 1.059, 1.140, 1.026 at fast_hot; within 2% of the final current 0.10 to 0.59 us
+* after OUT is back inside the window. Pump bench: Iup and Idn within 3 nA of the cell without
+* anti-windup at the four corners.
 * Simulated: schematic only; op at the four sign-off corners, and the project benches loop, window,
-* startup (four corners), pump, dac, power (tt) on this file.
+* startup, pump, charge, recovery (four corners), dac, power (tt) on this file.
 * Not simulated: mismatch (trim, trim_edges), charge bench, sf/fs corners, layout, noise.
-.subckt cp_bias VDD VSS IREF VBN VCN VBP VCP IIN_DN VCASN VCASP IBS_N IBS_P
+.subckt cp_bias VDD VSS IREF VBN VCN VBP VCP IIN_DN VCASN VCASP IBS_N IBS_P IIN_UP OUT
 * IREF diode unit 1 of 4 (N unit bottom, 50 um2; 4 units = 200 um2 for 0.6% ratio sigma)
 XMND1 nd0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * IREF diode unit 2 of 4 (N unit bottom, 50 um2; 4 units = 200 um2 for 0.6% ratio sigma)
@@ -165,7 +183,7 @@ XMCP2 cpb IBS_N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=25 l=3 ad=7.25 as=7.25 pd=
 * copy of cp_mirror_up M1 at 1/4 width on VCASP: holds the copy's VSD at the mirror's VSD(M2)
 XMCP1 vcpy VCASP cpb VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * copy-path low-pass, ~100 kOhm high-res poly from the copy diode to XMNR's gate (vcpf) ...
-XRCF vcpy vcpf VSS sky130_fd_pr__res_high_po w=0.69 l=213
+XRCF vcpy vcpr VSS sky130_fd_pr__res_high_po w=0.69 l=213
 * ... with ~4 pF (kit MIM) on vcpf: pole ~0.3 MHz, well under the Up mirror's unity gain (the fast
 * path c -> copy -> replica -> VCASP -> M1 cut the Up mirror's phase margin at ff/85 C/1.98 V)
 XCCF vcpf VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
@@ -242,6 +260,215 @@ XMSRVP vbsp sdo VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=
 XMPSDC vbsp VCP psd0 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * shifter line diode (w=6 l=2, P-unit density); XMPBA+XMPBB source 2 x its current, XMPRS 1 x
 XMPSD psd0 vbsp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* ---- Up anti-windup. While OUT is above rfu (~VDD - 0.32 V), where the Up mirror runs out of
+* compliance, two holds keep the mirror where it will be when OUT comes back: one holds node c
+* (IBS_N) at ruc, the Up replica's c, by sinking the current the shifter drives into c with d near
+* VDD (current at c only moves the shifter's drop, not the M2:M4 ratio); the other holds node A
+* (IIN_UP) at sau, an M3 replica's level, by sourcing into A what M2 then lacks. Everything but the
+* detector is off inside the window.
+* detector reference: one N unit (2.5 uA) through two high-res poly resistors from VDD: rfu ~
+* VDD - 0.32 V at tt entering windup (80 mV outside the window edge), ~VDD - 0.20 V leaving it
+* (XMHYU shorts the second resistor while wu is high), so that the holds let go early on a return
+XRDU VDD rfm VSS sky130_fd_pr__res_high_po w=0.69 l=168
+XRDU2 rfm rfu VSS sky130_fd_pr__res_high_po w=0.69 l=100
+* hysteresis switch: on in windup (wub low), so OUT must fall to ~VDD - 0.20 V to release
+XMHYU rfu wub rfm VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* detector reference sink: N unit, 2.5 uA
+XMNDU rfu VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* detector tail: 4 N units, 10 uA
+XMDUT dus VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* detector input on the reference
+XMDUA VDD rfu dus VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* detector input on OUT: a gate, and small (~2 fF), so that it takes no current and little charge
+* from OUT (a w=4 l=1 input would take ~0.07% of the pulse current, pump bench at tt)
+XMDUB deu OUT dus VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* detector load: 2 P units, 5 uA (deu rises in ~4 ns when OUT falls back): deu falls once OUT is
+* above rfu
+XMDUL deu VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* second stage: on while deu is low
+XMDU2 wu deu VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* its pull-down, 4 N units (carries no current inside the window): wu is high in windup
+XMDU2L wu VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* inverter: wub high inside the window
+XMDUIN wub wu VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* inverter pull-up
+XMDUIP wub wu VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* node A's level: an M3 replica (1/4, same current density) under a d target, VDD - 5 uA x
+* ~34.5 kOhm (the servo target's resistor at half length and twice the current)
+XRAU VDD tau VSS sky130_fd_pr__res_high_po w=0.69 l=72.5
+* M3 replica, diode: sau ~ node A of the Up mirror at mid-rail
+XMRAU sau sau tau VDD sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* its sink cascode
+XMRAUC sau VCN rau0 VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* its sink: 2 N units, 5 uA
+XMRAUS rau0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* A hold: a symmetric OTA with an nfet pair (net output I(sau side) - I(A side)); tail 4 N units,
+* 10 uA, only in windup
+XMAUT aut0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* its enable switch
+XMAUE aut wu aut0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input on sau (w=20 l=1: weak inversion, for gm)
+XMAUA aupa sau aut VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* input on node A (a gate: no current into A)
+XMAUB aupb IIN_UP aut VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* reference-side load diode
+XMAUPA aupa aupa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* its mirror: sources I(reference side) into the output node
+XMAUQA auo aupa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* A-side load diode
+XMAUPB aupb aupb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* its mirror into an nfet diode
+XMAUQB aunb aupb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* nfet diode
+XMAUNB aunb aunb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* its mirror: sinks I(A side) from the output node
+XMAUMB auo aunb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* output diode: takes the amplifier's net current while A is below sau
+XMAUD auo auo VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pull-off inside the window
+XMAUP auo wub VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* x3 copy of the amplifier's current (up to 30 uA: at ss/-20 C the c hold's current through the
+* mirror's XRL leaves c ~50 mV high, and M2 then carries only a few uA)
+XMAUI auj auo VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* its pfet diode (pfet_01v8, normal threshold: XMAUK leaks only pA into A inside the window)
+XMAUJ auj auj VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pull-off of the source into A inside the window
+XMAUZ auj wu VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* source into node A
+XMAUK IIN_UP auj VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* c hold: the same OTA (nfet_01v8_lvt pair), c at the IBS_N pin against ruc (the Up replica's c;
+* fixed in windup, see XMFRB), output gcu on the sink's gate; tail 4 N units, 10 uA, only in windup
+XMACT act0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* its enable switch
+XMACE act wu act0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input on c (IBS_N)
+XMACA acpa IBS_N act VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* input on ruc
+XMACB acpb ruc act VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* reference-side load diode
+XMACPA acpa acpa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* its mirror: sources I(reference side) into the output node
+XMACQA gcu acpa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* A-side load diode
+XMACPB acpb acpb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* its mirror into an nfet diode
+XMACQB acnb acpb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* nfet diode
+XMACNB acnb acnb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* its mirror: sinks I(A side) from the output node
+XMACMB gcu acnb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the c hold's dominant pole, ~2 pF (kit MIM to VSS): a local loop at c, whose own pole is high
+* while the shifter conducts hard
+XCCU gcu VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* c hold sink on node c (IBS_N): ~150 uA at tt, ~0.5 mA at ss/-20 C
+XMCUS IBS_N gcu VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* pull-off of the c hold inside the window, wide (w=10) so that it empties gcu's 2 pF in ~2 ns
+* on a fast return
+XMCUP gcu wub VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* copy-path switch, on inside the window
+XMFRZ vcpf wub vcpr VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* in windup the Up replica's feed gate goes to VBN (its nominal 10 uA) instead: the c hold's drop on
+* the mirror's XRL would otherwise move the copy (which reads c at IBS_N), the replica, VCASP and
+* ruc
+XMFRB vcpf wu VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- Down anti-windup. While OUT is below rfd (~0.32 V), as on the Up side: node c (IBS_P) is held
+* at rdc, the Down replica's c, by sourcing into c, and node A (IIN_DN) at sad, an M3 replica's
+* level, by sinking from A. The c hold is a single-pole loop at c (the Down c sits behind the
+* mirror's 12.3 kOhm XRS, a pole near 2.6 MHz, so its OTA has a diode output, no capacitor).
+* Everything but the detector is off inside the window.
+* detector reference: one P unit (2.5 uA) through a high-res poly resistor to VSS: rfd ~ 0.32 V at
+* tt (80 mV outside the window edge)
+XRDD rfd VSS VSS sky130_fd_pr__res_high_po w=0.69 l=268
+* detector reference source: P unit, 2.5 uA
+XMPDD rfd VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* detector tail: 2 P units, 5 uA
+XMDDT dds VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* detector input on the reference
+XMDDA VSS rfd dds VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* detector input on OUT: small, as XMDUB
+XMDDB ded OUT dds VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* detector load: N unit: ded rises once OUT is below rfd
+XMDDL ded VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* second stage (lvt: ded rises only to ~0.5 V): on while ded is high
+XMDD2 wdb ded VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* its pull-up, 4 P units (no current inside the window): wdb is low in windup
+XMDD2L wdb VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* inverter: wd high in windup
+XMDDIN wd wdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* inverter pull-up
+XMDDIP wd wdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* node A's level: an M3 replica (1/4, same current density) over a d target, 5 uA x ~34.5 kOhm
+XRAD tad VSS VSS sky130_fd_pr__res_high_po w=0.69 l=72.5
+* M3 replica, diode: sad ~ node A of the Down mirror at mid-rail
+XMRAD sad sad tad VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* its source cascode
+XMRADC sad VCP rad0 VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* its source: 2 P units, 5 uA
+XMRADS rad0 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* A hold, as the Up one with an nfet_01v8_lvt pair (node A sits at ~0.76 to 0.9 V); tail 4 N
+* units, 10 uA, only in windup
+XMADT adt0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* its enable switch
+XMADE adt wd adt0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input on sad (weak inversion, for gm)
+XMADA adpa sad adt VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* input on node A (a gate: no current into A)
+XMADB adpb IIN_DN adt VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* reference-side load diode
+XMADPA adpa adpa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* its mirror: sources I(reference side) into the output node
+XMADQA ado adpa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* A-side load diode
+XMADPB adpb adpb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* its mirror into an nfet diode
+XMADQB adnb adpb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* nfet diode
+XMADNB adnb adnb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* its mirror: sinks I(A side) from the output node
+XMADMB ado adnb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* output diode (pfet_01v8): supplies the amplifier's net sink while A is above sad
+XMADD ado ado VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pull-off inside the window
+XMADP ado wd VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* x2 copy of the amplifier's current: pfet_01v8 with XMADD, normal threshold (an lvt pair here
+* leaks ~0.1 uA at ff/85 C, which XMADK would take from A)
+XMADS adj ado VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* its nfet diode
+XMADJ adj adj VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pull-off of the sink from A inside the window
+XMADZ adj wdb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sink from node A (up to 20 uA)
+XMADK IIN_DN adj VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* c hold: the same OTA, c at the IBS_P pin against rdc (net output I(c side) - I(rdc side)); tail
+* 4 N units, 10 uA, only in windup
+XMAET aet0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* its enable switch
+XMAEE aet wd aet0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input on c (IBS_P)
+XMAEA aepa IBS_P aet VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* input on rdc
+XMAEB aepb rdc aet VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* reference-side load diode
+XMAEPA aepa aepa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* its mirror: sources I(reference side) into the output node
+XMAEQA gcd aepa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* A-side load diode
+XMAEPB aepb aepb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* its mirror into an nfet diode
+XMAEQB aenb aepb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* nfet diode
+XMAENB aenb aenb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* its mirror: sinks I(A side) from the output node
+XMAEMB gcd aenb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* c hold output diode (pfet_01v8: XMCDS leaks only pA into c inside the window; current into the
+* Down c moves Idn, ~0.3% for 65 nA at ff/85 C)
+XMCDD gcd gcd VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pull-off of the c hold inside the window
+XMCDP gcd wd VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* c hold source into node c (IBS_P), x2 the diode: up to 20 uA against the shifter's pull through
+* XRS
+XMCDS IBS_P gcd VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * wire-load estimates (schematic only, removed once drawn)
 Cw_VBN VBN VSS 50f
 Cw_VCN VCN VSS 50f

@@ -9,7 +9,7 @@
 * Leaf cells are defined in their own files; cp_core in cells/cp_core.sp.
 .subckt cp_top VDD VSS IREF UP DN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUT
 * bias generator: cascode biases, Down reference source, cascode replicas, level-shifter currents
-XBIAS VDD VSS IREF vbn vcn vbp vcp iin_dn vcasn vcasp ibs_n ibs_p cp_bias
+XBIAS VDD VSS IREF vbn vcn vbp vcp iin_dn vcasn vcasp ibs_n ibs_p iin_up OUT cp_bias
 * trim DAC: sinks the Up reference, 0.92 + code/200 of 10 uA
 XTRIM VDD VSS vbn vcn TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 iin_up cp_trim
 * core: both mirrors and the steering switches
