@@ -17,14 +17,16 @@
 *                its voltage (node c of the Up mirror) also drives the copy device XMCP2
 *   IBS_P   out  sources the servo-set shifter current (2 x the vbsp diode) into cp_mirror_dn IBS
 *   IIN_UP  in   node A of the Up mirror (cp_trim sinks the Up reference from it): read by the Up
-*                anti-windup's hold amplifier (a gate), sourced into only while OUT is near VDD
+*                anti-windup's A hold (a gate), sourced into only while OUT is near VDD
 *   OUT     in   the pump's output: two detector gates (~2 fF each), no current
 * Currents: VCN and VCP branches 2.5 each, NMOS feed 10, Down replica 5 (half-size replica) + its
 * shifter, Up replica I(M2) (9.2 to 10.8 uA with the trim code) + its shifter, Up copy I(M2)/4, each
 * servo 2.5 tail + 2.5 target + its shifter-line diode; plus 10 uA IIN_DN and the servo-set IBS_P
 * delivered, IBS_N sunk, and IREF's 10 uA. Servo-set shifter currents (each mirror shifter, op at
 * VDD/2, this file): Down 11.6 uA at tt, 3.5 at slow_cold, 8.9 at slow_hot, 23.3 at fast_hot; Up 6.9,
-* 60, 4.7, 1.2 uA. Whole macro at tt: power bench 367 uW (386 uW with a full-size Down replica).
+* 60, 4.7, 1.2 uA. Anti-windup: Up detector 12.5 uA, Down detector 7.5 uA, M3 replicas 5 uA each,
+* always; the holds only in windup. Whole macro at tt: power bench 422 uW (367 uW without the
+* anti-windup).
 * Matched chain of the Down reference: IREF diode -> NMOS feed -> PMOS diode -> IIN_DN source,
 * each side 4 separate unit instances (200 um2 nfet, 300 um2 pfet_01v8_lvt).
 * Replicas: M2 copy with its own level shifter, and an M1 copy as a diode on top, so that
@@ -60,19 +62,19 @@
 * not run with this file.
 * Anti-windup (review B1, L4; docs/failures.md F10): with OUT near a rail a mirror's loop runs out of
 * headroom, its node A (5 pF) winds to a rail, node c runs past its level, and the current bursts
-* when OUT comes back. A comparator on OUT a side (Up: above ~VDD - 0.32 V, let go at ~VDD - 0.20
-* V; Down: below ~0.32 V) enables, for that mirror, two holds: node c at its replica's c (ruc, rdc)
+* when OUT comes back. A comparator on OUT a side (Up: above ~VDD - 0.27 V, let go at ~VDD - 0.20
+* V; Down: below ~0.27 V) enables, for that mirror, two holds: node c at its replica's c (ruc, rdc)
 * by current at the IBS pin, which moves only the shifter's drop, and node A at an M3 replica's
 * level (sau, sad) by current into or out of A, which stands in for what M2 lacks. Inside the window
 * the holds and their amplifiers carry no current and leak pA into A and c; the detectors (Up 12.5
 * uA, Down 7.5 uA) and the M3 replicas (5 uA each) run always. In windup the Up replica's feed gate
 * is switched from the copy path to VBN (nominal 10 uA), so that the c hold's current, which drops
 * across the mirror's XRL before the IBS_N pin the copy reads, does not move VCASP or ruc.
-* Recovery bench, this file, peak x Icp for up_fast, up_slow, dn_fast, dn_slow: 1.158, 1.133,
-* 1.191, 1.051 at tt; 1.133, 1.176, 1.209, 1.074 at slow_cold; 1.376, 1.149, 1.205, 1.062 at
-* slow_hot; 1.113, 1.059, 1.140, 1.026 at fast_hot; within 2% of the final current 0.10 to 0.59 us
-* after OUT is back inside the window. Pump bench: Iup and Idn within 3 nA of the cell without
-* anti-windup at the four corners.
+* Recovery bench, this file, peak x Icp for up_fast, up_slow, dn_fast, dn_slow: 1.157, 1.134,
+* 1.197, 1.044 at tt; 1.132, 1.183, 1.212, 1.071 at slow_cold; 1.372, 1.152, 1.209, 1.051 at
+* slow_hot; 1.113, 1.061, 1.143, 1.030 at fast_hot; within 2% of the final current 0.07 to 0.59 us
+* after OUT is back inside the window.
+* Pump bench: Iup and Idn within 3 nA of the cell without anti-windup at the four corners.
 * Simulated: schematic only; op at the four sign-off corners, and the project benches loop, window,
 * startup, pump, charge, recovery (four corners), dac, power (tt) on this file.
 * Not simulated: mismatch (trim, trim_edges), charge bench, sf/fs corners, layout, noise.
@@ -260,17 +262,18 @@ XMSRVP vbsp sdo VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=
 XMPSDC vbsp VCP psd0 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * shifter line diode (w=6 l=2, P-unit density); XMPBA+XMPBB source 2 x its current, XMPRS 1 x
 XMPSD psd0 vbsp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* ---- Up anti-windup. While OUT is above rfu (~VDD - 0.32 V), where the Up mirror runs out of
+* ---- Up anti-windup. While OUT is above rfu (~VDD - 0.27 V), where the Up mirror runs out of
 * compliance, two holds keep the mirror where it will be when OUT comes back: one holds node c
 * (IBS_N) at ruc, the Up replica's c, by sinking the current the shifter drives into c with d near
 * VDD (current at c only moves the shifter's drop, not the M2:M4 ratio); the other holds node A
 * (IIN_UP) at sau, an M3 replica's level, by sourcing into A what M2 then lacks. Everything but the
 * detector is off inside the window.
 * detector reference: one N unit (2.5 uA) through two high-res poly resistors from VDD: rfu ~
-* VDD - 0.32 V at tt entering windup (80 mV outside the window edge), ~VDD - 0.20 V leaving it
+* VDD - 0.27 V at tt entering windup (~0.31 V at slow_hot's resistor corner: clear of the window
+* bench's edge pulses, which reach 33 mV outside the window), ~VDD - 0.20 V leaving it
 * (XMHYU shorts the second resistor while wu is high), so that the holds let go early on a return
 XRDU VDD rfm VSS sky130_fd_pr__res_high_po w=0.69 l=168
-XRDU2 rfm rfu VSS sky130_fd_pr__res_high_po w=0.69 l=100
+XRDU2 rfm rfu VSS sky130_fd_pr__res_high_po w=0.69 l=58
 * hysteresis switch: on in windup (wub low), so OUT must fall to ~VDD - 0.20 V to release
 XMHYU rfu wub rfm VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * detector reference sink: N unit, 2.5 uA
@@ -371,14 +374,14 @@ XMFRZ vcpf wub vcpr VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * the mirror's XRL would otherwise move the copy (which reads c at IBS_N), the replica, VCASP and
 * ruc
 XMFRB vcpf wu VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ---- Down anti-windup. While OUT is below rfd (~0.32 V), as on the Up side: node c (IBS_P) is held
+* ---- Down anti-windup. While OUT is below rfd (~0.27 V), as on the Up side: node c (IBS_P) is held
 * at rdc, the Down replica's c, by sourcing into c, and node A (IIN_DN) at sad, an M3 replica's
 * level, by sinking from A. The c hold is a single-pole loop at c (the Down c sits behind the
 * mirror's 12.3 kOhm XRS, a pole near 2.6 MHz, so its OTA has a diode output, no capacitor).
 * Everything but the detector is off inside the window.
-* detector reference: one P unit (2.5 uA) through a high-res poly resistor to VSS: rfd ~ 0.32 V at
-* tt (80 mV outside the window edge)
-XRDD rfd VSS VSS sky130_fd_pr__res_high_po w=0.69 l=268
+* detector reference: one P unit (2.5 uA) through a high-res poly resistor to VSS: rfd ~ 0.27 V at
+* tt (~0.31 V at slow_hot, clear of the window bench's edge pulses)
+XRDD rfd VSS VSS sky130_fd_pr__res_high_po w=0.69 l=226
 * detector reference source: P unit, 2.5 uA
 XMPDD rfd VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * detector tail: 2 P units, 5 uA

@@ -8,7 +8,8 @@
 *   OUT                 to the loop filter, window 0.4 V to VDD - 0.4 V
 * Leaf cells are defined in their own files; cp_core in cells/cp_core.sp.
 .subckt cp_top VDD VSS IREF UP DN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUT
-* bias generator: cascode biases, Down reference source, cascode replicas, level-shifter currents
+* bias generator: cascode biases, Down reference source, cascode replicas, level-shifter currents,
+* and the anti-windup, which reads OUT and node A of the Up mirror (iin_up)
 XBIAS VDD VSS IREF vbn vcn vbp vcp iin_dn vcasn vcasp ibs_n ibs_p iin_up OUT cp_bias
 * trim DAC: sinks the Up reference, 0.92 + code/200 of 10 uA
 XTRIM VDD VSS vbn vcn TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 iin_up cp_trim
