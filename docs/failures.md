@@ -125,3 +125,80 @@ block deck outside the project) and whether it was on the schematic. All of them
 - Cause: the bench's sweep began at 10 Hz, above the follower's dominant pole (about 5 Hz at that
   point), and the guard took the low-frequency phase for a sign error.
 - Fix: the sweep begins at 0.01 Hz, where every loop's phase is near 0 deg; the guard is kept.
+
+## F10. Each mirror's local loop wound up with OUT at a rail (review B1, L4)
+
+- Seen: recovery bench (benches/recovery.sp: each mirror switched onto OUT, OUT held 0.05 V from
+  its rail for 5 us by a bench source, then back to VDD/2 in 10 ns and at 1 V/us), first cut,
+  schematic. Peak output current against Icp, runs up_fast, up_slow, dn_fast, dn_slow: 6.85, 3.98,
+  9.44, 4.72 at tt; 8.45, 5.56, 4.99, 4.02 at slow_cold; 4.94, 2.88, 5.36, 3.55 at slow_hot; 3.37,
+  3.30, 13.24, 5.41 at fast_hot. Settling after OUT is back inside the window: 0.49 to 1.13 us at
+  tt, up to 3.13 us (up_fast, fast_hot).
+- Cause: with the output stack out of headroom, node A, the loop's 5 pF integrator, winds to its
+  rail (Up A at 0.014 V, Down A at 1.79 V, tt); d follows PU, the shifter drives c about 0.11 V
+  past its level and M2 starves; on the Up side the copy of M2 starves too and the start-up
+  detector pulls on c and VCASP. On return M3 is fully on, d follows PU, the shifter lets go of c,
+  which slews at IBS/Cc past its level while A climbs back 0.8 V: the current bursts. A clamp on c
+  alone does not help (the recovery deck at tt with an ideal clamp 5 or 20 mV above c's level added:
+  4.4 to 9.3 x Icp): any offset of c integrates on A for the 5 us. Node A must be held, and
+  current into A changes the M2:M4 ratio unless nothing flows inside the window.
+- Attempt 1: a comparator on OUT a side enables, beyond ~0.32 V from the rail, a hold amplifier
+  that compares A with its own value sampled on entry and sinks (Up) or sources (Down) current at
+  c; the Up copy path frozen meanwhile. Failed (recovery, tt: Up 13.6 and 7.9 x Icp): the bench
+  starts at its operating point with OUT at the rail, as a supply ramp with the filter at a rail
+  would, and there the sample and the frozen copy hold no defined value.
+- Attempt 2: A's reference from an M3 replica (1/4 size, same current density) under a resistor
+  target for d, in place of the sample. tt: 1.30, 1.05, 1.03, 1.03 x Icp, settled within 0.90 us.
+  slow_cold Up 7.85 and 4.23 (the Up shifter, at 60 uA of servo current, drives more than the
+  hold sink's 400 uA into c); fast_hot Up 1.91 and 1.89 (the hold current's drop on the mirror's
+  XRL lowers IBS_N, which the Up copy reads: copy, replica and VCASP moved for microseconds);
+  slow_hot up_fast 1.63; the Down hold, through c, oscillated during the hold at slow_hot (below).
+- Attempt 3: in windup the Up replica's feed gate is switched from the copy to VBN; the Up hold
+  amplifier's current also sources into A where the c sink falls short; the Up detector lets go at
+  ~VDD - 0.20 V (hysteresis); the Down hold sinks from A instead of sourcing into c, because the
+  Down c sits behind the mirror's 12.3 kOhm XRS and ~5 pF (a pole near 2.6 MHz) and the hold
+  through it oscillated (slow_hot: A between 0.07 and 0.96 V, about a 1 us period). Peaks (up_fast,
+  up_slow, dn_fast, dn_slow): 1.28, 1.05, 1.56, 1.03 at tt; 2.46, 1.42, 2.02, 1.06 at slow_cold;
+  1.48, 1.05, 1.61, 1.04 at slow_hot; 1.25, 1.13, 1.40, 1.04 at fast_hot; settling within 0.55 us.
+  Left over: the Down c sagged ~0.11 V in the hold and overshot on a fast return; at slow_cold the
+  Up amplifier saturated (A held ~160 mV low); at fast_hot the Up hold, whose gain through c goes as
+  1/gm of a shifter at 1.2 uA, oscillated during the hold (0 to 15 uA). Dropped on the way: a 20 uA
+  Up tail (fast_hot Up 2.15), 1 to 5 pF on the Down amplifier's output (still oscillating).
+- Fix (cells/cp_bias.sp): each side holds its two nodes with two loops, each with one dominant
+  pole. Node c: an OTA compares c (at the IBS_N or IBS_P pin) with its replica's c (ruc, fixed in
+  windup by the VBN switch; rdc) and sinks (Up; ~2 pF on the sink's gate, c's own pole is high
+  while the shifter conducts hard) or sources (Down; diode output, c's XRS pole dominant) at c.
+  Node A: an OTA compares A with an M3 replica's level (sau, sad) and sources into (Up, x3, up to
+  30 uA) or sinks from (Down, x2) A what M2 lacks. The Up detector runs at 10 uA (tail) and 5 uA
+  (load) so that it lets go ~4 ns after OUT passes ~VDD - 0.20 V; a wide pull-off empties the c
+  hold's 2 pF. The detectors engage ~0.27 V from the rail at tt: set first at ~0.32 V, the
+  resistor corner put them at ~0.37 V at slow_hot, inside the window bench's edge pulses (which
+  reach 33 mV outside the window), and the window bench failed there (mismatch 2.89%, flatness
+  3.83%, slow_hot). Figures (recovery bench, schematic), peak x Icp and settling in us, up_fast,
+  up_slow, dn_fast, dn_slow:
+
+  | corner | peak | settling |
+  |---|---|---|
+  | tt | 1.157, 1.134, 1.197, 1.044 | 0.45, 0.15, 0.47, 0.22 |
+  | slow_cold | 1.132, 1.183, 1.212, 1.071 | 0.30, 0.07, 0.43, 0.23 |
+  | slow_hot | 1.372, 1.152, 1.209, 1.051 | 0.56, 0.22, 0.52, 0.41 |
+  | fast_hot | 1.113, 1.061, 1.143, 1.030 | 0.42, 0.59, 0.54, 0.25 |
+
+  Plot: docs/recovery_tt.png (tt, first cut and this fix; the spikes at 5.0 us are the 10 ns edge
+  driving OUT's own capacitance, inside the 20 ns before the peak is read).
+  Inside the window everything but the two detectors (12.5 and 7.5 uA) and the two M3 replicas
+  (5 uA each) is off. Against the cell without anti-windup, same benches and corners: pump Iup and
+  Idn within 3 nA; window mismatch figures within 0.043% (fast_hot), flatness within 0.007%, and
+  each point's current within 8.5 nA (tt; the largest at the window edges); net and staggered
+  charge within 0.02 fC; loop margins within 0.4 deg (pm_dn 55.90 against 56.15 deg at slow_cold,
+  pm_up 56.64 against 56.78 at fast_hot), node_d unchanged; start-up 4.69 us worst as before (tt
+  now 4.69 for 3.89, fast_hot 4.69 for 2.69: with the filter at the final VDD/2 the Up detector
+  sees OUT near VDD during the ramp and the holds act while the biases come up); supply power
+  421.9 uW at tt (366.5 before: the detectors and the M3 replicas).
+- Left (signoff/pending, bohem:spec:recovery): up_fast at slow_hot, 1.372 x Icp: on a 10 ns
+  return d falls with PU within ~2 ns, before the detector lets go, and the c hold keeps sinking
+  meanwhile. A release that does not wait for OUT to cross the detector's level (for instance one
+  keyed to the shifter's current collapsing) is the next step. Tried on up_fast at slow_hot
+  (recovery deck, detectors then at ~0.32 V) without help: a faster detector (20 uA tail: 1.374),
+  a smaller or a Miller c-hold capacitor (1.370, 1.621), an earlier release level (~VDD - 0.12 V:
+  1.379, and up_slow 1.203 at tt).

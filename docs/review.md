@@ -27,3 +27,10 @@ bench of signoff/bohem.toml; all runs so far are on the schematic.
 |---|---|---|---|
 | S1 | The level shifters cannot hold M4's drain at 0.15 to 0.2 V over the corners: VDS(M4) = VGS(M4) - VGS(shifter) with devices of opposite type | held: both mirrors with cp_bias, operating point at nine process, supply and temperature points, showed node d at 0.05 to 0.34 V from its rail and current errors of 1.4 to 5.9% (docs/failures.md F5). Now a servo a side in cp_bias sets the shifter current from a replica toward a resistor-made target, the Down shifter carries a series poly resistor so that its current range stays narrow, and the loop bench prints node d in every mirror case against the project row node_d (0.15 to 0.2 V) | fixed at the four locked corners (about 2 mV of margin at slow_hot and fast_hot); sf and fs wait for the crossings |
 | S2 | The start-up row passes a pump that starts into a wrong, steady current | benches/startup.sp prints final_err_pct, the larger error of the last Iup and Idn against 20 uA, and bohem.post fails unless OUT is inside the window on the last pulses; project row startup_final (5%); tests/test_measure.py::test_startup_settle_wrong_steady_state_passes_settle_only and tests/test_bench.py::test_post_startup_known | fixed |
+
+## Review of the built pump
+
+| id | finding | answered by | state |
+|---|---|---|---|
+| B1 | Each mirror's local loop winds up at a rail | bench `recovery` (benches/recovery.sp, bohem.post recovery; tests/test_recovery.py) at every corner, both mirrors, 10 ns and 1 V/us returns; project rows recovery (peak at most 1.25 x Icp) and recovery_settle (within 2% 1 us after OUT is back inside the window); anti-windup in cp_bias (docs/failures.md F10): peak 1.03 to 1.21 x Icp in 15 of the 16 runs, up_fast at slow_hot 1.372; settling 0.07 to 0.59 us in all 16 | partly: settling met at the four corners, peak open for one run (signoff/pending) |
+| L4 | A clamp on A or on d cannot meet the recovery budget | no clamp on d; A and c are held only while a comparator on OUT sees OUT beyond ~0.27 V of a rail, so nothing flows into A or c inside the window (pump bench currents within 3 nA of the cell without anti-windup, four corners). Each side holds c at its replica's c (ruc, rdc) through the IBS pin and A at an M3 replica's level through current into or out of A, each with a loop of one dominant pole; all of it in cp_bias, nothing added inside cp_core | partly, as B1 |
