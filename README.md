@@ -20,12 +20,13 @@ class-AB follower holds the dummy node at V(OUT); a 5-bit DAC on the Up referenc
                   '-- vbn,vcn,vbp,vcp --> cp_follower                                     v
  UP, DN ----------------------------------------------------------------------> cp_switch --> OUT -> loop filter
                     cp_follower holds X, the dummy branches' node (5 pF MIM), at V(OUT)
+ cp_bias also reads OUT (anti-windup detectors) and IIN_UP (node A of the Up mirror; IIN_DN is its own)
  core (to be drawn) = cp_mirror_up + cp_mirror_dn + cp_switch = cp_core;  macro = cp_top
 ```
 
 | block | file | what |
 |---|---|---|
-| cp_bias | cells/cp_bias.sp | wide-swing cascode bias from IREF; Down reference source; M1 cascode biases from replicas of each mirror's sampling node; level-shifter currents set by a servo a side that holds the replica's sampling node at a target |
+| cp_bias | cells/cp_bias.sp | wide-swing cascode bias from IREF; Down reference source; M1 cascode biases from replicas of each mirror's sampling node; level-shifter currents set by a servo a side that holds the replica's sampling node at a target; anti-windup: while OUT is beyond ~0.27 V of a rail, holds a side keep that mirror's node c at its replica's c and node A at an M3 replica's level (off inside the window) |
 | cp_mirror_up | cells/cp_mirror_up.sp | pfet_01v8_lvt enhanced high-swing super-Wilson mirror, K = 2, sources 20 uA |
 | cp_mirror_dn | cells/cp_mirror_dn.sp | nfet_01v8 enhanced high-swing super-Wilson mirror, K = 2, sinks 20 uA |
 | cp_switch | cells/cp_switch.sp | current steering to OUT or to X, with make-before-break local drivers |
@@ -81,8 +82,17 @@ The project's own rows (signoff/bohem.toml):
 | pm_srv: the level-shifter servos | at least 50 deg | 73.9 deg | fast_hot | schematic | met |
 | node_d: M4's drain from its rail | 0.15 to 0.2 V | 0.198 V (0.152 V at fast_hot) | slow_hot | schematic | met |
 
+The recovery rows were added after that run; their figures come from `signoff sim signoff/bohem.toml
+recovery --corner NAME` at each of the four corners (schematic, 2026-12-25; docs/failures.md F10):
+
+| row | limit | worst figure | where | source | state |
+|---|---|---|---|---|---|
+| recovery: peak after OUT returns from a rail, 10 ns and 1 V/us returns | at most 1.25 x Icp | 1.372 (next 1.212) | slow_hot, up_fast (slow_cold, dn_fast) | schematic | open: on signoff/pending |
+| recovery_settle: within 2% after OUT is back inside the window | at most 1 us | 0.59 us | fast_hot, up_slow | schematic | met |
+
 The run's verdict is SIGNOFF OPEN: the two model rows, which have no bench yet, are the items that
-fail, and both are on signoff/pending with their reason.
+fail, and both are on signoff/pending with their reason. The recovery row, added since, is on
+signoff/pending too.
 
 ## On a fresh machine
 
@@ -102,7 +112,7 @@ $PDK_ROOT, and Python 3 with the packages of requirements.txt (`make deps`).
 
 - cells/: one block a file, hand-written SPICE; every device with ad/as/pd/ps and the reason for
   its size; wire-load estimates at the end of each cell until it is drawn.
-- benches/: plain ngspice decks (pump, charge, power, startup, dac), the shared sources
+- benches/: plain ngspice decks (pump, charge, power, startup, dac, recovery), the shared sources
   (fixture.sp) and loop-filter load (loopfilter.sp).
 - bohem/: Python measurement (measure.py), the pulse benches (bench.py), the commands
   `python3 -m bohem.window`, `bohem.trim` (production trim), `bohem.loopgain` (Tian's method), and
