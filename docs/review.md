@@ -39,3 +39,5 @@ bench of signoff/bohem.toml; all runs so far are on the schematic.
 | B2 | The Up mirror's top edge has the least headroom | PMOS switch pair at w=10 and M3 at w=300 l=1.5 (docs/failures.md F13). Window bench, schematic: flatness at most 0.85% and mismatch within -1.10 to +1.30% at the four corners; at the crossings (a configuration outside signoff/) flatness at most 1.20% (sf, was 2.04%) and mismatch within -1.17 to +1.22%, except ss -20 C 1.62 V with passives low: +2.25% (was +1.75%), an offset the trim code takes at 27 C and loses at -20 C, 1.62 V, where the Up servo sits at its largest current | top edge answered on the schematic; the ss -20 C 1.62 V passives-low crossing open: the Up shifter's current range (0.08 uA at fs, over 60 uA at sf) needs a series resistor as the Down side has (a device in the core) |
 | B3 | A ring rides on every edge | found to be the follower's edge transient carried onto OUT by its OUT-side input gates, not a mirror loop (F12); the input pairs at a quarter of the gate area. Pump bench at tt: from 1 ns after the edge within 0.31% (UP) and 0.40% (DN) of the settled current, was 1.49% and 1.61% | answered on the schematic; the settle figures on an extracted core wait for the layout |
 | B4 | Loop margins leave nothing for extraction | Up compensation ~7.3 pF, Down ~6.6 pF, follower Miller caps ~1.5 pF. Loop bench, schematic: pm_up at least 60.5 deg (fast_hot), pm_dn 61.0 (slow_cold), pm_fol 61.6 (fast_hot), pm_srv 75.5 (fast_hot), every case of the four corners | answered on the schematic at the locked corners; the extracted core waits for the layout; at the crossing fs pm_up is 22.6 deg (B2's Up shifter range) |
+| B1 | Each mirror's local loop winds up at a rail | bench `recovery` (benches/recovery.sp, bohem.post recovery; tests/test_recovery.py) at every corner, both mirrors, 10 ns and 1 V/us returns; project rows recovery (peak at most 1.25 x Icp) and recovery_settle (within 2% 1 us after OUT is back inside the window); anti-windup in cp_bias (docs/failures.md F14): peak 1.03 to 1.21 x Icp in 15 of the 16 runs, up_fast at slow_hot 1.372; settling 0.07 to 0.59 us in all 16 | partly: settling met at the four corners, peak open for one run (signoff/pending) |
+| L4 | A clamp on A or on d cannot meet the recovery budget | no clamp on d; A and c are held only while a comparator on OUT sees OUT beyond ~0.27 V of a rail, so nothing flows into A or c inside the window (pump bench currents within 3 nA of the cell without anti-windup, four corners). Each side holds c at its replica's c (ruc, rdc) through the IBS pin and A at an M3 replica's level through current into or out of A, each with a loop of one dominant pole; all of it in cp_bias, nothing added inside cp_core | partly, as B1 |
