@@ -296,11 +296,12 @@ XMDU2L wu VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 
 XMDUIN wub wu VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * inverter pull-up
 XMDUIP wub wu VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* node A's level: an M3 replica (1/4, same current density) under a d target, VDD - 5 uA x
+* node A's level: an M3 replica (1/4 of cp_mirror_up's XM3, w=300 l=1.5, at the same current
+* density) under a d target, VDD - 5 uA x
 * ~34.5 kOhm (the servo target's resistor at half length and twice the current)
 XRAU VDD tau VSS sky130_fd_pr__res_high_po w=0.69 l=72.5
 * M3 replica, diode: sau ~ node A of the Up mirror at mid-rail
-XMRAU sau sau tau VDD sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMRAU sau sau tau VDD sky130_fd_pr__pfet_01v8_lvt w=75 l=1.5 ad=21.75 as=21.75 pd=150.58 ps=150.58
 * its sink cascode
 XMRAUC sau VCN rau0 VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * its sink: 2 N units, 5 uA
