@@ -153,7 +153,8 @@ XMRU1 VCASP VCASP rud VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 p
 * Up replica M2
 XMRU2 rud ruc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=3 ad=29.0 as=29.0 pd=200.58 ps=200.58
 * Up replica level shifter
-XMRULS VDD rud ruc ruc sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 ad=58.0 as=58.0 pd=400.58 ps=400.58
+XMRULS VDD rud rus rus sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 ad=116.0 as=116.0 pd=800.58 ps=800.58
+XRRUS ruc rus VDD sky130_fd_pr__res_high_po w=0.69 l=16
 * Up replica shifter current: twin of XMNB, 2 x the vbsn diode current
 XMNRS nrs0 vbsn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * its cascode

@@ -37,7 +37,8 @@ XM1 IIN VCAS b VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58
 * at tt (ramp x junction), which the trim takes
 XM3 OUT IIN d VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=1.5 ad=87.0 as=87.0 pd=600.58 ps=600.58
 * level shifter, nfet_01v8_lvt follower (gate d, source c, body tied to c: needs an isolated p-well in deep n-well when drawn): its current (IBS) is set by the cp_bias servo so that VSD(M4) = VSG(M4) - VGS ~0.17 V at tt
-XMLS VDD d c c sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 ad=58.0 as=58.0 pd=400.58 ps=400.58
+XMLS VDD d s s sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 ad=116.0 as=116.0 pd=800.58 ps=800.58
+XRS c s VDD sky130_fd_pr__res_high_po w=0.69 l=16
 * series poly link from the IBS pin to node c (~0.1 kOhm, ~0.7 mV at 6.9 uA): keeps c an
 * internal net; in series with a current source it has no effect on the loop
 XRL IBS c sky130_fd_pr__res_generic_po w=1 l=2

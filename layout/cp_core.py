@@ -26,7 +26,8 @@ import klayout.db as db
 UP = dict(m24=dict(w=100, l=3, nfr=4),      # M2, M4A, M4B pfet_01v8_lvt (300 um2 each)
           m1=dict(w=40, l=2, nf=4),          # cascode pfet_01v8_lvt
           m3=dict(w=300, l=1.5, nf=24),      # output pfet_01v8_lvt
-          ls=dict(w=200, l=0.5, nf=16),      # shifter nfet_01v8_lvt, isolated p-well on c
+          ls=dict(w=400, l=0.5, nf=32),      # shifter nfet_01v8_lvt, isolated p-well on s
+          rs=dict(w=0.69, l=16),             # XRS res_high_po, node c to the shifter's source s
           rl=dict(w=1, l=2),                 # XRL res_generic_po
           cc=dict(w=60, l=60))               # XCC cap_mim_m3_1, node A to VDD
 DN = dict(m24=dict(w=40, l=5, nfr=2),       # M2, M4A, M4B nfet_01v8 (200 um2 each)
@@ -404,7 +405,7 @@ def build():
                              "dnb", "dnt", "gnmain", "gntwin"],
                  ["gpmain", "gptwin", "UP", "VSS", "upb", "upt", "DN", "dnb", "dnt"], gap=1.5)
     wu3 = max(u["m1"]["w"] / u["m1"]["nf"], u["m3"]["w"] / u["m3"]["nf"], u["ls"]["w"] / u["ls"]["nf"])
-    u3 = new_row("u3", wu3, ["VDD", "c_up", "d_up", "b_up", "IIN_UP", "pu", "IBS_N"],
+    u3 = new_row("u3", wu3, ["VDD", "c_up", "s_up", "d_up", "b_up", "IIN_UP", "pu", "IBS_N"],
                  ["d_up", "VCASP", "IIN_UP"], gap=3.0)
     wum = u["m24"]["w"] / (2 * u["m24"]["nfr"])
     um1 = new_row("um1", wum, ["VDD", "d_up", "b_up"], ["c_up"])
@@ -453,11 +454,12 @@ def build():
     dnw0 = x
     ls = u["ls"]
     x0 = dnw0 + 2.0
-    xa, xb = u3.mos(x0, "n", ls["w"] / ls["nf"], ls["l"], ["VDD", "c_up"] * (ls["nf"] // 2) + ["VDD"],
-                    ["d_up"] * ls["nf"], tap=("R", "c_up"), lvt=True)
+    xa, xb = u3.mos(x0, "n", ls["w"] / ls["nf"], ls["l"], ["VDD", "s_up"] * (ls["nf"] // 2) + ["VDD"],
+                    ["d_up"] * ls["nf"], tap=("R", "s_up"), lvt=True)
     dnw = (dnw0, u3.y0 - 2.6, xb + 2.0, u3.y0 + ls["w"] / ls["nf"] + 2.0)
     rect("dnwell", *dnw)
     x = dnw[2] + 1.2
+    x = u3.res(x, u3.y0 + wu3 / 2, "high", u["rs"]["w"], u["rs"]["l"], ["c_up", "s_up"])[1] + 1.0
     m = u["m1"]
     x = u3.mos(x, "p", m["w"] / m["nf"], m["l"], ["b_up", "IIN_UP"] * (m["nf"] // 2) + ["b_up"],
                ["VCASP"] * m["nf"], tap=("R", "VDD"), lvt=True)[1] + 1.2
