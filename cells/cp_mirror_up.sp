@@ -12,10 +12,15 @@
 * ~VDD - 0.18 V).
 * Loop: more current sunk from IIN than M2 gives pulls node A down, XM3 conducts more, node d
 * and (through the shifter) node c fall until M2 carries IIN; M4 = 2 x M2 carries 2 x IIN.
-* Currents from the rails: 20 uA at OUT, 10 uA at IIN, the servo-set IBS (6.9 uA at tt; 60 at
-* slow_cold, 4.7 at slow_hot, 1.2 at fast_hot, op with cp_bias); nothing else. Off the locked
-* corners the shifter's need spans more than the servo reaches: 0.08 uA at fs (pm_up 22.6 deg there)
-* and above the servo's ~60 uA at sf (node d 0.25 V from VDD), op and loop bench with cp_bias.
+* Currents from the rails: 20 uA at OUT, 10 uA at IIN, the servo-set IBS (op with cp_bias at VDD/2,
+* schematic: 4.9 uA at tt, 9.9 at slow_cold, 4.0 at slow_hot, 1.7 at fast_hot; 18.9 at sf, 17.6 at
+* ss/-20 C/1.62 V passives low, 13.1 at ss/-20 C/1.98 V, 1.0 and 0.57 at ff/85 C 1.62 V and 1.98 V
+* passives high, 0.14 at fs); nothing else.
+* Level shift: node c sits VSG(M4) - VSD(M4) under d, 0.17 to 0.58 V over the corners, and the
+* shifter makes it as VGS(XMLS) + IBS x R(XRS). At fs (fast pfet, slow nfet) that drop is 0.25 V,
+* under what the nfet_01v8_lvt follower needs at any usable current (VGS 0.28 V at 0.3 uA, w=400),
+* so the shifter there runs at 0.14 uA, the node-c pole falls under the loop's unity gain and pm_up
+* is 33 deg (loop bench, extracted core): the series resistor narrows the top of the range only.
 * Simulated: schematic only, tt/27 C/1.8 V with ideal bench sources and with cp_bias
 * (Iout vs OUT, node voltages, loop gain by Tian's method); in the whole macro, the project benches
 * loop, window, startup at the four sign-off corners and pump, dac, power at tt, with this file.
@@ -36,8 +41,14 @@ XM1 IIN VCAS b VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58
 * mid-rail value, against -0.93% and -2.02%. Its drain junction loads PU: Up pulse current -0.3%
 * at tt (ramp x junction), which the trim takes
 XM3 OUT IIN d VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=1.5 ad=87.0 as=87.0 pd=600.58 ps=600.58
-* level shifter, nfet_01v8_lvt follower (gate d, source c, body tied to c: needs an isolated p-well in deep n-well when drawn): its current (IBS) is set by the cp_bias servo so that VSD(M4) = VSG(M4) - VGS ~0.17 V at tt
+* level shifter, nfet_01v8_lvt follower (gate d, source s, body on s: its own isolated p-well in
+* deep n-well), wide (W/L 800) for the most current where the drop is smallest (fast_hot 1.7 uA,
+* w=200 alone gave 1.2); l=0.5, since l=0.15 needs a higher VGS at slow nfet corners (fs)
 XMLS VDD d s s sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 ad=116.0 as=116.0 pd=800.58 ps=800.58
+* shifter series resistor, high-res poly, ~7.9 kOhm at tt (l=16, ~0.4 kOhm of it the ends), from
+* node c to the shifter's source s; body VDD (drawn over the mirror's n-well). Its I*R takes the
+* part of the drop that grows with the corners, so the servo's current at sf is 18.9 uA, not more
+* than 60 (w=200 l=0.5 alone); it adds ~7.9 kOhm to node c's ~1/gm, which costs pm_up ~10 deg at tt
 XRS c s VDD sky130_fd_pr__res_high_po w=0.69 l=16
 * series poly link from the IBS pin to node c (~0.1 kOhm, ~0.7 mV at 6.9 uA): keeps c an
 * internal net; in series with a current source it has no effect on the loop

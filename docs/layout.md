@@ -33,8 +33,9 @@ renderer and the kit's layer colours (layout/plot.py).
    the switch twins at the right next to the PU and PN trunks: XMPM beside XMPD and XMNM beside
    XMND, each pair drawn alike in the same orientation, OUT and X on adjacent bus levels to trunks
    side by side, both leaving at the right edge.
-4. Up mirror: a row with XRL, the shifter (nfet_01v8_lvt, 16 fingers of 12.5 um) in an isolated
-   p-well on node c (deep n-well 64/18 under it, the n-well around it tied to VDD, p-tap on c), M1
+4. Up mirror: a row with XRL, the shifter (nfet_01v8_lvt, 32 fingers of 12.5 um) in an isolated
+   p-well on its source s (deep n-well 64/18 under it, the n-well around it tied to VDD, p-tap on s),
+   XRS (res_high_po 0.69 x 16, drawn straight over the n-well, from node c to s), M1
    and M3 (fingers of 10 and 12.5 um); then two common-centroid rows of M2, M4A and M4B
    (pfet_01v8_lvt, l = 3, fingers of 12.5 um). The n-well at VDD covers the Up mirror and the
    PMOS band. Its 5 pF MIM lies over these rows, bottom plate on the VDD rail, top plate IIN_UP.
@@ -61,28 +62,28 @@ cp_trim), OUT and X at the right edge.
 
 ## Sign-off (signoff/cp_core.toml)
 
-Whole `signoff run signoff/cp_core.toml` at commit a36c858: SIGNOFF PASS (lock, drc, lvs, pex,
+Whole `signoff run signoff/cp_core.toml` at commit COMMIT: SIGNOFF PASS (lock, drc, lvs, pex,
 spec, faults).
 
 - DRC: zero errors in Magic's full rules and in the kit's KLayout deck (sky130A_mr.drc, front and
   back end, off-grid).
 - LVS: netgen matches the extracted core to cells/cp_core.sp and its three children (the cells
   lost their wire-load estimates once drawn).
-- Area: 76.5 x 149.8 um, 11,451 um2 (cp_core.area_um2).
+- Area: 144.8 x 155.3 um, 22,478 um2 (cp_core.area_um2); the Up shifter row (XRL, the 32-finger
+  shifter in its deep n-well, XRS, M1, M3) sets the width.
 - Row core_icp (benches/core.sp, the core alone fed by bench sources at each corner's bias point,
-  UP high then DN high, OUT at VDD/2), extracted core: Iup 20.03 / Idn 20.04 uA at tt, 19.92 /
-  20.03 uA at slow_cold, 20.03 / 20.10 uA at fast_hot; worst error 0.48% (fast_hot) against the
-  row's 5%. The schematic in the same bench (`--schematic`): 20.01 / 20.04, 19.90 / 20.02,
-  20.03 / 20.09 uA.
+  UP high then DN high, OUT at VDD/2), extracted core: Iup 20.03 / Idn 20.04 uA at tt, 20.02 /
+  20.02 uA at slow_cold, 20.02 / 20.09 uA at fast_hot; worst error 0.44% (fast_hot) against the
+  row's 5%.
 - Fault dummy_gate_on_c (tests/faults/dummy_gate_on_c.patch): the matched rows' dummies with
   their gates on node c; LVS refuses it (one more nfet_01v8 and one more pfet_01v8_lvt class, and
   node c unmatched in each mirror).
 - tests/test_layout.py: one centroid for A, M and B in the row order; the drawn matched fingers
   against the device table; every port labelled; the picture script refusing a missing GDS.
-- Extracted wiring capacitance (Magic, C only; cp_core.wiring_fF 1718 fF in all): OUT 20.0 fF,
-  X 19.3 fF, PU 26.6 fF, PN 16.3 fF; Up c 183 fF (most of it the isolated p-well's junction to
-  its deep n-well), d 110 fF, b 53 fF; Down c 75 fF, d 64 fF, b 36 fF, s 31 fF; about 0.23 pF
-  between each MIM's plates beside its 5 pF.
+- Extracted capacitance (Magic, C only; cp_core.wiring_fF 2851 fF in all), summed over the
+  capacitors on each net in build/extracted/cp_core.spice: OUT 55 fF, X 54 fF, PU 65 fF, PN 35 fF;
+  Up c 124 fF, s 152 fF (most of it the isolated p-well's junction to its deep n-well, on s,
+  behind XRS), d 171 fF, b 64 fF; Down c 75 fF, d 67 fF.
 
 ## Resizing
 
@@ -90,6 +91,8 @@ Change the numbers in the table at the top of layout/cp_core.py together with th
 - M3: UP["m3"] (w, l, nf; keep w / nf at 7 um or more), DN["m3"] likewise.
 - PMOS switch twins: w and l of XMPM and XMPD in SW_P (the NMOS twins in SW_N); keep both twins
   equal.
+- Up shifter: UP["ls"] (w, l, nf; the deep n-well follows the row) and UP["rs"] (XRS's w and
+  l); the cp_bias replica XMRULS/XRRUS follows the cell's line.
 - MIMs: UP["cc"] and DN["cc"] (w, l in um; 2 fF/um2).
 - Matched units: "m24" (w, l, nfr, an even finger count per unit and row).
 Then `make layout` and `signoff extract signoff/cp_core.toml cp_core`. Tried once: M3 w = 120,
