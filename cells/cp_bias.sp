@@ -209,7 +209,7 @@ XMSUL1 sua sua VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd
 * Up servo load mirror; suo is the servo output
 XMSUL2 suo sua VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 * Up servo compensation at suo (kit MIM to VDD, ~2 pF): dominant pole of the servo
-XCSU suo VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCSU suo VDD sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 * Up servo output device (loop cut point), wide so the top of the range needs little VSG
 XMSRVN vbsn suo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * shifter line diode cascode (wide-swing: bottom gate tied to this drain, vbsn)
