@@ -20,8 +20,9 @@
 * shifter, Up replica I(M2) (9.2 to 10.8 uA with the trim code) + its shifter, Up copy I(M2)/4, each
 * servo 2.5 tail + 2.5 target + its shifter-line diode; plus 10 uA IIN_DN and the servo-set IBS_P
 * delivered, IBS_N sunk, and IREF's 10 uA. Servo-set shifter currents (each mirror shifter, op at
-* VDD/2, this file): Down 11.6 uA at tt, 3.5 at slow_cold, 8.9 at slow_hot, 23.3 at fast_hot; Up 6.9,
-* 60, 4.7, 1.2 uA. Whole macro at tt: power bench 367 uW (386 uW with a full-size Down replica).
+* VDD/2, this file): Down 11.6 uA at tt, 3.5 at slow_cold, 8.9 at slow_hot, 23.3 at fast_hot; Up 4.9,
+* 9.9, 4.0, 1.7 uA (Up 0.14 to 18.9 uA over the crossings of crossings/crossings.toml: fs the
+* least, sf the most). Whole macro at tt: power bench 364 uW with the extracted core.
 * Matched chain of the Down reference: IREF diode -> NMOS feed -> PMOS diode -> IIN_DN source,
 * each side 4 separate unit instances (200 um2 nfet, 300 um2 pfet_01v8_lvt).
 * Replicas: M2 copy with its own level shifter, and an M1 copy as a diode on top, so that
@@ -44,20 +45,24 @@
 * servo now holds Down d at 0.186 V with pm_dn 56.1 deg (was 0.103 V at the floor).
 * Up servo loads w=64 l=4 (were w=4 l=4): at ff/85 C/1.98 V the old load needed VSG 0.54 V while
 * XMSRVN needs 0.23 V, so XMSUL2 sat in triode (VSD 0.23 V, vdsat 0.25 V) and the Up loop gain was
-* 13 dB (Up d 0.146 V); now 27 dB there (Up d 0.152 V). At ss/-20 C the Up servo has 10 dB (its
-* input XMSUB near triode with XMSRVN at ~29 uA), Up d 0.186 V (target 0.189 V).
+* 13 dB (Up d 0.146 V).
+* Up shifter (cp_mirror_up XMLS, replica XMRULS): nfet_01v8_lvt w=400 l=0.5 in series with a
+* ~7.9 kOhm poly resistor (XRS, XRRUS), so the servo's current spans 1.7 to 9.9 uA over the four
+* sign-off corners and 0.14 (fs) to 18.9 uA (sf) over the crossings, not 0.08 to 79 uA, and XMSRVN
+* stays well inside its range.
 * Up copy path low-passed (XRCF/XCCF, ~0.3 MHz); the Up mirror's XCC is ~7.3 pF: that path had cut
 * pm_up at fast_hot to 40 deg.
 * Up start-up detector (XMPSX/XMNSX/XMSXA/XMSXB): all-off held itself (startup bench failed at tt).
 * Loop cut points for Tian's method: XMSRVN (gate net suo, Up servo) and XMSRVP (gate net sdo,
-* Down servo), both in cp_bias. Loop bench, whole macro, this file: srv_gain_db 33.3 (Up) and 44.5
-* (Down) at tt, 10.0 and 41.4 at slow_cold, 34.4 and 43.4 at slow_hot, 27.4 and 41.5 at fast_hot;
-* pm_srv 81.2 to 82.8 deg at tt, 83.9 to 108.2 at slow_cold, 81.8 and 83.1 at slow_hot, 73.9 to
-* 76.9 at fast_hot. Neither servo sits at a range end at the four sign-off corners; sf and fs were
-* not run with this file.
-* Simulated: schematic only; op at the four sign-off corners, and the project benches loop, window,
-* startup (four corners), pump, dac, power (tt) on this file.
-* Not simulated: mismatch (trim, trim_edges), charge bench, sf/fs corners, layout, noise.
+* Down servo), both in cp_bias. Loop bench, whole macro with the extracted core, this file:
+* srv_gain_db of the two servos 40.0 to 44.5 at tt, 41.4 to 42.7 at slow_cold, 40.0 to 43.4 at
+* slow_hot, 31.3 to 41.5 at fast_hot, and 22.5 (Up) at fs the least over the crossings; pm_srv 81.2
+* to 81.8 deg at tt, 82.9 to 83.9 at slow_cold, 82.1 to 83.1 at slow_hot, 76.9 to 79.9 at fast_hot,
+* 60.0 (Up) at fs the least over the crossings. Neither servo sits at a range end at any of them.
+* Simulated: schematic; op at the four sign-off corners and the six crossings, and the project
+* benches loop, window, startup, pump, charge, dac (four corners), power (tt), loop and window at the
+* crossings, with the extracted core.
+* Not simulated: mismatch (trim, trim_edges), layout of this cell, noise.
 .subckt cp_bias VDD VSS IREF VBN VCN VBP VCP IIN_DN VCASN VCASP IBS_N IBS_P
 * IREF diode unit 1 of 4 (N unit bottom, 50 um2; 4 units = 200 um2 for 0.6% ratio sigma)
 XMND1 nd0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -152,8 +157,10 @@ XMNRC VCASP VCN nr0 VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.5
 XMRU1 VCASP VCASP rud VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * Up replica M2
 XMRU2 rud ruc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=3 ad=29.0 as=29.0 pd=200.58 ps=200.58
-* Up replica level shifter
+* Up replica level shifter: same as cp_mirror_up XMLS (w=400 l=0.5, body on its source rus), at the
+* same current (XMNRS twin of XMNB), so the replica is a one-to-one copy
 XMRULS VDD rud rus rus sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 ad=116.0 as=116.0 pd=800.58 ps=800.58
+* Up replica shifter resistor: same as cp_mirror_up XRS (~7.9 kOhm, body VDD as drawn there)
 XRRUS ruc rus VDD sky130_fd_pr__res_high_po w=0.69 l=16
 * Up replica shifter current: twin of XMNB, 2 x the vbsn diode current
 XMNRS nrs0 vbsn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -208,7 +215,10 @@ XMSUB suo tgtp stn VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 XMSUL1 sua sua VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 * Up servo load mirror; suo is the servo output
 XMSUL2 suo sua VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
-* Up servo compensation at suo (kit MIM to VDD, ~2 pF): dominant pole of the servo
+* Up servo compensation at suo (kit MIM to VDD, ~6 pF): dominant pole of the servo, sized for fs,
+* where the Up shifter and its replica run at ~0.14 uA and the replica's node-c pole is lowest
+* (loop bench, fs, extracted core: pm_srv 45.6 deg with ~2 pF, 51.8 with ~4, 60.0 with ~6, 66.6
+* with ~8; startup 5.09 us at slow_cold and slow_hot with ~6 pF, 4.69 with ~2)
 XCSU suo VDD sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 * Up servo output device (loop cut point), wide so the top of the range needs little VSG
 XMSRVN vbsn suo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58

@@ -20,11 +20,11 @@
 * shifter makes it as VGS(XMLS) + IBS x R(XRS). At fs (fast pfet, slow nfet) that drop is 0.25 V,
 * under what the nfet_01v8_lvt follower needs at any usable current (VGS 0.28 V at 0.3 uA, w=400),
 * so the shifter there runs at 0.14 uA, the node-c pole falls under the loop's unity gain and pm_up
-* is 33 deg (loop bench, extracted core): the series resistor narrows the top of the range only.
-* Simulated: schematic only, tt/27 C/1.8 V with ideal bench sources and with cp_bias
-* (Iout vs OUT, node voltages, loop gain by Tian's method); in the whole macro, the project benches
-* loop, window, startup at the four sign-off corners and pump, dac, power at tt, with this file.
-* Not simulated: mismatch, layout, the full pump with switches.
+* is 44 deg (loop bench at fs, extracted core): the series resistor narrows the top of the range only.
+* Simulated: drawn in cp_core (layout/cp_core.py) and extracted; in the whole macro, the project
+* benches loop, window, pump, startup, charge, dac at the four sign-off corners and power at tt, and
+* loop and window at the six crossings, on the extracted core; op with cp_bias on the schematic.
+* Not simulated: mismatch of this change (trim, trim_edges).
 .subckt cp_mirror_up VDD VSS IIN VCAS IBS OUT
 * M4 unit A of 2, sampler: 300 um2 for ~0.6% M2:M4 sigma; 10 uA, vdsat ~0.12 V at VSD ~0.18 V
 XM4A d c VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=3 ad=29.0 as=29.0 pd=200.58 ps=200.58
@@ -35,7 +35,7 @@ XM2 b c VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=3 ad=29.0 as=29.0 pd=200.58 
 * M1 cascode on M2, gate on VCAS (not a diode: node A gain gm2*gm1*ro1*ro2); l=2 for ro1
 XM1 IIN VCAS b VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * M3 output device (gate = node A): W/L 200 for a low vdsat (the top edge leaves it ~0.19 V at
-* slow_hot, 0.13 V at sf, where the Up servo cannot hold d), l=1.5 for ro3: within a 50 ns pulse the
+* slow_hot), l=1.5 for ro3: within a 50 ns pulse the
 * local loop barely acts, so the output resistance at the edge is M3's own. w=300 l=1.5 against
 * w=100 l=1 (window-lite block deck, slow_hot and sf): Up at VDD - 0.4 V -0.67% and -1.30% of its
 * mid-rail value, against -0.93% and -2.02%. Its drain junction loads PU: Up pulse current -0.3%
@@ -50,12 +50,12 @@ XMLS VDD d s s sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 ad=116.0 as=116.0 pd=800.
 * part of the drop that grows with the corners, so the servo's current at sf is 18.9 uA, not more
 * than 60 (w=200 l=0.5 alone); it adds ~7.9 kOhm to node c's ~1/gm, which costs pm_up ~10 deg at tt
 XRS c s VDD sky130_fd_pr__res_high_po w=0.69 l=16
-* series poly link from the IBS pin to node c (~0.1 kOhm, ~0.7 mV at 6.9 uA): keeps c an
+* series poly link from the IBS pin to node c (~0.1 kOhm, ~0.5 mV at 4.9 uA): keeps c an
 * internal net; in series with a current source it has no effect on the loop
 XRL IBS c sky130_fd_pr__res_generic_po w=1 l=2
 * compensation at node A (kit MIM, ~7.3 pF to VDD, with M3's gate ~10 pF on A in all): dominant
-* pole of the local loop, sized for ~60 deg at fast_hot, where the Up shifter carries only ~1.2 uA
-* and the node-c pole is lowest. Loop bench (schematic): pm_up 82.2 deg at tt (UGF 1.0 MHz), 87.9
-* slow_cold, 80.7 slow_hot, 60.5 fast_hot; 5 pF gave 57.6 at fast_hot
+* pole of the local loop, sized for ~60 deg at fast_hot, where the Up shifter carries ~1.7 uA and
+* node c's pole is lowest of the four corners. Loop bench, extracted core: pm_up 74.7 deg at tt
+* (UGF 1.0 MHz), 77.9 slow_cold, 74.1 slow_hot, 63.3 fast_hot
 XCC IIN VDD sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 .ends cp_mirror_up
