@@ -199,3 +199,51 @@ block deck outside the project) and whether it was on the schematic. All of them
   more than 60 uA at sf (the loop bench stops: the Up servo has no loop gain). The Down side had the
   same spread and was cured with a series resistor in its shifter (F5); the Up side needs the like,
   a device added to the core, not made here.
+
+## F14. The Up shifter's current ran off both ends of the Up servo's range (second review, B2)
+
+- Seen: whole macro, operating point at VDD/2 with UP high (block deck outside the project,
+  schematic core, commit f84aab0): the Up servo's shifter current 1.2 uA (fast_hot) to 60 uA
+  (slow_cold) at the locked corners, and at the crossings of crossings/crossings.toml 0.08 uA (fs),
+  0.34 (ff 85 C 1.98 V passives high), 0.61 (ff 85 C 1.62 V), 59 (sf), 70 (ss -20 C 1.62 V passives
+  low) and 79 uA (ss -20 C 1.98 V). At sf node d sat 0.248 V from VDD, the servo at its top. On the
+  extracted core (commit f84aab0, `signoff sim`): window bench at ss -20 C 1.62 V passives low,
+  mismatch +2.20% (trim code 21); loop bench pm_up 82.0 deg at tt and 60.2 at fast_hot; F13 gives
+  the schematic's fs figures (pm_up 22.6 deg, pm_srv 45.1).
+- Cause: the shift from d to c is VSG(M4) - VSD(M4), 0.17 to 0.58 V over the corners, and the
+  nfet_01v8_lvt follower alone made all of it with its VGS, so its current moved exponentially
+  with the drop and with the n/p skew.
+- Fix: the Down side's cure. The shifter is nfet_01v8_lvt w=400 l=0.5 (was w=200 l=0.5), body on
+  its own source s in the isolated p-well, in series with XRS, res_high_po w=0.69 l=16 (~7.9 kOhm)
+  from node c to s; the cp_bias replica (XMRULS, XRRUS) is the same one-to-one. The resistor's I*R
+  takes the part of the drop that grows, so the top of the range falls; the wider shifter lifts the
+  bottom. The Up servo's compensation XCSU is ~6 pF (was ~2 pF) for its phase margin where the
+  shifter runs at its least.
+- After: operating point as above (schematic core, commit 9524ecd): 1.7 uA (fast_hot) to 9.9 uA
+  (slow_cold) at the locked corners, 4.9 at tt; 0.14 (fs), 0.57, 0.98, 18.9 (sf), 17.6 and 13.1 uA
+  at the crossings; node d within 1.9 mV of its target, 3.2 mV at ff 85 C 1.98 V passives high
+  and 5.8 mV at fs.
+  Loop bench, extracted core, commit 3a647a8 (every case of each corner; pm_up / pm_srv / node d
+  of both mirrors / the servos' srv_gain_db): tt 74.7 deg / 81.2 / 0.171 to 0.172 V / 40.0 dB or
+  more; slow_cold 77.9 / 82.9 / 0.187 / 41.4; slow_hot 74.1 / 82.1 / 0.197 to 0.198 / 40.0;
+  fast_hot 63.3 / 76.9 / 0.153 to 0.159 / 31.3; sf 78.0 / 81.4 / 0.169 to 0.173 / 40.3 (the servo
+  was pinned there before); ss -20 C 1.62 V passives low 77.6 / 81.6 / 0.140 / 39.8; ss -20 C
+  1.98 V 77.9 / 82.2 / 0.164 / 42.3; ff 85 C 1.62 V 58.5 / 79.0 / 0.179 to 0.184 / 28.7; ff 85 C
+  1.98 V passives high 53.8 / 78.5 / 0.203 to 0.209 / 24.7; fs 44.3 / 60.0 / 0.166 to 0.176 /
+  22.5. Window bench,
+  extracted core (commit 9524ecd; ss -20 C 1.62 V passives low and tt again at 3a647a8, the same):
+  mismatch within -0.72 to +1.28% and flatness at most 0.79% at all ten corners; ss -20 C 1.62 V
+  passives low +1.28% (code 19), was +2.20% (code 21) on the same extracted flow. Power bench at
+  tt 364 uW. Startup at most 5.09 us (slow_cold, slow_hot; 4.69 with the ~2 pF servo capacitor).
+  Cost: pm_up at tt 74.7 deg, was 82.0 (node c now sees R + 1/gm); the core is 144.8 x 155.3 um,
+  was 107.1 x 154.8 um (the 32-finger shifter and XRS lengthen the Up shifter row).
+- Left: fs. There the drop VSG(M4) - VSD(M4) is 0.25 V, less than the follower's VGS at any usable
+  current (0.28 V at 0.3 uA for w=400, and l=0.15 is worse at slow nfet), so the shifter runs at
+  0.14 uA whatever the resistor and pm_up is 44.3 deg, under the 50 deg row (32.7 deg with the
+  wider shifter and the ~2 pF servo capacitor; the ~6 pF one lifted it). A resistor can only add to
+  the drop; fs needs a shift that can fall below the follower's VGS (for instance a fixed current
+  sourced into c with the shifter's source sunk apart, a new bias line to the core) or a larger
+  VSG(M4). Node d at ss -20 C 1.62 V passives low (0.140 V) and ff 85 C 1.98 V passives high
+  (0.209 V Down, 0.203 V Up) is held at its target, which there lies outside 0.15 to 0.2 V: the
+  resistor-made target itself (F5). The charge bench's staggered events at slow_cold and slow_hot
+  miss the row stagger_charge as they did on commit f84aab0 (signoff/pending).

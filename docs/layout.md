@@ -62,7 +62,7 @@ cp_trim), OUT and X at the right edge.
 
 ## Sign-off (signoff/cp_core.toml)
 
-Whole `signoff run signoff/cp_core.toml` at commit COMMIT: SIGNOFF PASS (lock, drc, lvs, pex,
+Whole `signoff run signoff/cp_core.toml` at commit 20f09c7: SIGNOFF PASS (lock, drc, lvs, pex,
 spec, faults).
 
 - DRC: zero errors in Magic's full rules and in the kit's KLayout deck (sky130A_mr.drc, front and

@@ -36,6 +36,6 @@ bench of signoff/bohem.toml; all runs so far are on the schematic.
 | L2 | The drawn core's configuration | signoff/bohem.toml: cp_core is a [[cell]] with layout = build/layout/cp_core.gds and schematic = cells/cp_core.sp and its three children, the library lists cp_bias, cp_follower and cp_trim; the command benches list cp_core; bohem.spice.levels adds cells/cp_core.sp only when the netlist holds no cp_core and fails when the configuration draws cp_core and the netlist lacks it (tests/test_spice.py); the run's netlists hold cp_core "extracted by Magic" | answered |
 | L3 | Dummies on the c line fail LVS or sink the loops | layout/cp_core.py: each matched row's dummies have gate, drain and source on their rail, the c bar touches active fingers only (docs/layout.md); LVS matches in `signoff run signoff/cp_core.toml`; the planted layout fault dummy_gate_on_c (dummies' gates on c) is caught by LVS there | answered |
 | B5 | A fresh machine needs a third command | the Makefile's sim, test, signoff and layout targets depend on a stamp that runs `pip install -r requirements.txt` for the interpreter in use; run in a clean clone with a fresh venv lacking numpy and an empty HOME: `make test` installed the packages and passed | answered |
-| B2 | The Up mirror's top edge has the least headroom | PMOS switch pair at w=10 and M3 at w=300 l=1.5 (docs/failures.md F13). Window bench, schematic: flatness at most 0.85% and mismatch within -1.10 to +1.30% at the four corners; at the crossings (a configuration outside signoff/) flatness at most 1.20% (sf, was 2.04%) and mismatch within -1.17 to +1.22%, except ss -20 C 1.62 V with passives low: +2.25% (was +1.75%), an offset the trim code takes at 27 C and loses at -20 C, 1.62 V, where the Up servo sits at its largest current | top edge answered on the schematic; the ss -20 C 1.62 V passives-low crossing open: the Up shifter's current range (0.08 uA at fs, over 60 uA at sf) needs a series resistor as the Down side has (a device in the core) |
+| B2 | The Up mirror's top edge has the least headroom | PMOS switch pair at w=10 and M3 at w=300 l=1.5 (docs/failures.md F13); the Up shifter in series with a ~7.9 kOhm poly resistor, so the Up servo's current spans 0.14 to 18.9 uA over the four corners and six crossings, not 0.08 to 79 uA (F14). Window bench, extracted core: mismatch within -0.72 to +1.28% and flatness at most 0.79% at the four corners and the six crossings (crossings/crossings.toml); ss -20 C 1.62 V passives low +1.28% (was +2.20% on the same flow) | answered on the extracted core, window bench, all ten corners |
 | B3 | A ring rides on every edge | found to be the follower's edge transient carried onto OUT by its OUT-side input gates, not a mirror loop (F12); the input pairs at a quarter of the gate area. Pump bench at tt: from 1 ns after the edge within 0.31% (UP) and 0.40% (DN) of the settled current, was 1.49% and 1.61% | answered on the schematic; the settle figures on an extracted core wait for the layout |
-| B4 | Loop margins leave nothing for extraction | Up compensation ~7.3 pF, Down ~6.6 pF, follower Miller caps ~1.5 pF. Loop bench, schematic: pm_up at least 60.5 deg (fast_hot), pm_dn 61.0 (slow_cold), pm_fol 61.6 (fast_hot), pm_srv 75.5 (fast_hot), every case of the four corners | answered on the schematic at the locked corners; the extracted core waits for the layout; at the crossing fs pm_up is 22.6 deg (B2's Up shifter range) |
+| B4 | Loop margins leave nothing for extraction | Up compensation ~7.3 pF, Down ~6.6 pF, follower Miller caps ~1.5 pF, Up servo ~6 pF. Loop bench, extracted core (F14): pm_up at least 63.3 deg (fast_hot), pm_dn 61.4 (slow_cold), pm_fol 61.5 (fast_hot), pm_srv 76.9 (fast_hot), every case of the four corners; at the crossings pm_up 53.8 deg at ff 85 C 1.98 V passives high, 58.5 at ff 85 C 1.62 V | answered at the locked corners on the extracted core; the crossing fs open: pm_up 44.3 deg, the Up shifter at 0.14 uA there (F14) |
