@@ -17,6 +17,10 @@
 * The last stages of the PMOS pair are skewed (strong pull-down, weak pull-up) so the pair's
 * gates cross low and both switches are on at the crossing; the NMOS pair's last stages are
 * skewed the other way (crossing high). PU and PN never float (make before break).
+* Driver sizes: each stage is 2.5 times the minimum inverter (stage 1 nfet w=1.05, pfet w=2.1), so
+* that the last stages swing the switch gates, which carry about 20 fF of the drawn core's wiring
+* each (extracted), within a fraction of a 1 ns event at ss, -20 C, 1.62 V; the skew ratios of
+* the last stages set the crossing, their absolute width the speed.
 * Where gate drive runs short (PMOS near OUT = 0.4 V, NMOS near VDD - 0.4 V) the switch saturates:
 * PU rides 0.30 V (tt, 1.62 V) to 0.47 V (ss) above OUT at 0.4 V, PN 0.51 V (tt) to 0.60 V (ss)
 * below OUT at VDD - 0.4 V; both mirrors keep ample headroom there.
@@ -29,10 +33,13 @@
 *   input load 5 to 7 fF; drivers draw about 2.8 uW from VDD at one coincident event per 40 ns.
 *   Nominal corners (ss/ff/sf/fs, -20/27/85 C, 1.62/1.8/1.98 V): net charge within -1.04..+0.51 fC,
 *   edge drops at most 34 mV (ss, 85 C, 1.62 V). Mismatch, extracted layout and real mirrors
-*   on PU/PN were not simulated. Those block figures are from the PMOS pair at w=5.
+*   on PU/PN were not simulated. Those block figures are from the PMOS pair at w=5 and drivers of
+*   the minimum size.
 * In the whole macro with the PMOS pair at w=10 (schematic, DC with UP held high, OUT at
 * VDD - 0.4 V): PU - OUT 11 mV at tt, 16 mV at slow_hot (33 mV at w=5), which M3 of cp_mirror_up
-* keeps as headroom at the window's top edge.
+* keeps as headroom at the window's top edge. Charge bench, extracted core, drivers at 2.5 x:
+* net charge -0.89 to 0.64 fC (tt), -0.73 to 1.16 (slow_cold), -0.65 to 0.76 (slow_hot), 0.33 to
+* 1.65 (fast_hot); staggered events within -1.3 to 3.7 fC beyond Icp * dt.
 .subckt cp_switch VDD VSS UP DN PU PN OUT X
 *
 * ---- steering switches ----
@@ -46,38 +53,38 @@ XMNM OUT gnmain PN VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd
 XMND X gntwin PN VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 *
 * ---- UP driver: gptwin follows UP, gpmain is its complement ----
-* UP path a, stage 1 NMOS: minimum inverter, keeps the input load near 5 to 7 fF
-XMNup1 upb UP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* UP path a, stage 1 NMOS: 2.5 x the minimum inverter; input load about 15 fF
+XMNup1 upb UP VSS VSS sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 * UP path a, stage 1 PMOS: twice the NMOS width, threshold near mid-supply
-XMPup1 upb UP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPup1 upb UP VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 * UP path a, stage 2 NMOS -> gptwin: strong pull-down, weak pull-up: falling edges lead, the PMOS pair's gates cross low
-XMNup2 gptwin upb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNup2 gptwin upb VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * UP path a, stage 2 PMOS: the other half of that skew
-XMPup2 gptwin upb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPup2 gptwin upb VDD VDD sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 * UP path b, stage 1 NMOS of a transmission gate held on: l=0.2 sets its delay to path a's stage 1 (tuned on the crossing, tt)
-XMNupt upt VDD UP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNupt upt VDD UP VSS sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 * UP path b, stage 1 PMOS of the transmission gate (gate at VSS), same length
-XMPupt upt VSS UP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPupt upt VSS UP VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.2 ad=0.609 as=0.609 pd=4.78 ps=4.78
 * UP path b, stage 2 NMOS -> gpmain: same skewed inverter as path a's stage 2
-XMNup3 gpmain upt VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNup3 gpmain upt VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * UP path b, stage 2 PMOS: as path a's
-XMPup3 gpmain upt VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPup3 gpmain upt VDD VDD sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 * ---- DN driver: gnmain follows DN, gntwin is its complement ----
-* DN path a, stage 1 NMOS: minimum inverter, keeps the input load near 5 to 7 fF
-XMNdn1 dnb DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* DN path a, stage 1 NMOS: 2.5 x the minimum inverter; input load about 15 fF
+XMNdn1 dnb DN VSS VSS sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 * DN path a, stage 1 PMOS: twice the NMOS width, threshold near mid-supply
-XMPdn1 dnb DN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPdn1 dnb DN VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 * DN path a, stage 2 NMOS -> gnmain: strong pull-up, weak pull-down: rising edges lead, the NMOS pair's gates cross high
-XMNdn2 gnmain dnb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNdn2 gnmain dnb VSS VSS sky130_fd_pr__nfet_01v8 w=1.05 l=0.3 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 * DN path a, stage 2 PMOS: the other half of that skew
-XMPdn2 gnmain dnb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPdn2 gnmain dnb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * DN path b, stage 1 NMOS of a transmission gate held on: l=0.2 sets its delay to path a's stage 1 (tuned on the crossing, tt)
-XMNdnt dnt VDD DN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNdnt dnt VDD DN VSS sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 * DN path b, stage 1 PMOS of the transmission gate (gate at VSS), same length
-XMPdnt dnt VSS DN VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPdnt dnt VSS DN VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.2 ad=0.609 as=0.609 pd=4.78 ps=4.78
 * DN path b, stage 2 NMOS -> gntwin: same skewed inverter as path a's stage 2
-XMNdn3 gntwin dnt VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNdn3 gntwin dnt VSS VSS sky130_fd_pr__nfet_01v8 w=1.05 l=0.3 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 * DN path b, stage 2 PMOS: as path a's
-XMPdn3 gntwin dnt VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPdn3 gntwin dnt VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 *
 .ends cp_switch

@@ -39,24 +39,24 @@ DN = dict(m24=dict(w=40, l=5, nfr=2),       # M2, M4A, M4B nfet_01v8 (200 um2 ea
           cc=dict(w=57, l=57))               # XCC cap_mim_m3_1, node A to VSS
 # switch band: name: (kind, w, l, drain/source nets left to right, gate)
 # kind p = pfet_01v8, pl = pfet_01v8_lvt, n = nfet_01v8
-SW_P = [("MPup1", "p", 0.84, 0.15, ["VDD", "upb"], "UP"),
-        ("MPupt", "p", 0.84, 0.2, ["UP", "upt"], "VSS"),
-        ("MPup2", "p", 0.42, 0.15, ["VDD", "gptwin"], "upb"),
-        ("MPup3", "p", 0.42, 0.15, ["VDD", "gpmain"], "upt"),
-        ("MPdn1", "p", 0.84, 0.15, ["VDD", "dnb"], "DN"),
-        ("MPdnt", "p", 0.84, 0.2, ["DN", "dnt"], "VSS"),
-        ("MPdn2", "p", 2.0, 0.15, ["VDD", "gnmain"], "dnb"),
-        ("MPdn3", "p", 2.0, 0.15, ["VDD", "gntwin"], "dnt"),
+SW_P = [("MPup1", "p", 2.1, 0.15, ["VDD", "upb"], "UP"),
+        ("MPupt", "p", 2.1, 0.2, ["UP", "upt"], "VSS"),
+        ("MPup2", "p", 1.05, 0.15, ["VDD", "gptwin"], "upb"),
+        ("MPup3", "p", 1.05, 0.15, ["VDD", "gpmain"], "upt"),
+        ("MPdn1", "p", 2.1, 0.15, ["VDD", "dnb"], "DN"),
+        ("MPdnt", "p", 2.1, 0.2, ["DN", "dnt"], "VSS"),
+        ("MPdn2", "p", 5, 0.15, ["VDD", "gnmain"], "dnb"),
+        ("MPdn3", "p", 5, 0.15, ["VDD", "gntwin"], "dnt"),
         ("XMPM", "pl", 10.0, 0.35, ["pu", "OUT"], "gpmain"),   # twins: alike, same orientation
         ("XMPD", "pl", 10.0, 0.35, ["pu", "X"], "gptwin")]
-SW_N = [("MNup1", "n", 0.42, 0.15, ["VSS", "upb"], "UP"),
-        ("MNupt", "n", 0.42, 0.2, ["UP", "upt"], "VDD"),
-        ("MNup2", "n", 1.0, 0.15, ["VSS", "gptwin"], "upb"),
-        ("MNup3", "n", 1.0, 0.15, ["VSS", "gpmain"], "upt"),
-        ("MNdn1", "n", 0.42, 0.15, ["VSS", "dnb"], "DN"),
-        ("MNdnt", "n", 0.42, 0.2, ["DN", "dnt"], "VDD"),
-        ("MNdn2", "n", 0.42, 0.3, ["VSS", "gnmain"], "dnb"),
-        ("MNdn3", "n", 0.42, 0.3, ["VSS", "gntwin"], "dnt"),
+SW_N = [("MNup1", "n", 1.05, 0.15, ["VSS", "upb"], "UP"),
+        ("MNupt", "n", 1.05, 0.2, ["UP", "upt"], "VDD"),
+        ("MNup2", "n", 2.5, 0.15, ["VSS", "gptwin"], "upb"),
+        ("MNup3", "n", 2.5, 0.15, ["VSS", "gpmain"], "upt"),
+        ("MNdn1", "n", 1.05, 0.15, ["VSS", "dnb"], "DN"),
+        ("MNdnt", "n", 1.05, 0.2, ["DN", "dnt"], "VDD"),
+        ("MNdn2", "n", 1.05, 0.3, ["VSS", "gnmain"], "dnb"),
+        ("MNdn3", "n", 1.05, 0.3, ["VSS", "gntwin"], "dnt"),
         ("XMNM", "n", 1.5, 0.15, ["pn", "OUT"], "gnmain"),
         ("XMND", "n", 1.5, 0.15, ["pn", "X"], "gntwin")]
 PORTS = "VDD VSS IIN_UP IIN_DN VCASP VCASN IBS_N IBS_P UP DN OUT X".split()

@@ -324,3 +324,22 @@ block deck outside the project) and whether it was on the schematic. All of them
   (0.209 V Down, 0.203 V Up) is held at its target, which there lies outside 0.15 to 0.2 V: the
   resistor-made target itself (F5). The charge bench's staggered events at slow_cold and slow_hot
   miss the row stagger_charge as they did on commit f84aab0 (signoff/pending).
+
+## F16. Staggered events carried 16 fC at slow_cold on the drawn core
+
+- Seen: charge bench on the extracted core (signoff sim, commit 3a647a8 and its merge): at
+  slow_cold stagger_excess_fc 16.0 and 16.8 fC with UP leading DN by 1 and 5 ns (row
+  stagger_charge, -5 to 5 fC) and net charge 4.2 to 10.1 fC on coincident 1 ns events; 5.8 fC
+  staggered at slow_hot. On the schematic the same cells gave under 3 fC.
+- Cause: the twin of the NMOS main switch stayed on through the whole 1 ns event. A copy of the
+  charge deck at slow_cold with the driver nets saved showed gntwin at 1.6 V throughout while
+  gnmain rose: the Down current split between OUT and X, and OUT took about 20 uA of Up current
+  alone for 0.5 ns. The drawn core puts about 20 fF of wiring on each switch gate net (extracted;
+  the schematic's estimate was 2 fF) and 30 fF on the drivers' inner nets; the weak half of each
+  skewed last stage (nfet w=0.42 l=0.3 on the NMOS pair, pfet w=0.42 on the PMOS pair) could not
+  swing that in 1 ns at ss, -20 C, 1.62 V.
+- Fix: every driver device in cp_switch 2.5 times wider (same lengths, same ratios, so the same
+  crossing), in the cell and in the layout script. After (charge bench, extracted core):
+  stagger_excess_fc 0.28 to 1.79 fC and net charge -0.73 to 1.16 fC at slow_cold; stagger -1.28 to
+  3.65 fC and net charge -0.89 to 1.65 fC over tt, slow_hot and fast_hot; pump bench at tt
+  settle_dn 0.98 ns (was 1.74). signoff run signoff/cp_core.toml: DRC and LVS still clean.
