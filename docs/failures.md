@@ -322,8 +322,18 @@ block deck outside the project) and whether it was on the schematic. All of them
   sourced into c with the shifter's source sunk apart, a new bias line to the core) or a larger
   VSG(M4). Node d at ss -20 C 1.62 V passives low (0.140 V) and ff 85 C 1.98 V passives high
   (0.209 V Down, 0.203 V Up) is held at its target, which there lies outside 0.15 to 0.2 V: the
-  resistor-made target itself (F5). The charge bench's staggered events at slow_cold and slow_hot
-  miss the row stagger_charge as they did on commit f84aab0 (signoff/pending).
+  resistor-made target itself (F5). The staggered-event charge that failed at slow_cold and
+  slow_hot on this flow was the switch drivers (F16).
+- Attempts at fs, recorded (loop bench at the crossing fs, `signoff sim crossings/crossings.toml
+  loop --corner fs`, extracted core, each with its layout rebuilt): 1, the series resistor above:
+  pm_up 22.6 to 44.3 deg. 2, the Up compensation at ~10 pF (72 x 72 um): 41.4 to 43.0 deg, UGF
+  0.33 MHz, worse. 3, the Up compensation at ~5 pF (50 x 50 um): 44.3 to 45.3 deg, UGF 0.53 MHz,
+  the same as at ~7.3 pF: the margin there does not follow the dominant pole, so it is set by the
+  node-c pole of the starved shifter (about 4 uS at 0.14 uA against several pF) together with the
+  slow Up servo and copy path, not by node A. The compensation stays at ~7.3 pF. fs stays in
+  signoff/pending with pm_up 44.3 deg; the cure needs the shift to fall below the follower's VGS
+  (a larger VSG(M4), or a shifter whose current does not set the drop), a change to the core's
+  matched devices or its ports.
 
 ## F16. Staggered events carried 16 fC at slow_cold on the drawn core
 
