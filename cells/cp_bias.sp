@@ -44,12 +44,10 @@
 * and sets the shifter current of the replica and, mirrored, of the mirror's IBS. Shifter lines at l=2.
 * Down shifter (cp_mirror_dn XMLSA/XMLSB, replica XMRDLS): short pfet_01v8_lvt (l=0.35) in series
 * with a ~12.3 kOhm poly resistor. The series I*R makes most of the shifter's drop, so the servo's
-* current spans 3.5 to 23 uA over the corners (was 0.27 to 35 uA with w=60 l=1 alone) and node c
-* sees ~(R + 1/gm) at every corner. This replaces the old floor (XMNFL, removed): at ss/-20 C the
-* servo now holds Down d at 0.186 V with pm_dn 56.1 deg (was 0.103 V at the floor).
-* Up servo loads w=64 l=4 (were w=4 l=4): at ff/85 C/1.98 V the old load needed VSG 0.54 V while
-* XMSRVN needs 0.23 V, so XMSUL2 sat in triode (VSD 0.23 V, vdsat 0.25 V) and the Up loop gain was
-* 13 dB (Up d 0.146 V).
+* current spans 3.5 to 23 uA over the corners (a shifter alone would need 0.27 to 35 uA) and node c
+* sees ~(R + 1/gm) at every corner; at ss/-20 C the servo holds Down d at 0.186 V.
+* Up servo loads w=64 l=4: at ff/85 C/1.98 V XMSRVN needs only ~0.23 V of VSG, and a narrow load
+* (w=4, VSG 0.54 V) would put XMSUL2 in triode and the servo's loop gain near 13 dB.
 * Up shifter (cp_mirror_up XMLS, replica XMRULS): nfet_01v8_lvt w=400 l=0.5 in series with a
 * ~7.9 kOhm poly resistor (XRS, XRRUS), so the servo's current spans 1.7 to 9.9 uA over the four
 * sign-off corners and 0.14 (fs) to 18.9 uA (sf) over the crossings, not 0.08 to 79 uA, and XMSRVN
@@ -214,8 +212,8 @@ XMSXA VCASP sxu VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 p
 * start-up pull-down on IBS_N, i.e. the Up mirror's node c (on only while sxu is high)
 XMSXB IBS_N sxu VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ---- Up servo: holds the Up replica's sampling node rud at VDD - 2.5 uA x RTP ----
-* Up target resistor, high-res poly, ~69 kOhm at tt (l=145, was 147 so that slow_hot's target stays
-* under 0.2 V): tgtp ~ VDD - 0.173 V
+* Up target resistor, high-res poly, ~69 kOhm at tt (l=145, so that slow_hot's target, high
+* resistors at 85 C, stays under 0.2 V): tgtp ~ VDD - 0.173 V
 XRTP VDD tgtp VSS sky130_fd_pr__res_high_po w=0.69 l=145
 * Up target sink: N unit, 2.5 uA
 XMNTP ntp0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
