@@ -297,9 +297,12 @@ XMDUIN wub wu VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * inverter pull-up
 XMDUIP wub wu VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * node A's level: an M3 replica (1/4 of cp_mirror_up's XM3, w=300 l=1.5, at the same current
-* density) under a d target, VDD - 5 uA x
-* ~34.5 kOhm (the servo target's resistor at half length and twice the current)
-XRAU VDD tau VSS sky130_fd_pr__res_high_po w=0.69 l=72.5
+* density) under a d target, VDD - 5 uA x ~30.4 kOhm (l=64), ~20 mV above the servo's d target:
+* A is held ~25 mV above its level at mid-rail (sau 1.130 V, A 1.11 to 1.12 V after a return; tt,
+* recovery deck, extracted core). On a fast return d falls ~0.13 V as M3 leaves triode, and M3's
+* gate (~450 um2, most of it to d) pulls A down by ~20 mV; at the d target itself (l=72.5) A landed
+* that much low and the Up current overshot for ~50 ns
+XRAU VDD tau VSS sky130_fd_pr__res_high_po w=0.69 l=64
 * M3 replica, diode: sau ~ node A of the Up mirror at mid-rail
 XMRAU sau sau tau VDD sky130_fd_pr__pfet_01v8_lvt w=75 l=1.5 ad=21.75 as=21.75 pd=150.58 ps=150.58
 * its sink cascode
@@ -340,13 +343,14 @@ XMAUJ auj auj VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 XMAUZ auj wu VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * source into node A
 XMAUK IIN_UP auj VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* c hold: the same OTA (nfet_01v8_lvt pair), c at the IBS_N pin against ruc (the Up replica's c;
-* fixed in windup, see XMFRB), output gcu on the sink's gate; tail 4 N units, 10 uA, only in windup
+* c hold: the same OTA (nfet_01v8_lvt pair), cus against ruc (the Up replica's c; fixed in windup,
+* see XMFRB), output gcu on the sink's gate; tail 4 N units, 10 uA, only in windup. It holds c at
+* ruc + I(sink) x XRCS, see XRCS
 XMACT act0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * its enable switch
 XMACE act wu act0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* input on c (IBS_N)
-XMACA acpa IBS_N act VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* input on cus: c (the IBS_N pin) less the sink current's drop on XRCS
+XMACA acpa cus act VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * input on ruc
 XMACB acpb ruc act VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * reference-side load diode
@@ -364,8 +368,18 @@ XMACMB gcu acnb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 * the c hold's dominant pole, ~2 pF (kit MIM to VSS): a local loop at c, whose own pole is high
 * while the shifter conducts hard
 XCCU gcu VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-* c hold sink on node c (IBS_N): ~150 uA at tt, ~0.5 mA at ss/-20 C
-XMCUS IBS_N gcu VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* the c hold's level above ruc, ~2 kOhm (high-res poly): the hold sits I(sink) x 2 kOhm above ruc.
+* The sink cannot let go before the detector does, ~8 ns after a 10 ns return starts, while d
+* falls with PU within ~2 ns; meanwhile the sink pulls c down by about I(sink) x t / Cc, and t/Cc
+* is ~6 ns / 3 pF, ~2 kOhm, so c starts that much above its level and lands near it. c held
+* 63, 68, 137, 17 mV above ruc at tt, slow_hot, slow_cold, fast_hot (recovery deck, extracted
+* core; the sink then at ~30, ~35, ~65, ~8 uA, estimated as offset / 2 kOhm); with the hold at ruc
+* itself c fell ~90 mV under its level on the return (tt, slow_hot). An offset that follows the
+* sink's current is small where the shifter runs light (fast_hot), where c, once let go, comes down
+* only at IBS/Cc
+XRCS IBS_N cus VSS sky130_fd_pr__res_high_po w=1.41 l=8.6
+* c hold sink on node c (IBS_N, through XRCS)
+XMCUS cus gcu VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * pull-off of the c hold inside the window, wide (w=10) so that it empties gcu's 2 pF in ~2 ns
 * on a fast return
 XMCUP gcu wub VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
