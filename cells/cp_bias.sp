@@ -65,15 +65,17 @@
 * when OUT comes back. A comparator on OUT a side (Up: above ~VDD - 0.27 V, let go at ~VDD - 0.20
 * V; Down: below ~0.27 V) enables, for that mirror, two holds: node c at its replica's c (ruc, rdc)
 * by current at the IBS pin, which moves only the shifter's drop, and node A at an M3 replica's
-* level (sau, sad) by current into or out of A, which stands in for what M2 lacks. Inside the window
+* level (sau, sad) by current into or out of A, which stands in for what M2 lacks. The Up holds sit
+* above those levels by what a fast return takes away before the detector lets go: c by the c
+* hold's own current x 2 kOhm (XRCS), A by ~25 mV (XRAU). Inside the window
 * the holds and their amplifiers carry no current and leak pA into A and c; the detectors (Up 12.5
 * uA, Down 7.5 uA) and the M3 replicas (5 uA each) run always. In windup the Up replica's feed gate
 * is switched from the copy path to VBN (nominal 10 uA), so that the c hold's current, which drops
 * across the mirror's XRL before the IBS_N pin the copy reads, does not move VCASP or ruc.
-* Recovery bench, this file, peak x Icp for up_fast, up_slow, dn_fast, dn_slow: 1.157, 1.134,
-* 1.197, 1.044 at tt; 1.132, 1.183, 1.212, 1.071 at slow_cold; 1.372, 1.152, 1.209, 1.051 at
-* slow_hot; 1.113, 1.061, 1.143, 1.030 at fast_hot; within 2% of the final current 0.07 to 0.59 us
-* after OUT is back inside the window.
+* Recovery bench, this file with the extracted core, peak x Icp for up_fast, up_slow, dn_fast,
+* dn_slow: 1.062, 1.008, 1.200, 1.039 at tt; 1.188, 1.012, 1.219, 1.070 at slow_cold; 1.040, 1.003,
+* 1.212, 1.048 at slow_hot; 1.101, 1.042, 1.144, 1.064 at fast_hot; within 2% of the final current
+* 0.18 to 0.80 us after OUT is back inside the window.
 * Pump bench: Iup and Idn within 3 nA of the cell without anti-windup at the four corners.
 * Simulated: schematic only; op at the four sign-off corners, and the project benches loop, window,
 * startup, pump, charge, recovery (four corners), dac, power (tt) on this file.
@@ -264,10 +266,11 @@ XMPSDC vbsp VCP psd0 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=
 XMPSD psd0 vbsp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * ---- Up anti-windup. While OUT is above rfu (~VDD - 0.27 V), where the Up mirror runs out of
 * compliance, two holds keep the mirror where it will be when OUT comes back: one holds node c
-* (IBS_N) at ruc, the Up replica's c, by sinking the current the shifter drives into c with d near
-* VDD (current at c only moves the shifter's drop, not the M2:M4 ratio); the other holds node A
-* (IIN_UP) at sau, an M3 replica's level, by sourcing into A what M2 then lacks. Everything but the
-* detector is off inside the window.
+* (IBS_N) near ruc, the Up replica's c (above it by the hold's current x XRCS), by sinking the
+* current the shifter drives into c with d near VDD (current at c only moves the shifter's drop,
+* not the M2:M4 ratio); the other holds node A (IIN_UP) at sau, an M3 replica's level (~25 mV
+* above A's, see XRAU), by sourcing into A what M2 then lacks. Everything but the detector is off
+* inside the window.
 * detector reference: one N unit (2.5 uA) through two high-res poly resistors from VDD: rfu ~
 * VDD - 0.27 V at tt entering windup (~0.31 V at slow_hot's resistor corner: clear of the window
 * bench's edge pulses, which reach 33 mV outside the window), ~VDD - 0.20 V leaving it

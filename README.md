@@ -83,16 +83,16 @@ The project's own rows (signoff/bohem.toml):
 | node_d: M4's drain from its rail | 0.15 to 0.2 V | 0.198 V (0.152 V at fast_hot) | slow_hot | schematic | met |
 
 The recovery rows were added after that run; their figures come from `signoff sim signoff/bohem.toml
-recovery --corner NAME` at each of the four corners (schematic, 2026-12-25; docs/failures.md F10):
+recovery --corner NAME` at each of the four corners (cp_bias schematic with the extracted core,
+2026-12-25; docs/failures.md F14):
 
 | row | limit | worst figure | where | source | state |
 |---|---|---|---|---|---|
-| recovery: peak after OUT returns from a rail, 10 ns and 1 V/us returns | at most 1.25 x Icp | 1.372 (next 1.212) | slow_hot, up_fast (slow_cold, dn_fast) | schematic | open: on signoff/pending |
-| recovery_settle: within 2% after OUT is back inside the window | at most 1 us | 0.59 us | fast_hot, up_slow | schematic | met |
+| recovery: peak after OUT returns from a rail, 10 ns and 1 V/us returns | at most 1.25 x Icp | 1.219 | slow_cold, dn_fast | extracted core | met |
+| recovery_settle: within 2% after OUT is back inside the window | at most 1 us | 0.80 us | fast_hot, up_fast | extracted core | met |
 
 The run's verdict is SIGNOFF OPEN: the two model rows, which have no bench yet, are the items that
-fail, and both are on signoff/pending with their reason. The recovery row, added since, is on
-signoff/pending too.
+fail, and both are on signoff/pending with their reason.
 
 ## On a fresh machine
 

@@ -276,3 +276,47 @@ block deck outside the project) and whether it was on the schematic. All of them
   (recovery deck, detectors then at ~0.32 V) without help: a faster detector (20 uA tail: 1.374),
   a smaller or a Miller c-hold capacitor (1.370, 1.621), an earlier release level (~VDD - 0.12 V:
   1.379, and up_slow 1.203 at tt).
+- Seen again on the merged design (Up XM3 w=300 l=1.5, PMOS switches w=10, compensation MIMs ~7.3
+  and ~6.6 pF, XMRAU w=75 l=1.5), recovery bench on the extracted core (signoff/bohem.toml), peak
+  x Icp for up_fast, up_slow, dn_fast, dn_slow: 1.401, 1.158, 1.200, 1.039 at tt; up_fast 1.664
+  at slow_hot. Cause (the recovery deck's up_fast run with A, c, d, PU, the detector and the holds'
+  nodes saved, extracted core, tt and slow_hot): in the hold c sits at ruc while the shifter, with
+  d at PU + 5 mV (M3 in triode), drives ~150 uA into c, which the c hold sinks. On a 10 ns return
+  d falls ~0.13 V within 2 to 4 ns as M3 leaves triode and the shifter lets go of c, but the sink
+  pulls on until wu falls, ~8 ns after the return starts: c falls ~90 mV (tt 1.239 to 1.149 V,
+  slow_hot 1.091 to 0.992 V) and climbs back at the shifter's gm/Cc (~15 ns). d's fall also pulls
+  A ~20 mV down through M3's gate, now ~450 um2 against 100: A 1.083 V against 1.12 V after the
+  return (tt). 20 ns into the return c is still 20 mV and A 26 mV low: 28 uA (tt).
+- Measured, the same deck, extracted core, up_fast only, what each part is worth: the c hold
+  forced off at the return's start (a bench-only conductance on gcu, not a circuit): 1.133 at tt,
+  c then overshoots up and A's low start is left. A held ~25 mV higher (XRAU l=64 for 72.5): 1.167
+  at tt, 1.427 at slow_hot. Neither is enough alone.
+- Attempt 4: a faster Up detector (load XMDUL w=6 l=1 and wu pull-down XMDU2L w=8 l=1 for the
+  long units; release ~2 ns sooner): 1.400 at tt, 1.619 at slow_hot; c has fallen ~35 mV within
+  4 ns of the return already. A w=3 l=0.5 load outran the tail and the detector never engaged.
+  Dropped.
+- Attempt 5: A ~25 mV higher and c held at a fixed ~70 to 80 mV above ruc (c input of the c hold
+  a quarter of the ruc input, w=5 against w=20). Recovery bench, extracted core, up_fast, up_slow,
+  dn_fast, dn_slow: 1.057, 1.009, 1.200, 1.039 at tt; 1.073, 1.007, 1.219, 1.070 at slow_cold;
+  1.056, 1.002, 1.212, 1.048 at slow_hot; 1.248, 1.076, 1.144, 1.064 at fast_hot. At fast_hot the
+  shifter runs at 1.2 uA: c, let go ~70 mV above its level, comes down at IBS/Cc for ~300 ns while
+  A winds down, and the current overshoots 0.38 us after the return. Too close to the limit.
+- Fix (cells/cp_bias.sp, merged design): the Up holds stand above their levels by what a fast
+  return takes away before the detector lets go. The c hold's OTA reads c through a ~2 kOhm
+  high-res poly resistor (XRCS) that carries the hold's own sink current, so it holds c at ruc +
+  I(sink) x 2 kOhm: the sink pulls c down by about I(sink) x t / Cc after d falls, with t ~6 ns
+  and Cc ~3 pF, so the offset follows the current, and it is small where the shifter runs light
+  (fast_hot). c held 63, 68, 137, 17 mV above ruc at tt, slow_hot, slow_cold, fast_hot (recovery
+  deck, extracted core). A is held ~25 mV higher (XRAU l=64, was 72.5). Recovery bench, extracted
+  core, peak x Icp and settling in us, up_fast, up_slow, dn_fast, dn_slow (the Down side is
+  unchanged):
+
+  | corner | peak | settling |
+  |---|---|---|
+  | tt | 1.062, 1.008, 1.200, 1.039 | 0.47, 0.19, 0.54, 0.25 |
+  | slow_cold | 1.188, 1.012, 1.219, 1.070 | 0.32, 0.18, 0.50, 0.23 |
+  | slow_hot | 1.040, 1.003, 1.212, 1.048 | 0.65, 0.41, 0.58, 0.42 |
+  | fast_hot | 1.101, 1.042, 1.144, 1.064 | 0.80, 0.26, 0.59, 0.30 |
+
+  Before (merged design, extracted core, the cell before this fix): up_fast 1.401 at tt and 1.664
+  at slow_hot; the 10 ns return was the only run over 1.25.
