@@ -25,8 +25,8 @@
 * delivered, IBS_N sunk, and IREF's 10 uA. Servo-set shifter currents (each mirror shifter, op at
 * VDD/2, this file): Down 11.6 uA at tt, 3.5 at slow_cold, 8.9 at slow_hot, 23.3 at fast_hot; Up 6.9,
 * 60, 4.7, 1.2 uA. Anti-windup: Up detector 12.5 uA, Down detector 7.5 uA, M3 replicas 5 uA each,
-* always; the holds only in windup. Whole macro at tt: power bench 422 uW (367 uW without the
-* anti-windup).
+* always; the holds only in windup. Whole macro at tt: power bench 428.4 uW (this file, extracted
+* core).
 * Matched chain of the Down reference: IREF diode -> NMOS feed -> PMOS diode -> IIN_DN source,
 * each side 4 separate unit instances (200 um2 nfet, 300 um2 pfet_01v8_lvt).
 * Replicas: M2 copy with its own level shifter, and an M1 copy as a diode on top, so that
@@ -76,10 +76,15 @@
 * dn_slow: 1.062, 1.008, 1.200, 1.039 at tt; 1.188, 1.012, 1.219, 1.070 at slow_cold; 1.040, 1.003,
 * 1.212, 1.048 at slow_hot; 1.101, 1.042, 1.144, 1.064 at fast_hot; within 2% of the final current
 * 0.18 to 0.80 us after OUT is back inside the window.
-* Pump bench: Iup and Idn within 3 nA of the cell without anti-windup at the four corners.
-* Simulated: schematic only; op at the four sign-off corners, and the project benches loop, window,
-* startup, pump, charge, recovery (four corners), dac, power (tt) on this file.
-* Not simulated: mismatch (trim, trim_edges), charge bench, sf/fs corners, layout, noise.
+* Pump and window benches, extracted core: against this cell with the Up holds at ruc and at the
+* d target itself, Iup and Idn the same to the printed nA and mismatch within 0.0003% (pump, four
+* corners), and mismatch within 0.001% at the nine window points (tt). Loop bench, this file, extracted core: pm_up 82.0, 87.8, 80.5, 60.0 deg
+* and pm_dn 68.4, 61.2, 69.6, 71.7 deg at tt, slow_cold, slow_hot, fast_hot; node_d 0.152 to
+* 0.198 V. Startup bench: 5.09, 4.49, 5.09, 4.69 us.
+* Simulated: this schematic with the extracted core: recovery, loop, window, pump, startup (four
+* corners), charge and power (tt); earlier, with the schematic core, op at the four sign-off
+* corners and dac.
+* Not simulated: mismatch (trim, trim_edges), sf/fs corners, this cell's layout, noise.
 .subckt cp_bias VDD VSS IREF VBN VCN VBP VCP IIN_DN VCASN VCASP IBS_N IBS_P IIN_UP OUT
 * IREF diode unit 1 of 4 (N unit bottom, 50 um2; 4 units = 200 um2 for 0.6% ratio sigma)
 XMND1 nd0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58

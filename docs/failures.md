@@ -318,5 +318,23 @@ block deck outside the project) and whether it was on the schematic. All of them
   | slow_hot | 1.040, 1.003, 1.212, 1.048 | 0.65, 0.41, 0.58, 0.42 |
   | fast_hot | 1.101, 1.042, 1.144, 1.064 | 0.80, 0.26, 0.59, 0.30 |
 
-  Before (merged design, extracted core, the cell before this fix): up_fast 1.401 at tt and 1.664
-  at slow_hot; the 10 ns return was the only run over 1.25.
+  Before (merged design, extracted core, the cell before this fix, same bench): 1.401, 1.158,
+  1.200, 1.039 at tt; 1.236, 1.144, 1.219, 1.070 at slow_cold; 1.664, 1.221, 1.212, 1.048 at
+  slow_hot; 1.186, 1.025, 1.144, 1.064 at fast_hot. The left-over item above (up_fast at
+  slow_hot) is closed by this fix.
+  Inside the window the changed parts carry no current. Against the cell before the fix, same
+  benches, extracted core: pump Iup and Idn the same to the printed nA, mismatch within 0.0003%
+  (four corners); window mismatch within 0.001% at each of the nine points, flatness 0.75362
+  against 0.75364% (tt); pm_up 59.997 against 60.002 deg (fast_hot, the lowest); startup 5.09 us
+  at tt either way. After the fix, every row these benches feed is met: loop pm_up 82.0, 87.8,
+  80.5, 60.0 deg and pm_dn 68.4, 61.2, 69.6, 71.7 deg at tt, slow_cold, slow_hot, fast_hot, node_d
+  0.152 to 0.198 V; window mismatch -1.14 to 1.21%, flatness at most 0.85%; startup 5.09, 4.49,
+  5.09, 4.69 us (final error at most 1.48%); charge at tt: net -2.49 fC, staggered excess -2.30
+  fC, x_peak 14.7 mV; power 428.4 uW at tt. Not run: trim, trim_edges, dac, follower, and charge
+  and power off tt.
+- Left (not a row): the Up detector's release level (~VDD - 0.20 V) sits above its entry level
+  (~VDD - 0.27 V), so with OUT parked between the two the holds chatter: recovery deck with OUT
+  held at VDD - 0.235 V, Up on, tt, extracted core: wu toggles ~120 times in 2.5 us and Iup reads
+  14.8 to 16.6 uA (17.6 to 18.5 uA with the cell before this fix, which chatters alike). This is
+  outside the window, where no row judges the current; a release below the entry level would let
+  go later on a return, which XRCS would then have to follow.
