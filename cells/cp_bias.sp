@@ -66,20 +66,21 @@
 * when OUT comes back. A comparator on OUT a side (Up: above ~VDD - 0.27 V, let go at ~VDD - 0.20
 * V; Down: below ~0.27 V) enables, for that mirror, two holds: node c at its replica's c (ruc, rdc)
 * by current at the IBS pin, which moves only the shifter's drop, and node A at an M3 replica's
-* level (sau, sad) by current into or out of A, which stands in for what M2 lacks. Inside the window
+* level (sau, sad) by current into or out of A, which stands in for what M2 lacks. The Up holds sit
+* above those levels by what a fast return takes away before the detector lets go: c by the c
+* hold's own current x 2 kOhm (XRCS), A by ~25 mV (XRAU). Inside the window
 * the holds and their amplifiers carry no current and leak pA into A and c; the detectors (Up 12.5
 * uA, Down 7.5 uA) and the M3 replicas (5 uA each) run always. In windup the Up replica's feed gate
 * is switched from the copy path to VBN (nominal 10 uA), so that the c hold's current, which drops
 * across the mirror's XRL before the IBS_N pin the copy reads, does not move VCASP or ruc.
-* Recovery bench, this file, peak x Icp for up_fast, up_slow, dn_fast, dn_slow: 1.157, 1.134,
-* 1.197, 1.044 at tt; 1.132, 1.183, 1.212, 1.071 at slow_cold; 1.372, 1.152, 1.209, 1.051 at
-* slow_hot; 1.113, 1.061, 1.143, 1.030 at fast_hot; within 2% of the final current 0.07 to 0.59 us
-* after OUT is back inside the window.
-* Pump bench: Iup and Idn within 3 nA of the cell without anti-windup at the four corners.
-* Simulated: schematic; op at the four sign-off corners and the six crossings, and the project
-* benches loop, window, startup, pump, charge, dac (four corners), power (tt), loop and window at the
-* crossings, with the extracted core.
-* Not simulated: mismatch (trim, trim_edges), layout of this cell, noise.
+* Recovery, loop, window, pump and startup figures with this file and the extracted core: the
+* whole sign-off run named in README.md (Results).
+* Pump and window benches, extracted core: against this cell with the Up holds at ruc and at the
+* d target itself, Iup and Idn the same to the printed nA and mismatch within 0.0003% (pump, four
+* corners), and mismatch within 0.001% at the nine window points (tt).
+* Simulated: this schematic with the extracted core, every bench of signoff/bohem.toml at the four
+* sign-off corners; loop and window also at the six crossings (crossings/crossings.toml).
+* Not simulated: this cell's layout, noise.
 .subckt cp_bias VDD VSS IREF VBN VCN VBP VCP IIN_DN VCASN VCASP IBS_N IBS_P IIN_UP OUT
 * IREF diode unit 1 of 4 (N unit bottom, 50 um2; 4 units = 200 um2 for 0.6% ratio sigma)
 XMND1 nd0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -272,10 +273,11 @@ XMPSDC vbsp VCP psd0 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=
 XMPSD psd0 vbsp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * ---- Up anti-windup. While OUT is above rfu (~VDD - 0.27 V), where the Up mirror runs out of
 * compliance, two holds keep the mirror where it will be when OUT comes back: one holds node c
-* (IBS_N) at ruc, the Up replica's c, by sinking the current the shifter drives into c with d near
-* VDD (current at c only moves the shifter's drop, not the M2:M4 ratio); the other holds node A
-* (IIN_UP) at sau, an M3 replica's level, by sourcing into A what M2 then lacks. Everything but the
-* detector is off inside the window.
+* (IBS_N) near ruc, the Up replica's c (above it by the hold's current x XRCS), by sinking the
+* current the shifter drives into c with d near VDD (current at c only moves the shifter's drop,
+* not the M2:M4 ratio); the other holds node A (IIN_UP) at sau, an M3 replica's level (~25 mV
+* above A's, see XRAU), by sourcing into A what M2 then lacks. Everything but the detector is off
+* inside the window.
 * detector reference: one N unit (2.5 uA) through two high-res poly resistors from VDD: rfu ~
 * VDD - 0.27 V at tt entering windup (~0.31 V at slow_hot's resistor corner: clear of the window
 * bench's edge pulses, which reach 33 mV outside the window), ~VDD - 0.20 V leaving it
@@ -305,9 +307,12 @@ XMDUIN wub wu VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * inverter pull-up
 XMDUIP wub wu VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * node A's level: an M3 replica (1/4 of cp_mirror_up's XM3, w=300 l=1.5, at the same current
-* density) under a d target, VDD - 5 uA x
-* ~34.5 kOhm (the servo target's resistor at half length and twice the current)
-XRAU VDD tau VSS sky130_fd_pr__res_high_po w=0.69 l=72.5
+* density) under a d target, VDD - 5 uA x ~30.4 kOhm (l=64), ~20 mV above the servo's d target:
+* A is held ~25 mV above its level at mid-rail (sau 1.130 V, A 1.11 to 1.12 V after a return; tt,
+* recovery deck, extracted core). On a fast return d falls ~0.13 V as M3 leaves triode, and M3's
+* gate (~450 um2, most of it to d) pulls A down by ~20 mV; at the d target itself (l=72.5) A landed
+* that much low and the Up current overshot for ~50 ns
+XRAU VDD tau VSS sky130_fd_pr__res_high_po w=0.69 l=64
 * M3 replica, diode: sau ~ node A of the Up mirror at mid-rail
 XMRAU sau sau tau VDD sky130_fd_pr__pfet_01v8_lvt w=75 l=1.5 ad=21.75 as=21.75 pd=150.58 ps=150.58
 * its sink cascode
@@ -348,13 +353,14 @@ XMAUJ auj auj VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 XMAUZ auj wu VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * source into node A
 XMAUK IIN_UP auj VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* c hold: the same OTA (nfet_01v8_lvt pair), c at the IBS_N pin against ruc (the Up replica's c;
-* fixed in windup, see XMFRB), output gcu on the sink's gate; tail 4 N units, 10 uA, only in windup
+* c hold: the same OTA (nfet_01v8_lvt pair), cus against ruc (the Up replica's c; fixed in windup,
+* see XMFRB), output gcu on the sink's gate; tail 4 N units, 10 uA, only in windup. It holds c at
+* ruc + I(sink) x XRCS, see XRCS
 XMACT act0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * its enable switch
 XMACE act wu act0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* input on c (IBS_N)
-XMACA acpa IBS_N act VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* input on cus: c (the IBS_N pin) less the sink current's drop on XRCS
+XMACA acpa cus act VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * input on ruc
 XMACB acpb ruc act VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * reference-side load diode
@@ -372,8 +378,18 @@ XMACMB gcu acnb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 * the c hold's dominant pole, ~2 pF (kit MIM to VSS): a local loop at c, whose own pole is high
 * while the shifter conducts hard
 XCCU gcu VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-* c hold sink on node c (IBS_N): ~150 uA at tt, ~0.5 mA at ss/-20 C
-XMCUS IBS_N gcu VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* the c hold's level above ruc, ~2 kOhm (high-res poly): the hold sits I(sink) x 2 kOhm above ruc.
+* The sink cannot let go before the detector does, ~8 ns after a 10 ns return starts, while d
+* falls with PU within ~2 ns; meanwhile the sink pulls c down by about I(sink) x t / Cc, and t/Cc
+* is ~6 ns / 3 pF, ~2 kOhm, so c starts that much above its level and lands near it. c held
+* 63, 68, 137, 17 mV above ruc at tt, slow_hot, slow_cold, fast_hot (recovery deck, extracted
+* core; the sink then at ~30, ~35, ~65, ~8 uA, estimated as offset / 2 kOhm); with the hold at ruc
+* itself c fell ~90 mV under its level on the return (tt, slow_hot). An offset that follows the
+* sink's current is small where the shifter runs light (fast_hot), where c, once let go, comes down
+* only at IBS/Cc
+XRCS IBS_N cus VSS sky130_fd_pr__res_high_po w=1.41 l=8.6
+* c hold sink on node c (IBS_N, through XRCS)
+XMCUS cus gcu VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * pull-off of the c hold inside the window, wide (w=10) so that it empties gcu's 2 pF in ~2 ns
 * on a fast return
 XMCUP gcu wub VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
