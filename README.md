@@ -43,63 +43,68 @@ OpenROAD flow, a logic fault) have nothing to act on.
 
 ## Results
 
-Figures from the whole `signoff run signoff/bohem.toml` of a clean clone of commit e154f57
-(2026-12-25), all on the schematic (no layout is drawn yet): the worst figure over the locked
-corners tt, slow_cold (ss, -20 C, 1.62 V), slow_hot (ss, 85 C, 1.62 V) and fast_hot (ff, 85 C,
-1.98 V), and where it falls. The model rows have no bench yet. The whole run's table is
+Figures from the whole `signoff run signoff/bohem.toml` that `.ci/run` made in a clean clone of
+commit 96ba645 (2026-12-25): the worst figure over the locked corners tt, slow_cold (ss, -20 C,
+1.62 V), slow_hot (ss, 85 C, 1.62 V) and fast_hot (ff, 85 C, 1.98 V), and where it falls. Source
+"extracted core": the core (both mirrors and the switch quad, layout/cp_core.py) is simulated as
+Magic extracted it from the layout, with capacitance; cp_bias, cp_trim and cp_follower are their
+schematics with wire-load estimates (signoff prints every row "on the schematic" and notes that
+these three have no layout). The model rows have no bench yet. The whole run's table is
 build/signoff/bohem/spec/table.md after `make check`.
 
 | row | limit | worst figure | where | source | state |
 |---|---|---|---|---|---|
-| icp_tt: Iup, Idn at mid-rail against 20 uA | at most 3% | 0.72% | tt | schematic | met |
-| icp: the same at every corner | at most 5% | 1.21% | slow_cold | schematic | met |
-| mismatch_window: after trim, 0.4 V to VDD - 0.4 V | -2 to 2% | -1.30% | slow_cold | schematic | met |
-| flatness: Iup, Idn against their mid-rail value | at most 2% | 1.11% | slow_cold | schematic | met |
-| trim_samples: 30 samples after the production trim | -1 to 1% | -0.25% | tt, sample 28 | schematic | met |
-| net_charge: coincident 1 ns UP and DN | -15 to 15 fC | -0.58 fC | slow_cold | schematic | met |
-| pm_up: Up mirror's local loop | at least 50 deg | 56.8 deg | fast_hot | schematic | met |
-| pm_dn: Down mirror's local loop | at least 50 deg | 56.1 deg | slow_cold | schematic | met |
-| pm_fol: dummy-node follower | at least 50 deg | 52.6 deg | fast_hot | schematic | met |
-| power: supply power, reference included | at most 500 uW | 367 uW | tt | schematic | met |
-| startup: from the supply ramp | at most 10 us | 4.69 us | slow_cold | schematic | met |
+| icp_tt: Iup, Idn at mid-rail against 20 uA | at most 3% | 0.94% | tt | extracted core | met |
+| icp: the same at every corner | at most 5% | 1.03% | slow_hot | extracted core | met |
+| mismatch_window: after trim, 0.4 V to VDD - 0.4 V | -2 to 2% | 1.25% | slow_hot | extracted core | met |
+| flatness: Iup, Idn against their mid-rail value | at most 2% | 0.72% | slow_cold | extracted core | met |
+| trim_samples: 30 samples after the production trim | -1 to 1% | -0.25% | tt, sample 21 | extracted core | met |
+| net_charge: coincident 1 ns UP and DN | -15 to 15 fC | 1.65 fC | fast_hot | extracted core | met |
+| pm_up: Up mirror's local loop | at least 50 deg | 63.1 deg | fast_hot | extracted core | met |
+| pm_dn: Down mirror's local loop | at least 50 deg | 61.2 deg | slow_cold | extracted core | met |
+| pm_fol: dummy-node follower | at least 50 deg | 61.5 deg | fast_hot | extracted core | met |
+| power: supply power, reference included | at most 500 uW | 420 uW | tt | extracted core | met |
+| startup: from the supply ramp | at most 10 us | 5.49 us | slow_cold | extracted core | met |
 | model_agreement: model against transistors | at most 0.1 uA | none | | model | pending: no model yet |
 | trim_lsb: trim step from the model | 0.45 to 0.55% | none | | model | pending: no model yet |
-| untrimmed_sigma (stretch) | at most 1.5% | 1.42% | tt, 30 samples | schematic | met |
-| settle_up (stretch) | at most 3 ns | 0.49 ns | slow_hot | schematic | met |
+| untrimmed_sigma (stretch) | at most 1.5% | 1.20% | tt, 30 samples | extracted core | met |
+| settle_up (stretch) | at most 3 ns | 1.80 ns | slow_cold | extracted core | met |
 
-The project's own rows (signoff/bohem.toml):
-
-| row | limit | worst figure | where | source | state |
-|---|---|---|---|---|---|
-| startup_final: last Iup, Idn after the ramp | at most 5% | 1.26% | slow_cold | schematic | met |
-| x_peak: peak \|X - OUT\| on events | at most 50 mV | 21.2 mV | fast_hot | schematic | met |
-| stagger_charge: beyond Icp * dt, 1 and 5 ns | -5 to 5 fC | -1.34 fC | fast_hot | schematic | met |
-| trim_edges_lo: trimmed samples at 0.4 V | -2 to 2% | 1.01% | tt, sample 16 | schematic | met |
-| trim_edges_hi: trimmed samples at VDD - 0.4 V | -2 to 2% | -0.83% | tt, sample 4 | schematic | met |
-| dac_monotonic: Iup rises at every code | 1 | 1 | every corner | schematic | met |
-| dac_lsb: trim step seen at Iup | 0.45 to 0.55% | 0.509% | slow_hot | schematic | met |
-| dac_dnl | at most 0.5 LSB | 0.005 LSB | slow_cold | schematic | met |
-| pm_srv: the level-shifter servos | at least 50 deg | 73.9 deg | fast_hot | schematic | met |
-| node_d: M4's drain from its rail | 0.15 to 0.2 V | 0.198 V (0.152 V at fast_hot) | slow_hot | schematic | met |
-
-The recovery rows were added after that run; their figures come from `signoff sim signoff/bohem.toml
-recovery --corner NAME` at each of the four corners (cp_bias schematic with the extracted core,
-2026-12-25; docs/failures.md F14):
+The project's own rows (signoff/bohem.toml), the same run:
 
 | row | limit | worst figure | where | source | state |
 |---|---|---|---|---|---|
-| recovery: peak after OUT returns from a rail, 10 ns and 1 V/us returns | at most 1.25 x Icp | 1.219 | slow_cold, dn_fast | extracted core | met |
-| recovery_settle: within 2% after OUT is back inside the window | at most 1 us | 0.80 us | fast_hot, up_fast | extracted core | met |
+| startup_final: last Iup, Idn after the ramp | at most 5% | 0.94% | slow_hot | extracted core | met |
+| x_peak: peak \|X - OUT\| on events | at most 50 mV | 21.2 mV | fast_hot | extracted core | met |
+| stagger_charge: beyond Icp * dt, 1 and 5 ns | -5 to 5 fC | 3.65 fC | fast_hot | extracted core | met |
+| trim_edges_lo: trimmed samples at 0.4 V | -2 to 2% | 1.32% | tt, sample 26 | extracted core | met |
+| trim_edges_hi: trimmed samples at VDD - 0.4 V | -2 to 2% | -0.71% | tt, sample 21 | extracted core | met |
+| dac_monotonic: Iup rises at every code | 1 | 1 | every corner | extracted core | met |
+| dac_lsb: trim step seen at Iup | 0.45 to 0.55% | 0.510% | slow_cold | extracted core | met |
+| dac_dnl | at most 0.5 LSB | 0.002 LSB | slow_hot | extracted core | met |
+| pm_srv: the level-shifter servos | at least 50 deg | 76.9 deg | fast_hot | extracted core | met |
+| node_d: M4's drain from its rail | 0.15 to 0.2 V | 0.198 V (0.153 V at fast_hot) | slow_hot | extracted core | met |
+| follower_track: \|X - OUT\| swept over the window (DC) | at most 20 mV | 5.56 mV | fast_hot | extracted core | met |
+| recovery: peak after OUT returns from a rail, 10 ns and 1 V/us returns | at most 1.25 x Icp | 1.217 | slow_cold | extracted core | met |
+| recovery_settle: within 2% after OUT is back inside the window | at most 1 us | 0.66 us | slow_cold | extracted core | met |
 
-The run's verdict is SIGNOFF OPEN: the two model rows, which have no bench yet, are the items that
-fail, and both are on signoff/pending with their reason.
+The drawn core alone (`signoff run signoff/cp_core.toml`, the same CI run): zero DRC errors in
+Magic and KLayout, LVS match, area 22,623 um2 (144.8 x 156.3 um), row core_icp (Iup and Idn of the
+extracted core fed by bench sources, within 5% of 20 uA) met at its three corners, the planted
+layout fault caught; verdict SIGNOFF PASS.
+
+The run's verdict for bohem.toml is SIGNOFF OPEN: the two model rows, which have no bench yet, are
+the items that fail, and both are on signoff/pending with their reason. The crossings (six
+corners besides the locked four, `make crossings`) are recorded in docs/crossings.md.
 
 ## On a fresh machine
 
 The project needs `signoff`, the sign-off tool of this workplace, on the PATH (read `signoff help`);
 only a run whose last line is SIGNOFF PASS is signed off (SIGNOFF OPEN means that everything that
-failed is on the pending list, signoff/pending). It also needs ngspice, the sky130A kit under
-$PDK_ROOT, and Python 3 with the packages of requirements.txt (`make deps`).
+failed is on the pending list, signoff/pending). It also needs ngspice, Magic, netgen and KLayout
+(which signoff drives), the sky130A kit under $PDK_ROOT, and Python 3; `make` and `make check`
+install the packages of requirements.txt for that Python themselves (klayout among them, for the
+layout script).
 
     make          # the whole pump at typical through signoff sim: Iup and Idn at mid-rail (pump),
                   # then Iup, Idn and mismatch at 9 points against V(OUT) (window)
@@ -107,8 +112,10 @@ $PDK_ROOT, and Python 3 with the packages of requirements.txt (`make deps`).
 
 `make test` runs the tests alone; `make pair-run` renews docs/pair-run.md (outside CI);
 `make layout` builds the core's GDS (build/layout/cp_core.gds) with $PYTHON_EXE or another Python
-that has the klayout module, and `make layout-png` its picture in docs/. CI
-(.ci/run) installs what it uses, runs `make check` and prints signoff/pending.
+that has the klayout module, and `make layout-png` its picture in docs/; `make crossings` runs the
+shortest benches at the six crossings of crossings/crossings.toml and renews docs/crossings.md
+(outside CI, about 45 minutes on 8 cores). CI (.ci/run) installs what it uses, runs `make check`
+(which builds the layout first) and prints signoff/pending.
 
 ## Layout of the project
 
@@ -121,11 +128,21 @@ that has the klayout module, and `make layout-png` its picture in docs/. CI
   `python3 -m bohem.window`, `bohem.trim` (production trim), `bohem.loopgain` (Tian's method), and
   post.py, which reads what each deck wrote.
 - layout/: cp_core.py, the klayout.db script that draws the core (docs/layout.md), and plot.py,
-  which draws its picture.
+  which draws its picture (below).
+- crossings/: crossings.toml, the six crossings added to the locked corners; bohem/crossings.py
+  runs them (make crossings).
 - signoff/: bohem.toml (kind models: cells, benches, project rows), bohem.limits.toml (the locked
   corners and limits, an unchanged copy), cp_core.toml (kind analog: the drawn core's DRC, LVS and
   its own row from benches/core.sp at three corners), pending (open items).
-- tests/: pytest; cases/ holds the inputs the project wrote.
+- tests/: pytest; cases/ holds the inputs the project wrote, faults/ the planted faults (patches
+  that signoff applies to a copy: a circuit slip caught by the icp row, a layout slip caught by
+  LVS).
 - docs/: failures.md (each design failure met, its cause and fix), review.md (each review finding
   and what answers it), pair-run.md (the matching budget's 40-seed pair run, generated by
-  `make pair-run`), layout.md (the drawn core, its checks and how to resize it).
+  `make pair-run`), layout.md (the drawn core, its checks and how to resize it), crossings.md
+  (the crossings' record, generated by `make crossings`).
+
+The drawn core (build/layout/cp_core.gds, drawn by `make layout-png` into docs/cp_core_layout.png):
+Down mirror at the bottom along VSS, the switch band, the Up mirror along VDD at the top.
+
+![cp_core layout](docs/cp_core_layout.png)

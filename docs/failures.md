@@ -258,8 +258,8 @@ block deck outside the project) and whether it was on the schematic. All of them
   | slow_hot | 1.372, 1.152, 1.209, 1.051 | 0.56, 0.22, 0.52, 0.41 |
   | fast_hot | 1.113, 1.061, 1.143, 1.030 | 0.42, 0.59, 0.54, 0.25 |
 
-  Plot: docs/recovery_tt.png (tt, first cut and this fix; the spikes at 5.0 us are the 10 ns edge
-  driving OUT's own capacitance, inside the 20 ns before the peak is read).
+  (In the recovery runs the 10 ns return's edge drives OUT's own capacitance at about 85 V/us: a
+  spike inside the 20 ns before the peak is read.)
   Inside the window everything but the two detectors (12.5 and 7.5 uA) and the two M3 replicas
   (5 uA each) is off. Against the cell without anti-windup, same benches and corners: pump Iup and
   Idn within 3 nA; window mismatch figures within 0.043% (fast_hot), flatness within 0.007%, and
