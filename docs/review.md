@@ -2,7 +2,8 @@
 
 Each finding of the plan's design review (R1 to R12), and each case of its second review (S1, S2),
 with the test or run that answers it now, or the part of the work it waits for. "Run" names a
-bench of signoff/bohem.toml; all runs so far are on the schematic.
+bench of signoff/bohem.toml; the first round's runs were on the schematic, the second round's on
+the extracted core.
 
 ## Design review
 
@@ -30,14 +31,18 @@ bench of signoff/bohem.toml; all runs so far are on the schematic.
 
 ## Second round of the review: the built first cut, and the plan for layout, recovery and model
 
+"Extracted core" means the core as Magic extracted it from layout/cp_core.py, with the bias, DAC
+and follower as schematics.
+
 | id | finding | answered by | state |
 |---|---|---|---|
+| B1 | Each mirror's local loop winds up at a rail | bench `recovery` (benches/recovery.sp, bohem.post recovery; tests/test_recovery.py): each mirror switched onto OUT, OUT held 0.05 V from its rail for 5 us, then back to VDD/2 in 10 ns and at 1 V/us; project rows recovery (peak at most 1.25 x Icp) and recovery_settle (within 2% 1 us after OUT is back inside the window), every corner. Anti-windup in cp_bias (docs/failures.md F14). The whole `signoff run` of CI, commit 96ba645, extracted core: peak at most 1.217 x Icp (slow_cold), settling at most 0.66 us; the first cut burst to 2.9 to 13.2 x Icp on this bench (schematic) | answered |
+| B2 | The Up mirror's top edge has the least headroom | PMOS switch pair at w=10 and M3 at w=300 l=1.5 (F13); the Up shifter in series with a ~7.9 kOhm poly resistor, so the Up servo's current spans 0.14 to 18.9 uA over the four corners and six crossings, not 0.08 to 79 uA (F15). The whole `signoff run` of CI, commit 96ba645, extracted core: window mismatch within -0.59 to +1.25% and flatness at most 0.72% at the four corners; at the six crossings (make crossings, docs/crossings.md) within -0.70 to +1.27% and at most 0.78% | answered at the four corners and at the six crossings |
+| B3 | A ring rides on every edge | the follower's edge transient carried onto OUT by its OUT-side input gates, not a mirror loop (F12): the input pairs at a quarter of the gate area; on the drawn core the switch drivers were too weak for the wiring on the switch gates (F16): drivers 2.5 x wider. The whole `signoff run` of CI, commit 96ba645, extracted core: settle_up at most 1.80 ns (slow_cold), net charge at most 1.65 fC, staggered events within -1.28 to 3.65 fC | answered on the extracted core |
+| B4 | Loop margins leave nothing for extraction | Up compensation ~7.3 pF, Down ~6.6 pF, follower Miller caps ~1.5 pF, Up servo ~6 pF. The whole `signoff run` of CI, commit 96ba645, extracted core: pm_up at least 63.1 deg (fast_hot), pm_dn 61.2 (slow_cold), pm_fol 61.5 (fast_hot), pm_srv 76.9 (fast_hot). At the crossing fs pm_up is 44.3 deg (three recorded attempts, F15) | answered at the four locked corners on the extracted core; fs open (signoff/pending) |
+| B5 | A fresh machine needs a third command | the Makefile's sim, test, signoff and layout targets depend on a stamp that runs `pip install -r requirements.txt` for the interpreter in use; run in a clean clone with a fresh venv lacking numpy and an empty HOME: `make test` installed the packages and passed | answered |
 | L1 | The loop bench cannot cut the extracted core | bohem.loopgain finds each cut by its nets (every MOS device whose gate is node A, IIN_UP or IIN_DN, with a channel end on the mirror's output, pu or pn; the follower's gates on X; each servo's output device by its gate and drain), in the schematic mirror or in the flat extracted cp_core, and probes node d by its flat name (xmup_d) there; a 0 V source on each cut finger's drain, their currents summed. tests/test_loopgain.py::test_cut_flat_renumbered_core cuts a flat, renumbered netlist with M3 in two fingers (one with its channel ends swapped, one on a continuation line); the loop bench runs on the extracted core in `signoff run` | answered |
 | L2 | The drawn core's configuration | signoff/bohem.toml: cp_core is a [[cell]] with layout = build/layout/cp_core.gds and schematic = cells/cp_core.sp and its three children, the library lists cp_bias, cp_follower and cp_trim; the command benches list cp_core; bohem.spice.levels adds cells/cp_core.sp only when the netlist holds no cp_core and fails when the configuration draws cp_core and the netlist lacks it (tests/test_spice.py); the run's netlists hold cp_core "extracted by Magic" | answered |
 | L3 | Dummies on the c line fail LVS or sink the loops | layout/cp_core.py: each matched row's dummies have gate, drain and source on their rail, the c bar touches active fingers only (docs/layout.md); LVS matches in `signoff run signoff/cp_core.toml`; the planted layout fault dummy_gate_on_c (dummies' gates on c) is caught by LVS there | answered |
-| B5 | A fresh machine needs a third command | the Makefile's sim, test, signoff and layout targets depend on a stamp that runs `pip install -r requirements.txt` for the interpreter in use; run in a clean clone with a fresh venv lacking numpy and an empty HOME: `make test` installed the packages and passed | answered |
-| B2 | The Up mirror's top edge has the least headroom | PMOS switch pair at w=10 and M3 at w=300 l=1.5 (docs/failures.md F13); the Up shifter in series with a ~7.9 kOhm poly resistor, so the Up servo's current spans 0.14 to 18.9 uA over the four corners and six crossings, not 0.08 to 79 uA (F15). Window bench, extracted core: mismatch within -0.72 to +1.28% and flatness at most 0.79% at the four corners and the six crossings (crossings/crossings.toml); ss -20 C 1.62 V passives low +1.28% (was +2.20% on the same flow) | answered on the extracted core, window bench, all ten corners |
-| B3 | A ring rides on every edge | found to be the follower's edge transient carried onto OUT by its OUT-side input gates, not a mirror loop (F12); the input pairs at a quarter of the gate area. Pump bench at tt: from 1 ns after the edge within 0.31% (UP) and 0.40% (DN) of the settled current, was 1.49% and 1.61% | answered on the schematic; the settle figures on an extracted core wait for the layout |
-| B4 | Loop margins leave nothing for extraction | Up compensation ~7.3 pF, Down ~6.6 pF, follower Miller caps ~1.5 pF, Up servo ~6 pF. Loop bench, extracted core (F15): pm_up at least 63.3 deg (fast_hot), pm_dn 61.4 (slow_cold), pm_fol 61.5 (fast_hot), pm_srv 76.9 (fast_hot), every case of the four corners; at the crossings pm_up 53.8 deg at ff 85 C 1.98 V passives high, 58.5 at ff 85 C 1.62 V | answered at the locked corners on the extracted core; the crossing fs open: pm_up 44.3 deg, the Up shifter at 0.14 uA there (F15) |
-| B1 | Each mirror's local loop winds up at a rail | bench `recovery` (benches/recovery.sp, bohem.post recovery; tests/test_recovery.py) at every corner, both mirrors, 10 ns and 1 V/us returns; project rows recovery (peak at most 1.25 x Icp) and recovery_settle (within 2% 1 us after OUT is back inside the window); anti-windup in cp_bias (docs/failures.md F14): peak 1.03 to 1.21 x Icp in 15 of the 16 runs, up_fast at slow_hot 1.372; settling 0.07 to 0.59 us in all 16 | partly: settling met at the four corners, peak open for one run (signoff/pending) |
-| L4 | A clamp on A or on d cannot meet the recovery budget | no clamp on d; A and c are held only while a comparator on OUT sees OUT beyond ~0.27 V of a rail, so nothing flows into A or c inside the window (pump bench currents within 3 nA of the cell without anti-windup, four corners). Each side holds c at its replica's c (ruc, rdc) through the IBS pin and A at an M3 replica's level through current into or out of A, each with a loop of one dominant pole; all of it in cp_bias, nothing added inside cp_core | partly, as B1 |
+| L4 | A clamp on A or on d cannot meet the recovery budget | no clamp on d; A and c are held only while a comparator on OUT sees OUT beyond ~0.27 V of a rail, so nothing flows into A or c inside the window (pump bench currents within 3 nA of the cell without anti-windup, four corners). Each side holds c at its replica's c (the Up side through ~2 kOhm, so that c lands at its level when the hold lets go) through the IBS pin and A at an M3 replica's level through current into or out of A; all of it in cp_bias, nothing added inside cp_core. Left: the Up detector enters at about VDD - 0.27 V and lets go at about VDD - 0.20 V, so with OUT parked between the two (outside the window) the holds switch on and off (F14) | answered for the recovery rows; the detector's hysteresis is noted, not mended |
+| L5 | The model's agreement check could not fail on the trim law | waits for the model bench (signoff/pending: model, bohem:spec:model_agreement, bohem:spec:trim_lsb) | open |
