@@ -95,7 +95,11 @@ layout fault caught; verdict SIGNOFF PASS.
 
 The run's verdict for bohem.toml is SIGNOFF OPEN: the two model rows, which have no bench yet, are
 the items that fail, and both are on signoff/pending with their reason. The crossings (six
-corners besides the locked four, `make crossings`) are recorded in docs/crossings.md.
+corners besides the locked four, `make crossings`, extracted core) are recorded in
+docs/crossings.md: every locked row holds at each of them but pm_up at fs (44.0 deg against 50;
+three recorded attempts, docs/failures.md F15); of the project rows, recovery_settle misses at fs
+(1.57 us) and node_d at the two passives crossings (0.140 and 0.209 V); all four are on
+signoff/pending.
 
 ## On a fresh machine
 
