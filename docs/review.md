@@ -13,7 +13,7 @@ the extracted core.
 | R2 | The loop bench had no operating point | bohem.loopgain holds OUT through 1 H from a DC source and fails a case unless V(OUT) is within 1 mV, node A is 100 mV from both rails, the mirror's current is within 5% of 20 uA and \|T\| crosses 0 dB; both steering states; tests/test_loopgain.py::test_check_op_guards shows each guard failing, test_phase_margin_refuses_bad_loops a loop that never crosses 0 dB | answered |
 | R3 | The level shifter had no bias | cp_mirror_up/dn: the shifter is a follower of the opposite type whose current comes in on IBS from cp_bias (set by a servo) and does not pass through M4; the power bench counts it | answered; its drift over corners is case S1 |
 | R4 | Edge points were measured outside the window | bohem.bench.interval_shift: each pulse starts that far below (UP) or above (DN) its point, so its averaging interval is centred on the point; bohem.window prints each current with its interval's mean V(OUT). At the edges the inward pulse starts 33 mV outside the window: centring and starting inside cannot both hold there, and centring is what the locked row defines | answered |
-| R5 | The follower's input pairs may leave a dead band | cp_follower: complementary pairs in weak inversion; loop bench at 0.4, 0.7, VDD/2 and VDD - 0.4 V in three steering states; bench `follower` (benches/follower.sp) sweeps OUT across the whole window (DC, 21 points) in the three steering states and prints the largest \|X - OUT\|, project row follower_track (20 mV), at every corner. the whole run of CI (commit 96ba645, extracted core, 41 points then): at most 5.56 mV (fast_hot); 0.14 mV at slow_cold with 21 points (`signoff sim`) | answered |
+| R5 | The follower's input pairs may leave a dead band | cp_follower: complementary pairs in weak inversion; loop bench at 0.4, 0.7, VDD/2 and VDD - 0.4 V in three steering states; bench `follower` (benches/follower.sp) sweeps OUT across the whole window (DC, 21 points) in the three steering states and prints the largest \|X - OUT\|, project row follower_track (20 mV), at every corner. The whole run of CI (commit 96ba645, extracted core, 41 points then): at most 5.56 mV (fast_hot); 0.14 mV at slow_cold with 21 points (`signoff sim`) | answered |
 | R6 | X droops on every single-sided event | C_X of 5 pF MIM or more in cp_follower, two-stage class-AB output; charge bench prints stagger_excess_fc (1 and 5 ns either way) and x_peak_mv, rows stagger_charge and x_peak | answered on the schematic |
 | R7 | The follower's stability was gated by nothing | locked row pm_fol, from the loop bench in all three steering states at each point | answered |
 | R8 | Headroom was budgeted at the wrong temperature | the locked corner slow_hot is run by every row; the crossings (sf, fs, ff at 85 C and 1.62 V, passives against transistors, ss at -20 C and 1.98 V) are not run yet | partly; crossings pending |
