@@ -4,8 +4,9 @@ Bohem follower bench: X - OUT swept across the whole window in the three steerin
 * takes seconds, since the anti-windup detectors in cp_bias sit on OUT), in each steering state:
 * idle (both mirrors into X, no net load on X), UP high (the Down mirror sinks 20 uA from X) and
 * DN high (the Up mirror sources 20 uA into X). A dead band between the follower's complementary
-* input pairs (slow and cold) would show as X leaving OUT somewhere inside the window; the loop bench looks at four points only. Prints fol_track_mv, the largest |X - OUT|
-* over the sweep, once per state, and as comments the signed extremes.
+* input pairs (slow and cold) would show as X leaving OUT somewhere inside the window; the loop
+* bench looks at four points only. Prints fol_track_mv, the largest |X - OUT| over the sweep, once
+* per state, and as comments the signed extremes.
 .include cells/cp_core.sp
 .include cells/cp_top.sp
 .include benches/fixture.sp
