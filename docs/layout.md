@@ -69,7 +69,8 @@ spec, faults).
   back end, off-grid).
 - LVS: netgen matches the extracted core to cells/cp_core.sp and its three children (the cells
   lost their wire-load estimates once drawn).
-- Area: 144.8 x 155.3 um, 22,478 um2 (cp_core.area_um2); the Up shifter row (XRL, the 32-finger
+- Area: 144.8 x 156.3 um, 22,623 um2 (cp_core.area_um2, CI run of commit 96ba645, with the switch
+  drivers at 2.5 x); the Up shifter row (XRL, the 32-finger
   shifter in its deep n-well, XRS, M1, M3) sets the width.
 - Row core_icp (benches/core.sp, the core alone fed by bench sources at each corner's bias point,
   UP high then DN high, OUT at VDD/2), extracted core: Iup 20.03 / Idn 20.04 uA at tt, 20.02 /
