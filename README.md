@@ -43,8 +43,9 @@ OpenROAD flow, a logic fault) have nothing to act on.
 
 ## Results
 
-Figures from the whole `signoff run signoff/bohem.toml` that `.ci/run` made in a clean clone of
-commit 96ba645 (2026-12-25): the worst figure over the locked corners tt, slow_cold (ss, -20 C,
+Figures from the whole `signoff run signoff/bohem.toml` that `.ci/run` made in clean clones of
+commits 96ba645 and 904306c (2026-12-25, the same figures; 904306c: .ci/run 19 min 22 s on 8
+cores): the worst figure over the locked corners tt, slow_cold (ss, -20 C,
 1.62 V), slow_hot (ss, 85 C, 1.62 V) and fast_hot (ff, 85 C, 1.98 V), and where it falls. Source
 "extracted core": the core (both mirrors and the switch quad, layout/cp_core.py) is simulated as
 Magic extracted it from the layout, with capacitance; cp_bias, cp_trim and cp_follower are their
