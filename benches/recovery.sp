@@ -4,12 +4,12 @@ Bohem recovery bench: each mirror switched onto OUT while OUT sits at its rail, 
 * 100 Ohm: at the rail side (VDD - 0.05 V for Up, 0.05 V for Down) for 5 us, so that the mirror's
 * local loop winds up, then back to VDD/2 either in 10 ns (fast) or at 1 V/us (slow), and held there
 * to the end of the run. The source's current is the mirror's output current. Four runs: up_fast,
-* up_slow, dn_fast, dn_slow. bohem.post recovery prints, a line a run, the peak output current after
-* the return against 20 uA (peak_ratio; read from 20 ns after the return starts, past the fast
-* return's edge, which drives OUT's own capacitance at 85 V/us) and the time from OUT crossing back into the window
-* (VDD - 0.4 V for Up, 0.4 V for Down) to the moment from which the current stays within 2% of its
-* settled value, the mean over the last 0.5 us of the run (settle_us).
-* Timing (the same numbers as bohem/post.py, held equal by tests/test_bench.py):
+* up_slow, dn_fast, dn_slow. bohem.post recovery prints, a line a run, the peak output current
+* after the return against 20 uA (peak_ratio; read from 20 ns after the return starts, past the
+* fast return's edge, which drives OUT's own capacitance at 85 V/us) and the time from OUT crossing
+* back into the window (VDD - 0.4 V for Up, 0.4 V for Down) to the moment from which the current
+* stays within 2% of its settled value, the mean over the last 0.5 us of the run (settle_us).
+* Timing (the same numbers as bohem/post.py, held equal by tests/test_recovery.py):
 *   return starts at 5 us; fast return 10 ns; slow return (VDD/2 - 0.05 V) / (1 V/us); stop 10 us;
 *   the peak from 20 ns after the return starts; the settled value over the last 0.5 us.
 .include cells/cp_core.sp

@@ -35,8 +35,8 @@ XM2 b c VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=3 ad=29.0 as=29.0 pd=200.58 
 * M1 cascode on M2, gate on VCAS (not a diode: node A gain gm2*gm1*ro1*ro2); l=2 for ro1
 XM1 IIN VCAS b VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * M3 output device (gate = node A): W/L 200 for a low vdsat (the top edge leaves it ~0.19 V at
-* slow_hot), l=1.5 for ro3: within a 50 ns pulse the
-* local loop barely acts, so the output resistance at the edge is M3's own. w=300 l=1.5 against
+* slow_hot), l=1.5 for ro3: within a 50 ns pulse the local loop barely acts, so the output
+* resistance at the edge is M3's own. w=300 l=1.5 against
 * w=100 l=1 (window-lite block deck, slow_hot and sf): Up at VDD - 0.4 V -0.67% and -1.30% of its
 * mid-rail value, against -0.93% and -2.02%. Its drain junction loads PU: Up pulse current -0.3%
 * at tt (ramp x junction), which the trim takes

@@ -7,8 +7,8 @@ Plan, bottom to top: VSS rail; Down mirror (two common-centroid rows of M2/M4A/M
 with XRL, the shifters in their own n-well on s, M1, XRS and M3); the switch band (an NMOS row and
 a PMOS row of drivers and the switch twins); the Up mirror (a row with XRL, the shifter in an
 isolated p-well on its source s, XRS, M1 and M3, then the two common-centroid rows); VDD rail.
-Each mirror's MIM lies over it. Every row brings its source/drain contacts down to met2 buses below it (one level a
-net) and its gates up to met2 buses above it; met1 trunks at the left (ports and nets that join
+Each mirror's MIM lies over it. Every row brings its source/drain contacts down to met2 buses
+below it (one level a net) and its gates up to met2 buses above it; met1 trunks at the left (ports and nets that join
 rows) and at the right (rails, PU, PN, OUT, X) join the buses. Ports IIN_UP, IIN_DN, VCASP, VCASN,
 IBS_N, IBS_P, UP and DN leave at the left edge, OUT and X at the right edge.
 """
