@@ -52,11 +52,17 @@ def _vdd() -> float:
     return float(v)
 
 
+def pump_trace(folder: Path, kind: str) -> dict[str, np.ndarray]:
+    """One run of the pump deck (kind 'up' or 'dn'): time, i (the current into the loop filter,
+    positive on an UP pulse), V(OUT) and V(X)."""
+    return measure.read_wrdata(folder / f"pump_{kind}.dat", ["i", "v", "x"])
+
+
 def pump(folder: Path) -> dict[str, float]:
     res = {}
     xpeak = 0.0
     for kind in ("up", "dn"):
-        d = measure.read_wrdata(folder / f"pump_{kind}.dat", ["i", "v", "x"])
+        d = pump_trace(folder, kind)
         t, i, v = d["scale"], d["i"], d["v"]
         sign = 1 if kind == "up" else -1
         iavg, vavg = measure.pulse_current(t, sign * i, v, bench.T_EDGE, bench.WIDTH, bench.SKIP,
@@ -168,10 +174,16 @@ def recovery_run(t: np.ndarray, i: np.ndarray, v: np.ndarray, kind: str,
     return peak / measure.ICP, settle, final
 
 
+def recovery_trace(folder: Path, run: str) -> dict[str, np.ndarray]:
+    """One run of the recovery deck (one of REC_RUNS): time, i (the holding source's current,
+    positive when the Up mirror sources) and V(OUT)."""
+    return measure.read_wrdata(folder / f"recovery_{run}.dat", ["i", "v"])
+
+
 def recovery(folder: Path, vdd: float) -> dict[str, list[float]]:
     out: dict[str, list[float]] = {"peak_ratio": [], "settle_us": [], "final_ua": []}
     for run in REC_RUNS:
-        d = measure.read_wrdata(folder / f"recovery_{run}.dat", ["i", "v"])
+        d = recovery_trace(folder, run)
         peak, settle, final = recovery_run(d["scale"], d["i"], d["v"], run[:2], vdd)
         out["peak_ratio"].append(peak)
         out["settle_us"].append(settle * 1e6)
@@ -179,8 +191,10 @@ def recovery(folder: Path, vdd: float) -> dict[str, list[float]]:
     return out
 
 
-def dac(folder: Path) -> dict[str, float]:
-    """The DAC bench's figures from dac.txt: one line a code, 'code current'."""
+def dac_currents(folder: Path) -> np.ndarray:
+    """Iup (A) at codes 0 to 31 from the DAC bench's dac.txt: a header 'code iup', then one line a
+    code, 'code current'. The current is i(Vhold), which the Up mirror's output current enters at
+    its + side, so Iup reads positive as printed."""
     path = folder / "dac.txt"
     if not path.is_file():
         raise measure.MeasureError(f"{path}: no such file")
@@ -195,7 +209,12 @@ def dac(folder: Path) -> dict[str, float]:
         raise measure.MeasureError(f"{path}: unparsed row: {exc}") from None
     if codes != list(range(measure.CODE_MAX + 1)) or not np.all(np.isfinite(iup)):
         raise measure.MeasureError(f"{path}: codes {codes} are not 0 to 31 once each")
-    return measure.dac_figures(iup)
+    return iup
+
+
+def dac(folder: Path) -> dict[str, float]:
+    """The DAC bench's figures from dac.txt."""
+    return measure.dac_figures(dac_currents(folder))
 
 
 def main(argv: list[str]) -> int:
