@@ -6,7 +6,8 @@ PYTHON ?= python3
 # (looked up when used, so after requirements.txt, which brings klayout, is installed)
 KPYTHON = $(or $(PYTHON_EXE),$(shell for p in python3 python; do $$p -c 'import klayout.db' 2>/dev/null && command -v $$p && break; done))
 
-.PHONY: all sim test check signoff deps lock clean pair-run crossings layout layout-png
+.PHONY: all sim test check signoff deps lock clean pair-run crossings layout layout-png \
+	datasheet
 
 all: sim
 
@@ -54,6 +55,32 @@ pair-run:
 crossings: $(DEPS)
 	$(PYTHON) -m bohem.crossings > build/crossings.md
 	mv build/crossings.md docs/crossings.md
+
+# the datasheet (docs/datasheet.md and its plots docs/ds_*.png) from a whole sign-off run: RUN is
+# the run folder, RUN_NAME its name, quoted in the datasheet (required). The lock-and-ripple record
+# (LOCK_PNG, LOCK_MD) and the layout picture (LAYOUT_PNG) come from their own targets; a missing
+# input stops it.
+RUN ?= build/signoff/bohem
+LOCK_PNG ?= docs/lock_record.png
+LOCK_MD ?= docs/lock-record.md
+LAYOUT_PNG ?= docs/cp_core_layout.png
+DATASHEET ?= docs/datasheet.md
+PNG_DIR ?= docs
+
+# a run with no name fails here, before anything else is made
+ifneq ($(filter datasheet,$(MAKECMDGOALS)),)
+ifeq ($(strip $(RUN_NAME)),)
+$(error make datasheet: RUN_NAME is not set: name the run that made $(RUN), e.g. \
+make datasheet RUN_NAME='signoff run of commit abc1234')
+endif
+endif
+
+# the name reaches the script through the environment, so that no quote in it can break the shell
+datasheet: export DATASHEET_RUN_NAME = $(RUN_NAME)
+datasheet: $(DEPS)
+	@test -n "$$DATASHEET_RUN_NAME" || { echo "make datasheet: RUN_NAME is not set" >&2; exit 1; }
+	$(PYTHON) -m bohem.datasheet $(RUN) --run "$$DATASHEET_RUN_NAME" --out $(DATASHEET) \
+	    --png-dir $(PNG_DIR) --lock-png $(LOCK_PNG) --lock-md $(LOCK_MD) --layout-png $(LAYOUT_PNG)
 
 lock:
 	signoff lock
