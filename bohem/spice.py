@@ -93,6 +93,26 @@ def levels(netlist_text: str, config: Path = CONFIG) -> list[str]:
     return ([] if has_core else [CORE_LEVEL]) + [TOP_LEVEL]
 
 
+def plain_body(path: Path, netlist_only: bool = False) -> str:
+    """The body of one of the project's plain decks (benches/*.sp), for a command bench's deck:
+    without its title line, its .include lines (spice.deck includes the cells and bench pieces)
+    and its .end; with netlist_only, also without its .control block, for the command bench's
+    own. Raises SimError on a deck that has no .end, or no .control where one is dropped."""
+    try:
+        lines = Path(path).read_text().splitlines()[1:]
+    except OSError as exc:
+        raise SimError(f"{path}: {exc}") from None
+    words = [ln.strip().lower() for ln in lines]
+    if ".end" not in words:
+        raise SimError(f"{path}: no .end line")
+    lines = lines[:words.index(".end")]
+    if netlist_only:
+        if ".control" not in words[:len(lines)]:
+            raise SimError(f"{path}: no .control block")
+        lines = lines[:words.index(".control")]
+    return "\n".join(ln for ln in lines if not ln.strip().lower().startswith(".include"))
+
+
 def deck(corner: Corner, body: str, title: str, at_trim_conditions: bool = False,
          netlist: Path | None = None) -> str:
     """A whole deck: title, the corner's header, optionally the trim conditions (27 C, 1.8 V,
