@@ -7,7 +7,7 @@ PYTHON ?= python3
 KPYTHON = $(or $(PYTHON_EXE),$(shell for p in python3 python; do $$p -c 'import klayout.db' 2>/dev/null && command -v $$p && break; done))
 
 .PHONY: all sim test check signoff deps lock clean pair-run crossings layout layout-png \
-	datasheet
+	datasheet lock-record
 
 all: sim
 
@@ -67,11 +67,20 @@ LAYOUT_PNG ?= docs/cp_core_layout.png
 DATASHEET ?= docs/datasheet.md
 PNG_DIR ?= docs
 
+# the model's long lock-and-ripple record (at least 10,000 reference periods at each locked
+# corner, about a minute) from the model bench's parameters in the same run folder RUN; RUN_NAME
+# names the run (required); writes docs/lock-record.md and docs/lock_record.png
+lock-record: export DATASHEET_RUN_NAME = $(RUN_NAME)
+lock-record: $(DEPS)
+	@test -n "$$DATASHEET_RUN_NAME" || { echo "make lock-record: RUN_NAME is not set" >&2; exit 1; }
+	$(PYTHON) -m bohem.lockrecord $(RUN) --run-name "$$DATASHEET_RUN_NAME" --md $(LOCK_MD) \
+	    --png $(LOCK_PNG)
+
 # a run with no name fails here, before anything else is made
-ifneq ($(filter datasheet,$(MAKECMDGOALS)),)
+ifneq ($(filter datasheet lock-record,$(MAKECMDGOALS)),)
 ifeq ($(strip $(RUN_NAME)),)
-$(error make datasheet: RUN_NAME is not set: name the run that made $(RUN), e.g. \
-make datasheet RUN_NAME='signoff run of commit abc1234')
+$(error make $(MAKECMDGOALS): RUN_NAME is not set: name the run that made $(RUN), e.g. \
+make $(MAKECMDGOALS) RUN_NAME='signoff run of commit abc1234')
 endif
 endif
 

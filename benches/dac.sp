@@ -13,6 +13,9 @@ Vdd vdd 0 {vdd}
 Xfx vdd out pump_fixture vnom={vdd} tup=1 tdn=1 ul=1 dl=0 per=1 b0={b0} b1={b1} b2={b2} b3={b3}
 + b4={b4}
 Vhold out 0 {vdd/2}
+* No gmin stepping: at every code it failed and source stepping found the point (tt, extracted
+* core), so it cost two thirds of the run; source stepping stays the fallback.
+.option gminsteps=0
 .control
 echo "code iup" > dac.txt
 let k = 0

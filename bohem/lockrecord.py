@@ -65,7 +65,7 @@ def plot(results: dict[str, dict], path: Path) -> None:
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    fig, ax = plt.subplots(1, 3, figsize=(10.5, 3.2), dpi=100)
+    fig, ax = plt.subplots(1, 3, figsize=(10.5, 3.2), dpi=90)
     first = next(iter(results))
     for name, res in results.items():
         rec = res["record"]
@@ -80,15 +80,17 @@ def plot(results: dict[str, dict], path: Path) -> None:
         ax[1].plot(vs, [r[3]["spo_s"] * 1e12 for r in res["rows"]], "o-", ms=3, label=name)
         if name == first:
             tp = (rec.period_t - rec.period_t[0]) * 1e9
-            ax[2].plot(tp, (rec.period_v1 - rec.period_v1.mean()) * 1e6, lw=0.8, label="OUT")
+            to, vo = rec.out_trace()
+            ax[2].plot((to - rec.period_t[0]) * 1e9, (vo - rec.period_v1.mean()) * 1e6, lw=0.8,
+                       label="OUT")
             ax[2].plot(tp, (rec.period_v3 - rec.period_v3.mean()) * 1e6, lw=0.8, label="V3")
     ax[0].axhline(model.LOCK_TOL_HZ, color="k", lw=0.6, ls="--")
-    ax[0].set(xlim=(0, 150), xlabel="time after the step (us)", ylabel="|f - N f_ref| (Hz)",
-              title="402 -> 405 MHz, V3 at VDD/2")
+    ax[0].set(xlim=(0, 100), xlabel="time after the step (us)", ylabel="|f - N f_ref| (Hz)",
+              title="402 -> 405 MHz, V3 at VDD/2 (corners overlap)")
     ax[1].set(xlabel="V3 at lock (V)", ylabel="static phase offset (ps)",
               title="offset across the window")
-    ax[2].set(xlim=(0, 60), xlabel=f"time in the settled period (ns), {first}",
-              ylabel="ripple about the mean (uV)", title="OUT and V3 ripple")
+    ax[2].set(xlim=(0, 5), xlabel="time from the reference edge (ns)",
+              ylabel="about the period's mean (uV)", title=f"ripple, settled, {first}, VDD/2")
     for a in ax:
         a.grid(True, lw=0.3)
         a.legend(fontsize=7)

@@ -286,6 +286,16 @@ class Record:
     period_v1: np.ndarray = field(default_factory=lambda: np.zeros(0))
     period_v3: np.ndarray = field(default_factory=lambda: np.zeros(0))
     v_lock: float = 0.0
+    event_t: np.ndarray = field(default_factory=lambda: np.zeros(0))
+    event_v1: np.ndarray = field(default_factory=lambda: np.zeros(0))
+
+    def out_trace(self) -> tuple[np.ndarray, np.ndarray]:
+        """V(OUT) over the sampled period: the uniform samples and the values on both sides of
+        each event in it, in time order (an event's spike is shorter than the samples' step)."""
+        t = np.concatenate((self.period_t, self.event_t))
+        v = np.concatenate((self.period_v1, self.event_v1))
+        k = np.argsort(t, kind="stable")
+        return t[k], v[k]
 
 
 class Loop:
@@ -333,6 +343,7 @@ class Loop:
         grid = (periods - 1) * tp + np.arange(self.SAMPLES) * tp / self.SAMPLES
         t_refs, t_divs, n_divs = [], [], []
         samples_t, samples_z = [], []
+        ev_t, ev_v = [], []
         t_step, step_pending = math.nan, False
         while True:
             next_ref = (k_ref + 1) * tp
@@ -350,6 +361,10 @@ class Loop:
                     samples_z.append(self._prop(i, tg - t) @ z)
             t += h
             z = zk
+            in_period = grid[0] <= t < grid[0] + tp
+            if in_period:
+                ev_t.append(t)
+                ev_v.append(z[0])
             if event == "end":
                 break
             if event == "div":
@@ -371,10 +386,14 @@ class Loop:
                     step_pending = True
             if up and dn and reset_at == math.inf:
                 reset_at = t + syn.t_reset
+            if in_period:
+                ev_t.append(t)
+                ev_v.append(z[0])
             i = self._current(up, dn, z[0])
         sz = np.array(samples_z).reshape(-1, 5)
         return Record(np.array(t_refs), np.array(t_divs), np.array(n_divs), t_step,
-                      np.array(samples_t), sz[:, 0], sz[:, 2], v_lock)
+                      np.array(samples_t), sz[:, 0], sz[:, 2], v_lock, np.array(ev_t),
+                      np.array(ev_v))
 
     def _divider_edge(self, z: np.ndarray, i: float, h: float, zh: np.ndarray,
                       n_div: int) -> float:
@@ -443,7 +462,8 @@ def lock_figures(rec: Record, synth: Synth | None = None) -> dict[str, float]:
     spo = float(np.mean(err))
     if rec.period_v1.size < 16:
         raise ModelError("the settled period was not sampled")
-    ripple = float(np.max(rec.period_v1) - np.min(rec.period_v1))
+    _, v_out = rec.out_trace()
+    ripple = float(np.max(v_out) - np.min(v_out))
     w = 2 * np.pi * syn.f_ref
     a1 = 2 * abs(np.mean(rec.period_v3 * np.exp(-1j * w * rec.period_t)))
     beta = syn.kvco * a1 / syn.f_ref

@@ -174,3 +174,18 @@ def test_plain_body(tmp_path):
     bad.write_text("title\nR1 a 0 1k\n")
     with pytest.raises(spice.SimError):
         spice.plain_body(bad)
+
+
+# ---------------------------------------------------------------- the long record
+
+def test_long_record_of_a_corner(tmp_path):
+    from bohem import lockrecord
+    log = tmp_path / "command.log"
+    with pytest.raises(ModelError):
+        lockrecord.run_corner(log)
+    p = pump(up=0.995, slope_up=-0.2e-6)
+    log.write_text("err_ua = 0.01\n" + "\n".join(model.param_lines(p, 16, 1.8)) + "\n")
+    res = lockrecord.run_corner(log)
+    assert [r[0] for r in res["rows"]] == pytest.approx([0.45, 0.9, 1.35])
+    for v, _, _, f in res["rows"]:
+        assert f["spo_s"] == pytest.approx(p.static_offset(v, 16), rel=0.01)
