@@ -119,7 +119,8 @@ def markdown(results: dict[str, dict], run_name: str, run: Path) -> str:
         f"with C2 200 pF; R3 20 kOhm to C3 5 pF). Open loop at 403.5 MHz, continuous-time: "
         f"crossover {fc / 1e3:.1f} kHz, phase margin {pm:.1f} deg.",
         "",
-        f"Each record: {PERIODS} reference periods (three a corner, {3 * PERIODS} in all), "
+        f"Each record: {PERIODS} reference periods (three records a corner, {3 * PERIODS} "
+        f"periods a corner), "
         f"starting locked, the divider stepped by 3 after period {STEP_AT} towards the "
         f"window's inside, so that the oscillator ends at its channel with V3 at the point "
         f"given. Lock: every later divider period's mean frequency within "

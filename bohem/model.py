@@ -30,10 +30,11 @@ which is the static phase offset (mismatch times reset delay plus Qx, over the c
 
 The synthesizer: reference 1 MHz, divider N = 402 to 405 (402 to 405 MHz in 1 MHz steps, the
 implant band), oscillator gain 150 MHz/V at V3. With Icp = 20 uA the open loop
-Icp / (2 pi) * Z(f) * KVCO / (N f) crosses 0 dB near 48 kHz, where the filter's phase lead is
-largest (the zero of R2 C2 at 15.9 kHz, the pole of R2 and C1 with C2 in series near 150 kHz),
-giving about 51 degrees; the crossover is a twentieth of the reference, so the sampled loop behaves
-as the continuous one, and R3 C3 (1.6 MHz) takes the reference's harmonics down before V3.
+Icp / (2 pi) * Z(f) * KVCO / (N f) crosses 0 dB near 52 kHz, next to where the filter's phase lead
+is largest (48 kHz, between the zero of R2 C2 at 15.9 kHz and the pole of R2 and C1 with C2 in
+series near 150 kHz), with a phase margin of about 51 degrees; the crossover is a twentieth of the
+reference, so the sampled loop behaves as the continuous one, and R3 C3 (1.6 MHz) takes the
+reference's harmonics down before V3.
 """
 from __future__ import annotations
 

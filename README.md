@@ -43,15 +43,17 @@ OpenROAD flow, a logic fault) have nothing to act on.
 
 ## Results
 
-Figures from the whole `signoff run signoff/bohem.toml` that `.ci/run` made in clean clones of
-commits 96ba645 and 904306c (2026-12-25, the same figures; 904306c: .ci/run 19 min 22 s on 8
-cores): the worst figure over the locked corners tt, slow_cold (ss, -20 C,
+Figures from the whole `signoff run signoff/bohem.toml` that `.ci/run` made in a clean clone of
+commit 49ea87e (2026-12-25, .ci/run 25 min 17 s on 8 cores; the transistor rows' figures are those
+of the earlier runs of commits 96ba645 and 904306c, the same cells): the worst figure over the locked corners tt, slow_cold (ss, -20 C,
 1.62 V), slow_hot (ss, 85 C, 1.62 V) and fast_hot (ff, 85 C, 1.98 V), and where it falls. Source
 "extracted core": the core (both mirrors and the switch quad, layout/cp_core.py) is simulated as
 Magic extracted it from the layout, with capacitance; cp_bias, cp_trim and cp_follower are their
 schematics with wire-load estimates (signoff prints every row "on the schematic" and notes that
-these three have no layout). The model rows have no bench yet. The whole run's table is
-build/signoff/bohem/spec/table.md after `make check`.
+these three have no layout). Source "model": the behavioural model (bohem/model.py) built by the
+model bench from its own block runs of the same netlist at each corner. The whole run's table is
+build/signoff/bohem/spec/table.md after `make check`; the datasheet, docs/datasheet.md, is
+generated from this run (`make datasheet`), with its curves.
 
 | row | limit | worst figure | where | source | state |
 |---|---|---|---|---|---|
@@ -66,8 +68,8 @@ build/signoff/bohem/spec/table.md after `make check`.
 | pm_fol: dummy-node follower | at least 50 deg | 61.5 deg | fast_hot | extracted core | met |
 | power: supply power, reference included | at most 500 uW | 420 uW | tt | extracted core | met |
 | startup: from the supply ramp | at most 10 us | 5.49 us | slow_cold | extracted core | met |
-| model_agreement: model against transistors | at most 0.1 uA | none | | model | pending: no model yet |
-| trim_lsb: trim step from the model | 0.45 to 0.55% | none | | model | pending: no model yet |
+| model_agreement: model against transistors, Iup - Idn | at most 0.1 uA | 0.0189 uA | fast_hot | model | met |
+| trim_lsb: trim step from the model | 0.45 to 0.55% | 0.508 to 0.510% | tt, slow_cold | model | met |
 | untrimmed_sigma (stretch) | at most 1.5% | 1.20% | tt, 30 samples | extracted core | met |
 | settle_up (stretch) | at most 3 ns | 1.80 ns | slow_cold | extracted core | met |
 
@@ -94,8 +96,22 @@ Magic and KLayout, LVS match, area 22,623 um2 (144.8 x 156.3 um), row core_icp (
 extracted core fed by bench sources, within 5% of 20 uA) met at its three corners, the planted
 layout fault caught; verdict SIGNOFF PASS.
 
-The run's verdict for bohem.toml is SIGNOFF OPEN: the two model rows, which have no bench yet, are
-the items that fail, and both are on signoff/pending with their reason. The crossings (six
+The run's verdict for bohem.toml is SIGNOFF PASS, the three planted faults caught (the Down
+reference slip by icp; the trim DAC slip, bit 4's units drawn twice as wide, by trim_lsb, whose
+figure it moved to 0.89 to 0.97% at the four corners; the layout slip by LVS).
+
+The model's lock-and-ripple record (docs/lock-record.md, `make lock-record` from the same run: an
+ideal phase-frequency detector with a 1 ns reset, a 1 MHz reference, divider 402 to 405, an
+oscillator of 150 MHz/V at the loop filter's C3 node, 12,000 reference periods at each corner):
+lock within 1 kHz 50 us after a 3 MHz step at every corner; static phase offset -84.6 to +30.1 ps
+across V3 = 0.45 V to VDD - 0.45 V (the record and the equation agree within 0.02 ps); OUT ripple
+at most 90.5 uV peak to peak and the reference spur it implies at most -100.4 dBc (fast_hot,
+V3 = 1.53 V). The model's figures come from the extracted core's block runs, not from a transistor
+simulation of the loop.
+
+![lock-and-ripple record](docs/lock_record.png)
+
+The crossings (six
 corners besides the locked four, `make crossings`, extracted core) are recorded in
 docs/crossings.md: every locked row holds at each of them but pm_up at fs (44.0 deg against 50;
 three recorded attempts, docs/failures.md F15); of the project rows, recovery_settle misses at fs
