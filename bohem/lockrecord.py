@@ -49,15 +49,15 @@ def run_corner(log: Path) -> dict[str, object]:
     if not log.is_file():
         raise model.ModelError(f"{log}: no such file (did the model bench run at this corner?)")
     pump, code, vdd = model.from_param_lines(log.read_text())
-    rows, keep = [], None
+    rows, records = [], []
     for v, n_from, n_to in points(vdd):
         rec = model.Loop(pump, code).run(v, n_from, n_to, PERIODS, STEP_AT)
         fig = model.lock_figures(rec)
         fig["spo_eq_s"] = pump.static_offset(v, code)
         rows.append((v, n_from, n_to, fig))
-        if keep is None or abs(v - vdd / 2) < 1e-9:
-            keep = rec
-    return {"vdd": vdd, "code": code, "rows": rows, "record": keep, "pump": pump}
+        records.append(rec)
+    # the record at VDD/2 (points' second) is the one plotted
+    return {"vdd": vdd, "code": code, "rows": rows, "record": records[1]}
 
 
 def plot(results: dict[str, dict], path: Path) -> None:
@@ -69,11 +69,8 @@ def plot(results: dict[str, dict], path: Path) -> None:
     first = next(iter(results))
     for name, res in results.items():
         rec = res["record"]
-        td = rec.t_div
-        per = np.diff(td)
-        after = td[:-1] >= rec.t_step
-        fr = rec.n_div[1:][after] / per[after]
-        t = (td[1:][after] - rec.t_step) * 1e6
+        t_end, fr = rec.frequencies()
+        t = (t_end - rec.t_step) * 1e6
         ax[0].semilogy(t, np.maximum(np.abs(fr - rec.n_div[-1] * model.F_REF), 1e-3), lw=0.8,
                        label=name)
         vs = [r[0] for r in res["rows"]]
@@ -161,8 +158,5 @@ def main(argv: list[str]) -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except model.ModelError as exc:
-        print(f"bohem.lockrecord: {exc}", file=sys.stderr)
-        sys.exit(1)
+    from . import spice
+    spice.command(lambda: main(sys.argv[1:]), "bohem.lockrecord")

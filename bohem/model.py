@@ -286,7 +286,6 @@ class Record:
     period_t: np.ndarray = field(default_factory=lambda: np.zeros(0))
     period_v1: np.ndarray = field(default_factory=lambda: np.zeros(0))
     period_v3: np.ndarray = field(default_factory=lambda: np.zeros(0))
-    v_lock: float = 0.0
     event_t: np.ndarray = field(default_factory=lambda: np.zeros(0))
     event_v1: np.ndarray = field(default_factory=lambda: np.zeros(0))
 
@@ -297,6 +296,13 @@ class Record:
         v = np.concatenate((self.period_v1, self.event_v1))
         k = np.argsort(t, kind="stable")
         return t[k], v[k]
+
+    def frequencies(self) -> tuple[np.ndarray, np.ndarray]:
+        """Each divider period after the step: its end (s) and the oscillator's mean frequency
+        over it (its modulus over its length, Hz)."""
+        after = self.t_div[:-1] >= self.t_step
+        return (self.t_div[1:][after],
+                self.n_div[1:][after] / np.diff(self.t_div)[after])
 
 
 class Loop:
@@ -393,8 +399,7 @@ class Loop:
             i = self._current(up, dn, z[0])
         sz = np.array(samples_z).reshape(-1, 5)
         return Record(np.array(t_refs), np.array(t_divs), np.array(n_divs), t_step,
-                      np.array(samples_t), sz[:, 0], sz[:, 2], v_lock, np.array(ev_t),
-                      np.array(ev_v))
+                      np.array(samples_t), sz[:, 0], sz[:, 2], np.array(ev_t), np.array(ev_v))
 
     def _divider_edge(self, z: np.ndarray, i: float, h: float, zh: np.ndarray,
                       n_div: int) -> float:
@@ -435,12 +440,7 @@ def lock_figures(rec: Record, synth: Synth | None = None) -> dict[str, float]:
     td = rec.t_div
     if td.size < 8 or rec.t_ref.size < 8:
         raise ModelError("the record is too short")
-    # each divider period's mean oscillator frequency (its modulus over its length), after the
-    # step
-    per = np.diff(td)
-    after = td[:-1] >= rec.t_step
-    fr = rec.n_div[1:][after] / per[after]
-    tt = td[1:][after]
+    tt, fr = rec.frequencies()
     if fr.size == 0:
         raise ModelError("no divider period after the step")
     bad = np.nonzero(np.abs(fr - n_to * syn.f_ref) > LOCK_TOL_HZ)[0]
@@ -469,8 +469,7 @@ def lock_figures(rec: Record, synth: Synth | None = None) -> dict[str, float]:
     a1 = 2 * abs(np.mean(rec.period_v3 * np.exp(-1j * w * rec.period_t)))
     beta = syn.kvco * a1 / syn.f_ref
     spur = 20 * math.log10(max(beta / 2, 1e-15))
-    return {"lock_s": lock, "spo_s": spo, "ripple_v": ripple, "spur_dbc": spur,
-            "v3_a1_v": a1}
+    return {"lock_s": lock, "spo_s": spo, "ripple_v": ripple, "spur_dbc": spur}
 
 
 if __name__ == "__main__":
