@@ -16,11 +16,11 @@ the extracted core.
 | R5 | The follower's input pairs may leave a dead band | cp_follower: complementary pairs in weak inversion; loop bench at 0.4, 0.7, VDD/2 and VDD - 0.4 V in three steering states; bench `follower` (benches/follower.sp) sweeps OUT across the whole window (DC, 21 points) in the three steering states and prints the largest \|X - OUT\|, project row follower_track (20 mV), at every corner. The whole run of CI (commit 96ba645, extracted core, 41 points then): at most 5.56 mV (fast_hot); 0.14 mV at slow_cold with 21 points (`signoff sim`) | answered |
 | R6 | X droops on every single-sided event | C_X of 5 pF MIM or more in cp_follower, two-stage class-AB output; charge bench prints stagger_excess_fc (1 and 5 ns either way) and x_peak_mv, rows stagger_charge and x_peak | answered on the schematic |
 | R7 | The follower's stability was gated by nothing | locked row pm_fol, from the loop bench in all three steering states at each point | answered |
-| R8 | Headroom was budgeted at the wrong temperature | the locked corner slow_hot is run by every row; the crossings (sf, fs, ff at 85 C and 1.62 V, passives against transistors, ss at -20 C and 1.98 V) are not run yet | partly; crossings pending |
+| R8 | Headroom was budgeted at the wrong temperature | the locked corner slow_hot is run by every row; the six crossings (ff at 85 C and 1.62 V, sf, fs, ss with passives low, ff with passives high, ss at -20 C and 1.98 V) ran the shortest benches on the extracted core (`make crossings`, docs/crossings.md): window mismatch and flatness hold at each; the misses there (pm_up and recovery_settle at fs, node_d at the two passives crossings) are in signoff/pending | answered for headroom; crossing misses pending |
 | R9 | The matching budget missed a ratio | matched devices of 200 um2 (nfet) and 300 um2 (pfet_01v8_lvt) in all five ratios; the trim bench's untrimmed sigma over 30 samples (1.42%, stretch row met); the 40-seed pair run (make pair-run, docs/pair-run.md): the cells' ratios come to 0.47% (Down M2:M4), 0.88% (Up M2:M4), 0.56% (each N-unit group ratio), 0.75% (the P-unit group ratio), about 1.5% together; the Up mirror's pair and the P units are over the 0.6% a ratio of the budget | answered; the Up pair and the P units are the ratios to enlarge if the stretch row's margin is to grow |
-| R10 | Node C's capacitance was understated | level shifters near 5 uA a mirror at tt (set by the servos); the loop bench prints ugf_up_mhz (1.9 MHz at tt) and ugf_dn_mhz (2.6 MHz); the mirrors always conduct, and every pulse bench idles 200 ns after its operating point before its pulse. The recovery row (OUT at a rail) is pending | partly; recovery-row pending |
+| R10 | Node C's capacitance was understated | level shifters near 5 uA a mirror at tt (set by the servos); the loop bench prints ugf_up_mhz and ugf_dn_mhz; the mirrors always conduct, and every pulse bench idles 200 ns after its operating point before its pulse. The recovery bench (OUT 5 us at a rail, then back): rows recovery (1.217 x Icp, slow_cold) and recovery_settle (0.66 us, slow_cold) met at the four corners in the sign-off of .ci/run on a clean clone of 49ea87e (extracted core); recovery_settle misses at the fs crossing (1.57 us, signoff/pending) | answered at the locked corners; fs pending |
 | R11 | The trim's confirmation asked for codes that don't exist | bohem.measure.confirm_codes keeps only codes 0 to 31; a clamped sample is printed (trim_clamped = 1) and kept; tests test_trim_code_clamps_and_reports, test_confirm_codes_only_existing | answered |
-| R12 | The LSB's reference was undefined | the model bench will take lsb_pct against the Iup at code 16 of the same run; the dac bench's dac_lsb_pct already does | waits for the model |
+| R12 | The LSB's reference was undefined | the model bench takes lsb_pct as 100 s, s the least-squares step of its own DAC sweep over the 32 codes against that sweep's Iup at code 16; the dac bench's dac_lsb_pct likewise: 0.508 to 0.510% in the sign-off of .ci/run on a clean clone of 49ea87e (model, from block runs of the extracted core) | answered |
 
 ## Second review
 
