@@ -21,8 +21,11 @@ $(DEPS): requirements.txt
 deps: $(DEPS)
 
 # Iup and Idn at mid-rail (pump), then Iup, Idn and mismatch at 9 points against V(OUT) (window),
-# at the typical corner, on the schematic
-sim: $(DEPS)
+# at the typical corner, the core extracted from its layout (built first), the rest schematic. The
+# window's pulses run side by side, one ngspice process a core (BOHEM_WORKERS).
+WORKERS ?= $(shell nproc 2>/dev/null || echo 1)
+sim: export BOHEM_WORKERS = $(WORKERS)
+sim: $(DEPS) layout
 	signoff sim signoff/bohem.toml pump --corner tt
 	signoff sim signoff/bohem.toml window --corner tt
 	@grep '^# point' build/signoff/bohem.sim.window/spec/window/tt/command.log

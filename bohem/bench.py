@@ -1,5 +1,9 @@
 """Bohem's pulse benches, written for the command benches (window, trim).
 
+Each pulse run is its own ngspice process in its own folder, run_pulses() runs them side by side:
+one netlist read a run and no reset between runs (a run is one sample: the header's seed draws the
+same mismatch in every process, which the trim's agreement check holds to).
+
 The pulse timing here is also the timing of the plain decks benches/pump.sp and benches/startup.sp,
 which carry the same numbers as .param lines; tests/test_bench.py holds the two equal.
 
@@ -9,12 +13,14 @@ charge v0, idles (both mirrors steered to X) until T_EDGE, then one UP or one DN
 """
 from __future__ import annotations
 
+import os
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
 from scipy import signal
 
-from . import measure
+from . import measure, spice
 
 # pulse timing, s
 T_EDGE = 200e-9      # 50% point of the pulse's rising edge at the source
@@ -74,13 +80,10 @@ def runs_for_point(v: float, code: int, tag: str) -> list[PulseRun]:
     return [PulseRun(f"{tag}_up", "up", v - du, code), PulseRun(f"{tag}_dn", "dn", v + du, code)]
 
 
-def pulse_body(runs: list[PulseRun]) -> str:
-    """The bench netlist and .control block for a list of pulse runs (one ngspice session: the
-    sample's mismatch is kept across alterparam and reset)."""
-    if not runs:
-        raise ValueError("no runs")
-    first = runs[0].params()
-    lines = [".param " + " ".join(f"{k}={v:.6g}" for k, v in first.items()),
+def pulse_body(run: PulseRun) -> str:
+    """The bench netlist and .control block of one pulse run: its parameters on a .param line, one
+    transient, its current and V(OUT) written to run.name.dat."""
+    lines = [".param " + " ".join(f"{k}={v:.6g}" for k, v in run.params().items()),
              "Vdd vdd 0 {vdd}",
              "Xfx vdd out pump_fixture vnom={vdd} tup={tup} tdn={tdn} wup=49.9n wdn=49.9n per=1",
              "+ b0={b0} b1={b1} b2={b2} b3={b3} b4={b4}",
@@ -90,15 +93,47 @@ def pulse_body(runs: list[PulseRun]) -> str:
              ".save vm#branch v(out)",
              ".control",
              "set wr_singlescale",
-             "set wr_vecnames"]
-    for run in runs:
-        for k, v in run.params().items():
-            lines.append(f"alterparam {k}={v:.6g}")
-        lines += ["reset",
-                  f"tran 0.05n {T_STOP:.6g} 0 {T_MAX:.6g}",
-                  f"wrdata {run.name}.dat vm#branch v(out)"]
-    lines += [".endc"]
+             "set wr_vecnames",
+             f"tran 0.05n {T_STOP:.6g} 0 {T_MAX:.6g}",
+             f"wrdata {run.name}.dat vm#branch v(out)",
+             ".endc"]
     return "\n".join(lines)
+
+
+def workers() -> int:
+    """How many ngspice processes run_pulses runs side by side: BOHEM_WORKERS, which the Makefile
+    sets to the machine's cores for `make` (one bench at one corner); else 1, since a whole
+    `signoff run` already gives each of its runs a core of its own."""
+    raw = os.environ.get("BOHEM_WORKERS", "1")
+    try:
+        n = int(raw)
+    except ValueError:
+        raise ValueError(f"BOHEM_WORKERS={raw!r} is not a count") from None
+    if n < 1:
+        raise ValueError(f"BOHEM_WORKERS={n}: at least one worker")
+    return n
+
+
+def run_pulses(corner: spice.Corner, runs: list[PulseRun], title: str,
+               at_trim_conditions: bool = False) -> dict[str, tuple[float, float]]:
+    """Each pulse run as its own ngspice process in its own folder, corner.folder / run.name,
+    workers() side by side. Returns {run name: (settled current magnitude, mean V(OUT))}; the
+    first failed run raises once all have ended."""
+    names = [r.name for r in runs]
+    if not runs or len(set(names)) != len(names):
+        raise ValueError(f"pulse runs need distinct names: {names}")
+
+    def one(run: PulseRun) -> tuple[float, float]:
+        folder = corner.folder / run.name
+        folder.mkdir(parents=True, exist_ok=True)
+        spiceinit(folder)
+        text = spice.deck(corner, pulse_body(run), f"{title}: {run.name}", at_trim_conditions)
+        spice.run(folder, text, "run")
+        return pulse_result(folder, run)
+
+    with ThreadPoolExecutor(min(workers(), len(runs))) as pool:
+        futures = [pool.submit(one, r) for r in runs]
+    return {name: f.result() for name, f in zip(names, futures)}
 
 
 def pulse_result(folder, run: PulseRun) -> tuple[float, float]:

@@ -96,7 +96,7 @@ def plot(results: dict[str, dict], path: Path) -> None:
     plt.close(fig)
 
 
-def markdown(results: dict[str, dict], run_name: str, run: Path) -> str:
+def markdown(results: dict[str, dict], run_name: str) -> str:
     syn = model.Synth()
     fc, pm = syn.crossover(20e-6, 403.5)
     out = [
@@ -106,7 +106,7 @@ def markdown(results: dict[str, dict], run_name: str, run: Path) -> str:
         "",
         f"Source: the model (bohem/model.py), its parameters from the model bench's block runs "
         f"of the extracted core (bias, DAC and follower schematic) at each locked corner, in "
-        f"{run_name} (run folder {run}). Not a transistor simulation: the phase detector, "
+        f"{run_name}. Not a transistor simulation: the phase detector, "
         f"oscillator and divider are ideal.",
         "",
         f"The synthesizer: reference {model.F_REF / 1e6:g} MHz, divider {model.N_BAND[0]} to "
@@ -153,7 +153,7 @@ def main(argv: list[str]) -> int:
     for name in corners(root):
         results[name] = run_corner(a.run / "spec" / "model" / name / "command.log")
     plot(results, a.png)
-    a.md.write_text(markdown(results, a.run_name, a.run) + "\n")
+    a.md.write_text(markdown(results, a.run_name) + "\n")
     return 0
 
 

@@ -61,17 +61,15 @@ def dac_sweep(corner: spice.Corner) -> np.ndarray:
 
 
 def pulses(corner: spice.Corner, plan: list[tuple[str, float, int]]) -> dict[str, tuple]:
-    """UP and DN pulse pairs, one ngspice session: {tag: (v, code, iup, idn)}."""
+    """UP and DN pulse pairs, each pulse its own ngspice process (bohem.bench.run_pulses):
+    {tag: (v, code, iup, idn)}."""
     runs: list[bench.PulseRun] = []
     for tag, v, code in plan:
         runs += bench.runs_for_point(v, code, tag)
-    spice.run(corner.folder, spice.deck(corner, bench.pulse_body(runs), "bohem model: pulses"),
-              "mpulse")
+    res = bench.run_pulses(corner, runs, "bohem model: pulses")
     out = {}
     for k, (tag, v, code) in enumerate(plan):
-        iu, _ = bench.pulse_result(corner.folder, runs[2 * k])
-        idd, _ = bench.pulse_result(corner.folder, runs[2 * k + 1])
-        out[tag] = (v, code, iu, idd)
+        out[tag] = (v, code, res[runs[2 * k].name][0], res[runs[2 * k + 1].name][0])
     return out
 
 

@@ -7,7 +7,9 @@ pulse starts bench.interval_shift() below it, the DN pulse as far above). Prints
   mismatch_pct        signed (Iup - Idn) / 20 uA at each point, one line a point
   flatness_pct        the larger of |Iup(V)/Iup(mid) - 1| and |Idn(V)/Idn(mid) - 1|
   window_code         the code the trim chose
-and, as lines that are not figures, each point's currents with its intervals' mean V(OUT).
+and, as lines that are not figures, each point's currents with its intervals' mean V(OUT). Each
+pulse runs as its own ngspice process in its own folder (bohem.bench.run_pulses), BOHEM_WORKERS of
+them side by side.
 """
 from __future__ import annotations
 
@@ -30,13 +32,11 @@ def main() -> int:
     vpts = points(corner.vdd)
     for k, v in enumerate(vpts):
         runs += bench.runs_for_point(v, code, f"w{k}")
-    bench.spiceinit(corner.folder)
-    spice.run(corner.folder, spice.deck(corner, bench.pulse_body(runs), "bohem window"),
-              "window")
+    res = bench.run_pulses(corner, runs, "bohem window")
     iup, idn = [], []
     for k, v in enumerate(vpts):
-        iu, vu = bench.pulse_result(corner.folder, runs[2 * k])
-        idd, vd = bench.pulse_result(corner.folder, runs[2 * k + 1])
+        iu, vu = res[runs[2 * k].name]
+        idd, vd = res[runs[2 * k + 1].name]
         iup.append(iu)
         idn.append(idd)
         print(f"# point {v:.3f} V: Iup {iu * 1e6:.4f} uA at mean V(OUT) {vu:.4f} V, "

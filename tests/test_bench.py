@@ -156,6 +156,36 @@ def test_pulse_run_params():
         bench.PulseRun("x", "dn", 0.5, 32).params()
 
 
+def test_pulse_body_is_one_run_without_reset():
+    body = bench.pulse_body(bench.PulseRun("w3_dn", "dn", 0.7123, 18))
+    assert body.count("tran ") == 1 and "reset" not in body and "alterparam" not in body
+    params = dict(kv.split("=") for kv in body.splitlines()[0].split()[1:])
+    assert float(params["v0"]) == pytest.approx(0.7123)
+    assert float(params["tdn"]) == pytest.approx(bench.T_EDGE - bench.EDGE / 2)
+    assert float(params["tup"]) == 1.0
+    assert (params["b1"], params["b4"], params["b0"]) == ("1", "1", "0")
+    assert "wrdata w3_dn.dat vm#branch v(out)" in body
+
+
+def test_workers_from_the_environment(monkeypatch):
+    monkeypatch.delenv("BOHEM_WORKERS", raising=False)
+    assert bench.workers() == 1
+    monkeypatch.setenv("BOHEM_WORKERS", "6")
+    assert bench.workers() == 6
+    for bad in ("0", "-2", "four", ""):
+        monkeypatch.setenv("BOHEM_WORKERS", bad)
+        with pytest.raises(ValueError):
+            bench.workers()
+
+
+def test_run_pulses_needs_distinct_names(tmp_path):
+    r = bench.PulseRun("same", "up", 0.9, 16)
+    with pytest.raises(ValueError):
+        bench.run_pulses(None, [r, bench.PulseRun("same", "dn", 0.9, 16)], "t")
+    with pytest.raises(ValueError):
+        bench.run_pulses(None, [], "t")
+
+
 def test_post_dac_file(tmp_path):
     rows = ["code iup"] + [f"{k} {20e-6 * (0.92 + k / 200):.6e}" for k in range(32)]
     (tmp_path / "dac.txt").write_text("\n".join(rows) + "\n")
