@@ -13,10 +13,10 @@
 * node c rise until M2 carries IIN; M4 = 2 x M2 then carries 2 x IIN through XM3.
 * Currents from the rails: 20 uA at OUT, 10 uA at IIN, the servo-set IBS (11.6 uA at tt; 3.5 at
 * slow_cold, 8.9 at slow_hot, 23.3 at fast_hot, op with cp_bias); nothing else.
-* Simulated: schematic only, tt/27 C/1.8 V with ideal bench sources and with cp_bias
-* (Iout vs OUT, node voltages, loop gain by Tian's method); in the whole macro, the project benches
-* loop, window, startup at the four sign-off corners and pump, dac, power at tt, with this file.
-* Not simulated: mismatch, layout, the full pump with switches.
+* Simulated: drawn in cp_core (layout/cp_core.py) and extracted; in the whole macro, every bench of
+* signoff/bohem.toml at the four sign-off corners (the trim bench with 30 mismatch samples at tt)
+* in the sign-off run named in README.md (Results), and loop and window at the six crossings.
+* Not simulated: noise.
 .subckt cp_mirror_dn VDD VSS IIN VCAS IBS OUT
 * M4 unit A of 2, sampler: 200 um2 for ~0.6% M2:M4 sigma; 10 uA, vdsat ~0.10 V at VDS ~0.17 V
 XM4A d c VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58

@@ -24,7 +24,9 @@
 * Simulated: drawn in cp_core (layout/cp_core.py) and extracted; in the whole macro, the project
 * benches loop, window, pump, startup, charge, dac at the four sign-off corners and power at tt, and
 * loop and window at the six crossings, on the extracted core; op with cp_bias on the schematic.
-* Not simulated: mismatch of this change (trim, trim_edges).
+* The trim bench's 30 mismatch samples at tt ran on this cell, extracted, in the sign-off run named
+* in README.md (Results).
+* Not simulated: noise.
 .subckt cp_mirror_up VDD VSS IIN VCAS IBS OUT
 * M4 unit A of 2, sampler: 300 um2 for ~0.6% M2:M4 sigma; 10 uA, vdsat ~0.12 V at VSD ~0.18 V
 XM4A d c VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=3 ad=29.0 as=29.0 pd=200.58 ps=200.58

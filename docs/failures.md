@@ -202,142 +202,30 @@ block deck outside the project) and whether it was on the schematic. All of them
 
 ## F14. Each mirror's local loop wound up with OUT at a rail (review B1, L4)
 
-- Seen: recovery bench (benches/recovery.sp: each mirror switched onto OUT, OUT held 0.05 V from
-  its rail for 5 us by a bench source, then back to VDD/2 in 10 ns and at 1 V/us), first cut,
-  schematic. Peak output current against Icp, runs up_fast, up_slow, dn_fast, dn_slow: 6.85, 3.98,
-  9.44, 4.72 at tt; 8.45, 5.56, 4.99, 4.02 at slow_cold; 4.94, 2.88, 5.36, 3.55 at slow_hot; 3.37,
-  3.30, 13.24, 5.41 at fast_hot. Settling after OUT is back inside the window: 0.49 to 1.13 us at
-  tt, up to 3.13 us (up_fast, fast_hot).
-- Cause: with the output stack out of headroom, node A, the loop's 5 pF integrator, winds to its
-  rail (Up A at 0.014 V, Down A at 1.79 V, tt); d follows PU, the shifter drives c about 0.11 V
-  past its level and M2 starves; on the Up side the copy of M2 starves too and the start-up
-  detector pulls on c and VCASP. On return M3 is fully on, d follows PU, the shifter lets go of c,
-  which slews at IBS/Cc past its level while A climbs back 0.8 V: the current bursts. A clamp on c
-  alone does not help (the recovery deck at tt with an ideal clamp 5 or 20 mV above c's level added:
-  4.4 to 9.3 x Icp): any offset of c integrates on A for the 5 us. Node A must be held, and
-  current into A changes the M2:M4 ratio unless nothing flows inside the window.
-- Attempt 1: a comparator on OUT a side enables, beyond ~0.32 V from the rail, a hold amplifier
-  that compares A with its own value sampled on entry and sinks (Up) or sources (Down) current at
-  c; the Up copy path frozen meanwhile. Failed (recovery, tt: Up 13.6 and 7.9 x Icp): the bench
-  starts at its operating point with OUT at the rail, as a supply ramp with the filter at a rail
-  would, and there the sample and the frozen copy hold no defined value.
-- Attempt 2: A's reference from an M3 replica (1/4 size, same current density) under a resistor
-  target for d, in place of the sample. tt: 1.30, 1.05, 1.03, 1.03 x Icp, settled within 0.90 us.
-  slow_cold Up 7.85 and 4.23 (the Up shifter, at 60 uA of servo current, drives more than the
-  hold sink's 400 uA into c); fast_hot Up 1.91 and 1.89 (the hold current's drop on the mirror's
-  XRL lowers IBS_N, which the Up copy reads: copy, replica and VCASP moved for microseconds);
-  slow_hot up_fast 1.63; the Down hold, through c, oscillated during the hold at slow_hot (below).
-- Attempt 3: in windup the Up replica's feed gate is switched from the copy to VBN; the Up hold
-  amplifier's current also sources into A where the c sink falls short; the Up detector lets go at
-  ~VDD - 0.20 V (hysteresis); the Down hold sinks from A instead of sourcing into c, because the
-  Down c sits behind the mirror's 12.3 kOhm XRS and ~5 pF (a pole near 2.6 MHz) and the hold
-  through it oscillated (slow_hot: A between 0.07 and 0.96 V, about a 1 us period). Peaks (up_fast,
-  up_slow, dn_fast, dn_slow): 1.28, 1.05, 1.56, 1.03 at tt; 2.46, 1.42, 2.02, 1.06 at slow_cold;
-  1.48, 1.05, 1.61, 1.04 at slow_hot; 1.25, 1.13, 1.40, 1.04 at fast_hot; settling within 0.55 us.
-  Left over: the Down c sagged ~0.11 V in the hold and overshot on a fast return; at slow_cold the
-  Up amplifier saturated (A held ~160 mV low); at fast_hot the Up hold, whose gain through c goes as
-  1/gm of a shifter at 1.2 uA, oscillated during the hold (0 to 15 uA). Dropped on the way: a 20 uA
-  Up tail (fast_hot Up 2.15), 1 to 5 pF on the Down amplifier's output (still oscillating).
-- Fix (cells/cp_bias.sp): each side holds its two nodes with two loops, each with one dominant
-  pole. Node c: an OTA compares c (at the IBS_N or IBS_P pin) with its replica's c (ruc, fixed in
-  windup by the VBN switch; rdc) and sinks (Up; ~2 pF on the sink's gate, c's own pole is high
-  while the shifter conducts hard) or sources (Down; diode output, c's XRS pole dominant) at c.
-  Node A: an OTA compares A with an M3 replica's level (sau, sad) and sources into (Up, x3, up to
-  30 uA) or sinks from (Down, x2) A what M2 lacks. The Up detector runs at 10 uA (tail) and 5 uA
-  (load) so that it lets go ~4 ns after OUT passes ~VDD - 0.20 V; a wide pull-off empties the c
-  hold's 2 pF. The detectors engage ~0.27 V from the rail at tt: set first at ~0.32 V, the
-  resistor corner put them at ~0.37 V at slow_hot, inside the window bench's edge pulses (which
-  reach 33 mV outside the window), and the window bench failed there (mismatch 2.89%, flatness
-  3.83%, slow_hot). Figures (recovery bench, schematic), peak x Icp and settling in us, up_fast,
-  up_slow, dn_fast, dn_slow:
-
-  | corner | peak | settling |
-  |---|---|---|
-  | tt | 1.157, 1.134, 1.197, 1.044 | 0.45, 0.15, 0.47, 0.22 |
-  | slow_cold | 1.132, 1.183, 1.212, 1.071 | 0.30, 0.07, 0.43, 0.23 |
-  | slow_hot | 1.372, 1.152, 1.209, 1.051 | 0.56, 0.22, 0.52, 0.41 |
-  | fast_hot | 1.113, 1.061, 1.143, 1.030 | 0.42, 0.59, 0.54, 0.25 |
-
-  (In the recovery runs the 10 ns return's edge drives OUT's own capacitance at about 85 V/us: a
-  spike inside the 20 ns before the peak is read.)
-  Inside the window everything but the two detectors (12.5 and 7.5 uA) and the two M3 replicas
-  (5 uA each) is off. Against the cell without anti-windup, same benches and corners: pump Iup and
-  Idn within 3 nA; window mismatch figures within 0.043% (fast_hot), flatness within 0.007%, and
-  each point's current within 8.5 nA (tt; the largest at the window edges); net and staggered
-  charge within 0.02 fC; loop margins within 0.4 deg (pm_dn 55.90 against 56.15 deg at slow_cold,
-  pm_up 56.64 against 56.78 at fast_hot), node_d unchanged; start-up 4.69 us worst as before (tt
-  now 4.69 for 3.89, fast_hot 4.69 for 2.69: with the filter at the final VDD/2 the Up detector
-  sees OUT near VDD during the ramp and the holds act while the biases come up); supply power
-  421.9 uW at tt (366.5 before: the detectors and the M3 replicas).
-- Left (signoff/pending, bohem:spec:recovery): up_fast at slow_hot, 1.372 x Icp: on a 10 ns
-  return d falls with PU within ~2 ns, before the detector lets go, and the c hold keeps sinking
-  meanwhile. A release that does not wait for OUT to cross the detector's level (for instance one
-  keyed to the shifter's current collapsing) is the next step. Tried on up_fast at slow_hot
-  (recovery deck, detectors then at ~0.32 V) without help: a faster detector (20 uA tail: 1.374),
-  a smaller or a Miller c-hold capacitor (1.370, 1.621), an earlier release level (~VDD - 0.12 V:
-  1.379, and up_slow 1.203 at tt).
-- Seen again on the merged design (Up XM3 w=300 l=1.5, PMOS switches w=10, compensation MIMs ~7.3
-  and ~6.6 pF, XMRAU w=75 l=1.5), recovery bench on the extracted core (signoff/bohem.toml), peak
-  x Icp for up_fast, up_slow, dn_fast, dn_slow: 1.401, 1.158, 1.200, 1.039 at tt; up_fast 1.664
-  at slow_hot. Cause (the recovery deck's up_fast run with A, c, d, PU, the detector and the holds'
-  nodes saved, extracted core, tt and slow_hot): in the hold c sits at ruc while the shifter, with
-  d at PU + 5 mV (M3 in triode), drives ~150 uA into c, which the c hold sinks. On a 10 ns return
-  d falls ~0.13 V within 2 to 4 ns as M3 leaves triode and the shifter lets go of c, but the sink
-  pulls on until wu falls, ~8 ns after the return starts: c falls ~90 mV (tt 1.239 to 1.149 V,
-  slow_hot 1.091 to 0.992 V) and climbs back at the shifter's gm/Cc (~15 ns). d's fall also pulls
-  A ~20 mV down through M3's gate, now ~450 um2 against 100: A 1.083 V against 1.12 V after the
-  return (tt). 20 ns into the return c is still 20 mV and A 26 mV low: 28 uA (tt).
-- Measured, the same deck, extracted core, up_fast only, what each part is worth: the c hold
-  forced off at the return's start (a bench-only conductance on gcu, not a circuit): 1.133 at tt,
-  c then overshoots up and A's low start is left. A held ~25 mV higher (XRAU l=64 for 72.5): 1.167
-  at tt, 1.427 at slow_hot. Neither is enough alone.
-- Attempt 4: a faster Up detector (load XMDUL w=6 l=1 and wu pull-down XMDU2L w=8 l=1 for the
-  long units; release ~2 ns sooner): 1.400 at tt, 1.619 at slow_hot; c has fallen ~35 mV within
-  4 ns of the return already. A w=3 l=0.5 load outran the tail and the detector never engaged.
-  Dropped.
-- Attempt 5: A ~25 mV higher and c held at a fixed ~70 to 80 mV above ruc (c input of the c hold
-  a quarter of the ruc input, w=5 against w=20). Recovery bench, extracted core, up_fast, up_slow,
-  dn_fast, dn_slow: 1.057, 1.009, 1.200, 1.039 at tt; 1.073, 1.007, 1.219, 1.070 at slow_cold;
-  1.056, 1.002, 1.212, 1.048 at slow_hot; 1.248, 1.076, 1.144, 1.064 at fast_hot. At fast_hot the
-  shifter runs at 1.2 uA: c, let go ~70 mV above its level, comes down at IBS/Cc for ~300 ns while
-  A winds down, and the current overshoots 0.38 us after the return. Too close to the limit.
-- Fix (cells/cp_bias.sp, merged design): the Up holds stand above their levels by what a fast
-  return takes away before the detector lets go. The c hold's OTA reads c through a ~2 kOhm
-  high-res poly resistor (XRCS) that carries the hold's own sink current, so it holds c at ruc +
-  I(sink) x 2 kOhm: the sink pulls c down by about I(sink) x t / Cc after d falls, with t ~6 ns
-  and Cc ~3 pF, so the offset follows the current, and it is small where the shifter runs light
-  (fast_hot). c held 63, 68, 137, 17 mV above ruc at tt, slow_hot, slow_cold, fast_hot (recovery
-  deck, extracted core). A is held ~25 mV higher (XRAU l=64, was 72.5). Recovery bench, extracted
-  core, peak x Icp and settling in us, up_fast, up_slow, dn_fast, dn_slow (the Down side is
-  unchanged):
-
-  | corner | peak | settling |
-  |---|---|---|
-  | tt | 1.062, 1.008, 1.200, 1.039 | 0.47, 0.19, 0.54, 0.25 |
-  | slow_cold | 1.188, 1.012, 1.219, 1.070 | 0.32, 0.18, 0.50, 0.23 |
-  | slow_hot | 1.040, 1.003, 1.212, 1.048 | 0.65, 0.41, 0.58, 0.42 |
-  | fast_hot | 1.101, 1.042, 1.144, 1.064 | 0.80, 0.26, 0.59, 0.30 |
-
-  Before (merged design, extracted core, the cell before this fix, same bench): 1.401, 1.158,
-  1.200, 1.039 at tt; 1.236, 1.144, 1.219, 1.070 at slow_cold; 1.664, 1.221, 1.212, 1.048 at
-  slow_hot; 1.186, 1.025, 1.144, 1.064 at fast_hot. The left-over item above (up_fast at
-  slow_hot) is closed by this fix.
-  Inside the window the changed parts carry no current. Against the cell before the fix, same
-  benches, extracted core: pump Iup and Idn the same to the printed nA, mismatch within 0.0003%
-  (four corners); window mismatch within 0.001% at each of the nine points, flatness 0.75362
-  against 0.75364% (tt); pm_up 59.997 against 60.002 deg (fast_hot, the lowest); startup 5.09 us
-  at tt either way. After the fix, every row these benches feed is met: loop pm_up 82.0, 87.8,
-  80.5, 60.0 deg and pm_dn 68.4, 61.2, 69.6, 71.7 deg at tt, slow_cold, slow_hot, fast_hot, node_d
-  0.152 to 0.198 V; window mismatch -1.14 to 1.21%, flatness at most 0.85%; startup 5.09, 4.49,
-  5.09, 4.69 us (final error at most 1.48%); charge at tt: net -2.49 fC, staggered excess -2.30
-  fC, x_peak 14.7 mV; power 428.4 uW at tt. Not run: trim, trim_edges, dac, follower, and charge
-  and power off tt.
-- Left (not a row): the Up detector's release level (~VDD - 0.20 V) sits above its entry level
-  (~VDD - 0.27 V), so with OUT parked between the two the holds chatter: recovery deck with OUT
-  held at VDD - 0.235 V, Up on, tt, extracted core: wu toggles ~120 times in 2.5 us and Iup reads
-  14.8 to 16.6 uA (17.6 to 18.5 uA with the cell before this fix, which chatters alike). This is
-  outside the window, where no row judges the current; a release below the entry level would let
-  go later on a return, which XRCS would then have to follow.
+- Seen: recovery bench (each mirror switched onto OUT, OUT held 0.05 V from its rail for 5 us, then
+  back to VDD/2 in 10 ns and at 1 V/us), first cut, schematic: peaks of 3.3 to 13.2 x Icp over the
+  four corners, settling up to 3.1 us after OUT is back inside the window.
+- Cause: out of headroom, node A (the loop's integrator) winds to its rail, d follows PU, the
+  shifter drives c past its level and M2 starves; on return c slews at IBS/Cc while A climbs back
+  ~0.8 V, and the current bursts. Holding c alone cannot help: any offset of c integrates on A.
+- Attempts (recovery bench, peaks x Icp): a hold of A at its own sample taken on entry (tt Up 13.6:
+  a bench that starts at the rail has no sample); A held at an M3 replica's level (slow_cold Up
+  7.85, the hold's drop on XRL moved the Up copy path; the Down hold through c oscillated); the
+  Up copy switched to VBN in windup, the Down hold moved to A (slow_cold Up 2.46); on the drawn
+  core a faster Up detector (slow_hot up_fast 1.619) and c held a fixed 70 to 80 mV above its
+  replica (fast_hot up_fast 1.248, too close to the limit).
+- Fix (cells/cp_bias.sp): a comparator on OUT a side, ~0.27 V from the rail, enables two holds
+  per side, each a loop with one dominant pole: c (at the IBS pin) held at its replica's c, and
+  A held at an M3 replica's level by current into or out of A; both carry no current inside the
+  window. The Up holds stand above their levels by what a fast return takes before the detector
+  lets go: c through a ~2 kOhm resistor (XRCS) that carries the sink's own current, A ~25 mV high.
+- After (recovery bench, extracted core; up_fast, up_slow, dn_fast, dn_slow): peaks 1.062, 1.008,
+  1.200, 1.039 at tt; 1.188, 1.012, 1.219, 1.070 at slow_cold; 1.040, 1.003, 1.212, 1.048 at
+  slow_hot; 1.101, 1.042, 1.144, 1.064 at fast_hot; settling at most 0.80 us. Against the cell
+  without the holds, pump and window currents within 8.5 nA, loop margins within 0.4 deg.
+- Left: the Up detector released at ~VDD - 0.20 V, above its entry level (~VDD - 0.27 V): with
+  OUT parked between the two the holds chattered (OUT held at VDD - 0.235 V, tt, extracted core:
+  ~120 toggles in 2.5 us, Iup 14.8 to 16.6 uA), outside the window (design review C7).
 
 ## F15. The Up shifter's current ran off both ends of the Up servo's range (second review, B2)
 

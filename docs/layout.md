@@ -102,9 +102,8 @@ match and the row met (not committed).
 
 ## Not done
 
-- signoff/bohem.toml still simulates the core's schematic (now without wire-load estimates); the
-  whole macro's rows on the drawn core need cp_core as a [[cell]] with its layout key there and the
-  loop bench's cuts found by nets (second review, L1 and L2).
+- cp_bias, cp_trim and cp_follower are not drawn: every row of signoff/bohem.toml runs on the
+  extracted core with those three as schematics and wire-load estimates.
 - Wire resistance is not extracted (parasitics "c"); the rails' and buses' IR drop is not
   simulated.
 - The band's bus channels are wide (one level a net in each row); the area is not minimised.
