@@ -1,6 +1,6 @@
 """Figures of Bohem's plain decks, read from the files each deck writes in $SIGNOFF_DIR.
 
-    python3 -m bohem.post pump | charge | power | startup | dac | recovery
+    python3 -m bohem.post pump | charge | power | startup | dac | recovery | pdwake
 
 signoff runs this after each run of the deck (the bench's `post`). Each figure is printed as
 "name = number"; a missing or garbled file, or a figure that cannot be measured, exits non-zero.
@@ -36,6 +36,11 @@ REC_SKIP = 20e-9         # the peak is read from this long after the return star
 REC_FINAL = 0.5e-6       # the settled value: mean over the run's last 0.5 us
 REC_EDGE = 0.4           # the window's edge from each rail, V
 REC_FINAL_TOL = 0.10     # a settled current this far from Icp is no recovery to measure
+# power-down transient deck
+PD_EDGE = 1e-6           # PD changes here in every run
+PD_RUNS = {"pd_rise": 5e-6, "pd_fall": 15e-6, "wake_up": 15e-6, "wake_dn": 15e-6}  # run: stop
+PD_FINAL = 1e-6          # the settled current: mean over the run's last 1 us
+PD_WAKE_TOL = 0.01       # wake-up: within 1% of the settled current
 
 
 def _folder() -> Path:
@@ -191,6 +196,45 @@ def recovery(folder: Path, vdd: float) -> dict[str, list[float]]:
     return out
 
 
+def pd_trace(folder: Path, run: str) -> dict[str, np.ndarray]:
+    """One run of the power-down transient deck: time and i, the current the pump puts into OUT
+    (OUT held at VDD/2 by the bench source)."""
+    d = measure.read_wrdata(folder / f"pdwake_{run}.dat", ["i"])
+    t = d["scale"]
+    if t[0] > 0 or t[-1] < PD_RUNS[run] * (1 - 1e-6):
+        raise measure.MeasureError(f"pdwake {run}: the record {t[0]:.4g} to {t[-1]:.4g} s does "
+                                   f"not cover 0 to {PD_RUNS[run]:.4g} s")
+    return d
+
+
+def pd_kick(t: np.ndarray, i: np.ndarray) -> float:
+    """Charge (C, signed) put into OUT from the PD edge to the end of the record."""
+    return measure.integral(t, i, PD_EDGE, t[-1])
+
+
+def pd_wake(t: np.ndarray, i: np.ndarray, sign: int) -> tuple[float, float]:
+    """Wake-up after PD falls: (time until the current stays within 1% of its settled value,
+    settled current), the current taken with `sign` (+1 for Iup, -1 for Idn); a settled current
+    that is not near Icp (a pump that did not wake, or the wrong side) fails."""
+    iout = sign * np.asarray(i, float)
+    final = measure.mean(t, iout, t[-1] - PD_FINAL, t[-1])
+    if abs(final / measure.ICP - 1) > REC_FINAL_TOL:
+        raise measure.MeasureError(f"pdwake: settled current {final * 1e6:.3g} uA is not near "
+                                   f"Icp after PD falls")
+    return measure.settle_time(t, iout, PD_EDGE, t[-1], PD_WAKE_TOL, final=final), final
+
+
+def pdwake(folder: Path) -> dict[str, list[float]]:
+    out: dict[str, list[float]] = {"pd_kick_fc": [], "pd_wake_us": []}
+    for run in ("pd_rise", "pd_fall"):
+        d = pd_trace(folder, run)
+        out["pd_kick_fc"].append(abs(pd_kick(d["scale"], d["i"])) * 1e15)
+    for run, sign in (("wake_up", 1), ("wake_dn", -1)):
+        d = pd_trace(folder, run)
+        out["pd_wake_us"].append(pd_wake(d["scale"], d["i"], sign)[0] * 1e6)
+    return out
+
+
 def dac_currents(folder: Path) -> np.ndarray:
     """Iup (A) at codes 0 to 31 from the DAC bench's dac.txt: a header 'code iup', then one line a
     code, 'code current'. The current is i(Vhold), which the Up mirror's output current enters at
@@ -218,8 +262,9 @@ def dac(folder: Path) -> dict[str, float]:
 
 
 def main(argv: list[str]) -> int:
-    if len(argv) != 1 or argv[0] not in ("pump", "charge", "power", "startup", "dac", "recovery"):
-        print("usage: python3 -m bohem.post pump|charge|power|startup|dac|recovery",
+    if len(argv) != 1 or argv[0] not in ("pump", "charge", "power", "startup", "dac", "recovery",
+                                         "pdwake"):
+        print("usage: python3 -m bohem.post pump|charge|power|startup|dac|recovery|pdwake",
               file=sys.stderr)
         return 2
     folder = _folder()
@@ -234,6 +279,8 @@ def main(argv: list[str]) -> int:
         figs = dac(folder)
     elif which == "recovery":
         figs = recovery(folder, _vdd())
+    elif which == "pdwake":
+        figs = pdwake(folder)
     else:
         figs = startup(folder, _vdd())
     for name, val in figs.items():

@@ -19,6 +19,10 @@
 *   IIN_UP  in   node A of the Up mirror (cp_trim sinks the Up reference from it): read by the Up
 *                anti-windup's A hold (a gate), sourced into only while OUT is near VDD
 *   OUT     in   the pump's output: two detector gates (~2 fF each), no current
+*   PD, PDB in   the power-down line and its complement (cp_mode): see the power-down section
+*   PDL, PDLB out  the late power-down line and its complement: high while PD is high and until
+*                the P units have charged the release capacitor after PD falls (~0.5 us once the
+*                bias is up); the mirrors, servos, anti-windup, follower and UP/DN gates wake on it
 * Currents: VCN and VCP branches 2.5 each, NMOS feed 10, Down replica 5 (half-size replica) + its
 * shifter, Up replica I(M2) (9.2 to 10.8 uA with the trim code) + its shifter, Up copy I(M2)/4, each
 * servo 2.5 tail + 2.5 target + its shifter-line diode; plus 10 uA IIN_DN and the servo-set IBS_P
@@ -81,7 +85,8 @@
 * Simulated: this schematic with the extracted core, every bench of signoff/bohem.toml at the four
 * sign-off corners; loop and window also at the six crossings (crossings/crossings.toml).
 * Not simulated: this cell's layout, noise.
-.subckt cp_bias VDD VSS IREF VBN VCN VBP VCP IIN_DN VCASN VCASP IBS_N IBS_P IIN_UP OUT
+.subckt cp_bias VDD VSS IREF VBN VCN VBP VCP IIN_DN VCASN VCASP IBS_N IBS_P IIN_UP OUT PD PDB PDL
++ PDLB
 * IREF diode unit 1 of 4 (N unit bottom, 50 um2; 4 units = 200 um2 for 0.6% ratio sigma)
 XMND1 nd0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * IREF diode unit 2 of 4 (N unit bottom, 50 um2; 4 units = 200 um2 for 0.6% ratio sigma)
@@ -496,6 +501,69 @@ XMCDP gcd wd VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * c hold source into node c (IBS_P), x2 the diode: up to 20 uA against the shifter's pull through
 * XRS
 XMCDS IBS_P gcd VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---- power-down: while PD is high every branch is cut at its bias and every node that could
+* otherwise wake on its own (from leakage, at ff/85 C) is held; each switch is a small normal-
+* threshold device, off to leakage (pA; the pfets at l=0.5, since at l=0.15 a pfet_01v8 w=0.42
+* leaks ~1 nA at ff/85 C/1.98 V, device run) in normal operation, on a node's rail side, and none sits
+* in a matched pair's path. nfets pull to VSS with their gate on PD, pfets to VDD on PDB.
+* Wake-up runs in two steps. PD releases the bias generator alone (the IREF pin, VCN, VBP, VCP);
+* everything it feeds stays held on the late line PDL until the P units have charged the release
+* capacitor. Released together, the follower, half biased for microseconds (VBN up, VBP still at
+* VDD), drove X to a rail, and the off PMOS main switch, its source at VDD, leaked ~1 uA into
+* OUT (pdwake bench, ff/85 C/1.98 V: 715 fC at PD falling).
+* IREF pin to VSS: the reference's 10 uA, if its source still runs, goes to VSS at ~5 mV; VBN
+* follows through XRVBN, so every N unit, the start-up device XMSU and the DAC are off
+XMPDI IREF PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* N-unit cascode gate to VSS
+XMPDVCN VCN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* P-unit gate and cascode gate to VDD: every P unit off
+XMPDVBP VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDVCP VCP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- the late line PDL: held high in power-down, released once the P units (VBP) are up
+* release capacitor's charge source: one P unit, 2.5 uA once VBP is up (no current once rdy is at VDD)
+XMRDS rdy VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* release capacitor, ~1.6 pF (kit MIM): 2.5 uA take it to the inverter's threshold in ~0.6 us
+XCRDY rdy VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* held empty in power-down
+XMRDP rdy PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* first inverter on the slow ramp: long devices (l=1) limit its crossing current to ~10 uA
+XMRI1N rdyb rdy VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRI1P rdyb rdy VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* second inverter: rdyo high once released
+XMRI2N rdyo rdyb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRI2P rdyo rdyb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* PDL = not (PDB and rdyo): a NAND (series nfets, parallel pfets; pfets at l=0.5 for leakage)
+XMRNA PDL PDB rn1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMRNB rn1 rdyo VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMRPA PDL PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMRPB PDL rdyo VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* PDLB, its complement (drives ~20 gates)
+XMRLN PDLB PDL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMRLP PDLB PDL VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=4.00 ps=4.00
+* the shifter lines off: vbsn to VSS, vbsp to VDD
+XMPDBN vbsn PDL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDBP vbsp PDLB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the servos' outputs parked off: suo to VDD (XMSRVN off), sdo to VSS (XMSRVP off)
+XMPDSU suo PDLB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDSD sdo PDL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the Up copy line to VSS (the Up replica's feed off) and the Up start-up detector held quiet
+XMPDCF vcpf PDL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDSX sxu PDL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the cascode gates parked off: VCASP to VDD, VCASN to VSS
+XMPDCP VCASP PDLB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDCN VCASN PDL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the mirrors off: Up node A and node c to VDD (M3, M2, M4 off), Down node A and c to VSS
+XMPDAU IIN_UP PDLB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDCU IBS_N PDLB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDAD IIN_DN PDL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDCD IBS_P PDL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the anti-windup detectors held at "inside the window": the Up detector's first stage output deu
+* to VDD and wu to VSS; the Down detector's ded to VSS and wdb to VDD (the holds stay off)
+XMPDDU deu PDLB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDWU wu PDL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDDD ded PDL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDWD wdb PDLB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire-load estimates (schematic only, removed once drawn)
 Cw_VBN VBN VSS 50f

@@ -8,6 +8,10 @@
 *   OUT       in, sensed only: the gates of XMNONN and XMNONP, no DC current; 0.4 V to VDD - 0.4 V
 *   X         out, follows OUT; carries 5.06 pF of MIM inside this cell; sources or sinks up to 20 uA
 *             (the idle mirror's current when only one of UP, DN is active) plus C_X times the slope of OUT
+*   PD, PDB   in, the late power-down line and its complement (cp_bias PDL, PDLB): high in
+*             power-down and while the bias wakes; the follower's output stage is then held off
+*             and the tracker below holds X near V(OUT) (the tracker also runs in normal
+*             operation, where the follower overrides it)
 *
 * Topology: complementary input pairs (nfet_01v8_lvt and pfet_01v8_lvt in weak inversion, 5 uA tails
 * without cascodes, so that the pairs overlap across the window at ss/-20 C), a folded-cascode summing
@@ -38,7 +42,7 @@
 * at most 0.69 ns after the edge; from 1 ns after an edge it stays within 0.31% (UP) and 0.40% (DN)
 * of its settled value at tt. Charge bench: peak |X - OUT| at most 21.5 mV (fast_hot).
 * Not simulated: mismatch, noise, start-up of this cell alone, layout.
-.subckt cp_follower VDD VSS VBN VCN VBP VCP OUT X
+.subckt cp_follower VDD VSS VBN VCN VBP VCP OUT X PD PDB
 * n-pair tail: two VBN units wide (5 uA), no cascode so the tail needs only ~0.15 V for the input-pair overlap
 XMTN tn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * n pair, inverting input (gate on X): lvt, 2.5 uA in weak inversion for the overlap budget; W/L 20 at l=0.5, small gate (OUT coupling)
@@ -99,6 +103,76 @@ XCX2 X VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCX3 X VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * C_X, part 4 of 4: 1.26 pF each, 5.06 pF on X in all (at least 5 pF)
 XCX4 X VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* ---- power-down ----
+* In power-down cp_bias takes VBN, VCN to VSS and VBP, VCP to VDD, which stops every branch above;
+* the output devices' gates are held at their rails so that neither floats on.
+* output pfet's gate to VDD in power-down. Strong (w=2 l=0.5, ~200 uA): while the macro wakes, the
+* biases come up with this line still high and the folding branches pull on gp with ~12 uA (a w=0.42
+* hold let gp fall to 1.0 V and XMPO took X to VDD, pdwake bench at ff/85 C/1.98 V); l=0.5 so that
+* it leaks pA into gp in normal operation (normal threshold)
+XMPDG gp PDB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* output nfet's gate to VSS in power-down, as strong
+XMPDN gn PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the class-AB pair between gp and gn held off too (else it conducts from gp at VDD to gn at VSS):
+* XMB1's gate vbp2 to VDD, XMB2's gate vbn2 to VSS
+XMPDB1 vbp2 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPDB2 vbn2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- tracker: holds X near V(OUT) in power-down and while the macro wakes ----
+* With the pump powered down, both mirrors' outputs reach X through the twins; the lvt devices
+* on X (this cell's XMPO, the Up mirror's M4 and M3) leak into it, ~1 nA at tt and ~0.3 uA at
+* ff/85 C/1.98 V (device runs: XMPO 0.84 nA / 285 nA, the Up output stack 0.09 / 28 nA, X at
+* 0.9 V). Left alone X would rise to VDD and take PU with it, and the off PMOS main switch would
+* leak from PU into OUT at VSG = 0 (3 to 8 nA at tt). The tracker is a diamond buffer: two input
+* followers on OUT (XMTQ1 pfet up, XMTQ2 nfet down) drive a complementary output pair (XMTQ3,
+* XMTQ4) whose sources meet at X; each nfet sits in its own isolated p-well on its source, so
+* the two VGS and two VSG match and X stays within ~0.1 V of OUT at rest. The output pair sinks
+* or sources far more than its rest current (weak inversion), the leakage into X included.
+* It needs no reference: a string of 20 long normal-threshold pfets, gates at VSS, sets ~25 nA
+* (tt; ~15 nA at ss/-20 C/1.62 V, ~40 nA at ff/85 C/1.98 V), mirrored to the followers.
+* Accuracy that is enough: an off main switch leaks little while the switch's terminals stay
+* ~0.4 V from the rail its gate is at, and X within 0.1 V of OUT keeps PU and PN there.
+* It runs always (~0.1 uA at tt): in normal operation the follower holds X and the tracker's
+* weak-inversion output adds at most a few hundred nA for it to absorb; switched on only with PD
+* it would hand X over while the bias wakes, the moment the follower cannot hold it.
+* bias string, 20 pfets w=0.42 l=20 in series, gates at VSS, ~25 nA at tt
+XMTS1 ts1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTS2 ts2 VSS ts1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTS3 ts3 VSS ts2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTS4 ts4 VSS ts3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTS5 ts5 VSS ts4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTS6 ts6 VSS ts5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTS7 ts7 VSS ts6 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTS8 ts8 VSS ts7 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTS9 ts9 VSS ts8 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTS10 ts10 VSS ts9 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTS11 ts11 VSS ts10 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTS12 ts12 VSS ts11 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTS13 ts13 VSS ts12 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTS14 ts14 VSS ts13 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTS15 ts15 VSS ts14 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTS16 ts16 VSS ts15 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTS17 ts17 VSS ts16 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTS18 ts18 VSS ts17 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTS19 ts19 VSS ts18 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTS20 trb VSS ts19 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* reference diode (weak inversion, l=4 for matching with its mirrors)
+XMTRD trb trb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sink of the nfet input follower (1:1)
+XMTRN tg2 trb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* feed of the pfet diode (1:1)
+XMTRF tpb trb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pfet diode
+XMTPD tpb tpb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* source of the pfet input follower (1:1)
+XMTPS tg1 tpb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* input follower up: tg1 = OUT + VSG (a gate on OUT, ~2 fF)
+XMTQ1 VSS OUT tg1 tg1 sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* input follower down: tg2 = OUT - VGS; isolated p-well on its source
+XMTQ2 VDD OUT tg2 tg2 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* output nfet: X = tg1 - VGS; half the followers' W/L for a rest current below theirs
+XMTQ3 VDD tg1 X X sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output pfet: X = tg2 + VSG
+XMTQ4 VSS tg2 X X sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * wire-load estimates (schematic only, removed once drawn)
 Cw_tb tb VSS 10f
 Cw_bb bb VSS 10f
