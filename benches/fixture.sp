@@ -8,11 +8,12 @@
 *         (0 or 1, times vnom), so that a static high is ul = 1 with no pulse in the run.
 *   TRIM0..TRIM4: static levels b0..b4 (0 or 1) times V(VDD), each through 1 kOhm.
 *   PD: level pd0 (0 or 1, times V(VDD)) until tpd, then pd1, in a 100 ps ramp, through 1 kOhm
-*       (default low throughout). RANGE: static level rg times V(VDD), through 1 kOhm.
+*       (default low throughout). RANGE: likewise rg until trg, then rg1 (trg defaults to 1 s,
+*       past every run: a static rg).
 * The DUT is xdut (cp_top); its OUT pin is the port OUT. Vidd (0 V) carries the macro's own VDD
 * current, which the IREF source above does not pass through.
 .subckt pump_fixture VDD OUT params: vnom=1.8 tup=1 wup=49.9n tdn=1 wdn=49.9n per=1 b0=0 b1=0 b2=0
-+ b3=0 b4=1 ul=0 dl=0 pd0=0 pd1=0 tpd=1 rg=0
++ b3=0 b4=1 ul=0 dl=0 pd0=0 pd1=0 tpd=1 rg=0 rg1=0 trg=1
 Bref VDD iref_pin I = 10u*min(1, max(0, V(VDD)/vnom))
 Rref VDD iref_pin 50meg
 Cref VDD iref_pin 0.5p
@@ -32,7 +33,7 @@ Et4 t4s 0 VDD 0 {b4}
 Rt4 t4s t4_pin 1k
 Bpd pds 0 V = V(VDD) * ({pd0} + ({pd1} - {pd0}) * min(1, max(0, (time - {tpd}) / 100p)))
 Rpd pds pd_pin 1k
-Erg rgs 0 VDD 0 {rg}
+Brg rgs 0 V = V(VDD) * ({rg} + ({rg1} - {rg}) * min(1, max(0, (time - {trg}) / 100p)))
 Rrg rgs rg_pin 1k
 Vidd VDD vdd_dut 0
 xdut vdd_dut 0 iref_pin up_pin dn_pin t0_pin t1_pin t2_pin t3_pin t4_pin pd_pin rg_pin OUT cp_top

@@ -54,30 +54,36 @@ def interval_shift(current: float = measure.ICP) -> float:
 
 @dataclass
 class PulseRun:
-    """One transient of a pulse bench: kind 'up' or 'dn', OUT's start v0, trim code."""
+    """One transient of a pulse bench: kind 'up' or 'dn', OUT's start v0, trim code, range (1 or
+    2: RANGE low or high)."""
     name: str
     kind: str
     v0: float
     code: int
+    rng: int = 1
 
     def params(self) -> dict[str, float]:
         if self.kind not in ("up", "dn"):
             raise ValueError(f"pulse kind {self.kind!r}")
         if not 0 <= self.code <= measure.CODE_MAX:
             raise ValueError(f"code {self.code} does not exist")
+        if self.rng not in (1, 2):
+            raise ValueError(f"range {self.rng} does not exist")
         tfar = 1.0  # a pulse that never comes within the run
         p = {"v0": self.v0,
              "tup": T_EDGE - EDGE / 2 if self.kind == "up" else tfar,
              "tdn": T_EDGE - EDGE / 2 if self.kind == "dn" else tfar}
         for bit in range(5):
             p[f"b{bit}"] = float((self.code >> bit) & 1)
+        p["rg"] = float(self.rng == 2)
         return p
 
 
-def runs_for_point(v: float, code: int, tag: str) -> list[PulseRun]:
-    """An UP run and a DN run whose averaging intervals are centred on OUT = v."""
-    du = interval_shift()
-    return [PulseRun(f"{tag}_up", "up", v - du, code), PulseRun(f"{tag}_dn", "dn", v + du, code)]
+def runs_for_point(v: float, code: int, tag: str, rng: int = 1) -> list[PulseRun]:
+    """An UP run and a DN run whose averaging intervals are centred on OUT = v, in range rng."""
+    du = interval_shift(measure.ICP2 if rng == 2 else measure.ICP)
+    return [PulseRun(f"{tag}_up", "up", v - du, code, rng),
+            PulseRun(f"{tag}_dn", "dn", v + du, code, rng)]
 
 
 def pulse_body(run: PulseRun) -> str:
@@ -86,16 +92,16 @@ def pulse_body(run: PulseRun) -> str:
     lines = [".param " + " ".join(f"{k}={v:.6g}" for k, v in run.params().items()),
              "Vdd vdd 0 {vdd}",
              "Xfx vdd out pump_fixture vnom={vdd} tup={tup} tdn={tdn} wup=49.9n wdn=49.9n per=1",
-             "+ b0={b0} b1={b1} b2={b2} b3={b3} b4={b4}",
+             "+ b0={b0} b1={b1} b2={b2} b3={b3} b4={b4} rg={rg}",
              "Vm out lf 0",
              "Xlf lf 0 loopfilter",
              ".ic v(lf)={v0} v(xlf.n2)={v0} v(xlf.n3)={v0}",
-             ".save vm#branch v(out)",
+             ".save vm#branch v(out) v(xfx.xdut.x)",
              ".control",
              "set wr_singlescale",
              "set wr_vecnames",
              f"tran 0.05n {T_STOP:.6g} 0 {T_MAX:.6g}",
-             f"wrdata {run.name}.dat vm#branch v(out)",
+             f"wrdata {run.name}.dat vm#branch v(out) v(xfx.xdut.x)",
              ".endc"]
     return "\n".join(lines)
 
@@ -117,13 +123,13 @@ def workers() -> int:
 def run_pulses(corner: spice.Corner, runs: list[PulseRun], title: str,
                at_trim_conditions: bool = False) -> dict[str, tuple[float, float]]:
     """Each pulse run as its own ngspice process in its own folder, corner.folder / run.name,
-    workers() side by side. Returns {run name: (settled current magnitude, mean V(OUT))}; the
-    first failed run raises once all have ended."""
+    workers() side by side. Returns {run name: (settled current magnitude, mean V(OUT), peak
+    |X - OUT|)}; the first failed run raises once all have ended."""
     names = [r.name for r in runs]
     if not runs or len(set(names)) != len(names):
         raise ValueError(f"pulse runs need distinct names: {names}")
 
-    def one(run: PulseRun) -> tuple[float, float]:
+    def one(run: PulseRun) -> tuple[float, float, float]:
         folder = corner.folder / run.name
         folder.mkdir(parents=True, exist_ok=True)
         spiceinit(folder)
@@ -136,14 +142,23 @@ def run_pulses(corner: spice.Corner, runs: list[PulseRun], title: str,
     return {name: f.result() for name, f in zip(names, futures)}
 
 
-def pulse_result(folder, run: PulseRun) -> tuple[float, float]:
-    """Settled current magnitude and mean V(OUT) of one pulse run's file."""
-    d = measure.read_wrdata(folder / f"{run.name}.dat", ["i", "v"])
+def x_peak(t: np.ndarray, x: np.ndarray, v: np.ndarray) -> float:
+    """Peak |V(X) - V(OUT)| around a pulse, from 5 ns before its edge to 4 ns after its end."""
+    t = np.asarray(t, float)
+    sel = (t >= T_EDGE - 5e-9) & (t <= T_EDGE + WIDTH + 4e-9)
+    if not sel.any():
+        raise measure.MeasureError("no samples around the pulse")
+    return float(np.max(np.abs(np.asarray(x)[sel] - np.asarray(v)[sel])))
+
+
+def pulse_result(folder, run: PulseRun) -> tuple[float, float, float]:
+    """Settled current magnitude, mean V(OUT) and peak |X - OUT| of one pulse run's file."""
+    d = measure.read_wrdata(folder / f"{run.name}.dat", ["i", "v", "x"])
     i, v = measure.pulse_current(d["scale"], d["i"], d["v"], T_EDGE, WIDTH, SKIP, GUARD)
     sign = 1 if run.kind == "up" else -1
     if sign * i <= 0:
         raise measure.MeasureError(f"{run.name}: current {i:.3g} A flows the wrong way")
-    return sign * i, v
+    return sign * i, v, x_peak(d["scale"], d["x"], d["v"])
 
 
 def spiceinit(folder) -> None:

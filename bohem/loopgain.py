@@ -22,13 +22,16 @@ prints its low-frequency loop gain (srv_gain_db). A servo pinned at a range end,
 every frequency, fails the run like any loop that does not cross 0 dB.
 Prints pm_up_deg, pm_dn_deg, pm_fol_deg, pm_srv_deg, one line a case, the unity-gain
 frequencies, and node_d_v: in each mirror case, M4's drain (node d) from its own rail.
+With the argument 2 (python3 -m bohem.loopgain 2) it runs in range 2 (RANGE high) the cases of
+cases(vdd, 2) and prints pm_r2_deg (both mirrors) and pm_fol_r2_deg.
 """
 from __future__ import annotations
 
 import math
+import sys
 from dataclasses import dataclass
 
-from . import bench, measure, spice
+from . import bench, measure, spice, window
 
 AC = "ac dec 20 0.01 10g"   # from far below the dominant poles, so T starts near 0 deg
 
@@ -139,6 +142,8 @@ class Cut:
 
 CORE = "xfx.xdut.xcore"
 FIGURE = {"up": "pm_up", "dn": "pm_dn", "fol": "pm_fol", "srv_up": "pm_srv", "srv_dn": "pm_srv"}
+# in range 2 (python3 -m bohem.loopgain 2): both mirrors under one figure, and the follower's
+FIGURE_R2 = {"up": "pm_r2", "dn": "pm_r2", "fol": "pm_fol_r2"}
 NODE_A = {"up": "xfx.xdut.iin_up", "dn": "xfx.xdut.iin_dn"}
 
 
@@ -179,8 +184,17 @@ def cuts(text: str) -> dict[str, Cut]:
             "srv_dn": Cut("cp_bias", "sdo", "vbsp", "xfx.xdut.xbias")}
 
 
-def cases(vdd: float) -> list[Case]:
+def cases(vdd: float, rng: int = 1) -> list[Case]:
+    """Range 1: each mirror steered to OUT and to X at three points, the follower in three
+    steering states at four, each servo once. Range 2 (RANGE high): each mirror steered to OUT and
+    the follower with UP alone and with DN alone (the idle side's 80 uA into X) at 0.4 V, VDD/2
+    and VDD - 0.4 V; the servos do not see the range."""
     out = []
+    if rng == 2:
+        for v in (0.4, vdd / 2, vdd - 0.4):
+            out += [Case("up", v, 1, 0), Case("dn", v, 0, 1),
+                    Case("fol", v, 1, 0), Case("fol", v, 0, 1)]
+        return out
     for v in (0.4, vdd / 2, vdd - 0.4):
         out += [Case("up", v, 1, 0), Case("up", v, 0, 0)]
         out += [Case("dn", v, 0, 1), Case("dn", v, 0, 0)]
@@ -190,13 +204,14 @@ def cases(vdd: float) -> list[Case]:
     return out
 
 
-def body(loop: str, todo: list[Case], cut: Cut, probes: int) -> str:
+def body(loop: str, todo: list[Case], cut: Cut, probes: int, rng: int = 1) -> str:
     """The loop deck's netlist and .control block; `probes` is the number of drain probes that
-    cut_loop inserted (the mirrors' output current is their sum)."""
+    cut_loop inserted (the mirrors' output current is their sum); rng the range."""
     path = cut.path
     lines = [".param vpt=0.9 ul=0 dl=0 tian_v=1 tian_i=0",
              "Vdd vdd 0 {vdd}",
-             "Xfx vdd out pump_fixture vnom={vdd} tup=1 tdn=1 ul={ul} dl={dl} per=1 b4=1",
+             "Xfx vdd out pump_fixture vnom={vdd} tup=1 tdn=1 ul={ul} dl={dl} per=1 b4=1"
+             f" rg={int(rng == 2)}",
              "Vm out lf 0",
              "Xlf lf 0 loopfilter",
              "Lhold out hold 1",
@@ -251,7 +266,9 @@ def check_op(c: Case, n: int, g: dict[str, float], vdd: float) -> None:
                                    f"from OUT")
 
 
-def main() -> int:
+def main(argv: list[str] | None = None) -> int:
+    rng = window.range_arg(sys.argv[1:] if argv is None else argv)
+    figure = FIGURE_R2 if rng == 2 else FIGURE
     corner = spice.Corner.from_env()
     original = corner.netlist.read_text()
     bench.spiceinit(corner.folder)
@@ -260,13 +277,15 @@ def main() -> int:
     node_d = []
     servo_out = {}
     for loop, cut in cuts(original).items():
-        todo = [c for c in cases(corner.vdd) if c.loop == loop]
+        todo = [c for c in cases(corner.vdd, rng) if c.loop == loop]
+        if not todo:
+            continue
         path = corner.folder / f"cut_{loop}.spice"
         text, probes = cut_loop(original, cut.subckt, cut.gate, cut.drain)
         if cut.drain is None:
             probes = 0
         path.write_text(text)
-        out = spice.run(corner.folder, spice.deck(corner, body(loop, todo, cut, probes),
+        out = spice.run(corner.folder, spice.deck(corner, body(loop, todo, cut, probes, rng),
                                                   f"bohem loop {loop}", netlist=path),
                         f"loop_{loop}")
         g = measure.parse_figures(out)
@@ -292,18 +311,19 @@ def main() -> int:
     for c, (pm, ugf) in results.items():
         print(f"# {c.loop} at {c.vpt:.3f} V, UP={c.ul} DN={c.dl}: PM {pm:.1f} deg, "
               f"UGF {ugf / 1e6:.3f} MHz")
-    for v in node_d:
-        print(f"node_d_v = {v:.5f}")
+    if rng == 1:
+        for v in node_d:
+            print(f"node_d_v = {v:.5f}")
     for c, g in gains.items():
         print(f"# {c.loop}: loop gain {g:.1f} dB at {AC.split()[3]} Hz, amplifier output at "
               f"{servo_out[c]:.3f} V")
         print(f"srv_gain_db = {g:.3f}")
-    for fig in dict.fromkeys(FIGURE.values()):
+    for fig in dict.fromkeys(figure.values()):
         for c, (pm, ugf) in results.items():
-            if FIGURE[c.loop] == fig:
+            if figure[c.loop] == fig:
                 print(f"{fig}_deg = {pm:.3f}")
         for c, (pm, ugf) in results.items():
-            if FIGURE[c.loop] == fig:
+            if figure[c.loop] == fig:
                 print(f"ugf_{fig[3:]}_mhz = {ugf / 1e6:.4f}")
     return 0
 

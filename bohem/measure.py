@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 ICP = 20e-6          # the specification's charge-pump current, A
+ICP2 = 4 * ICP      # the second range's Icp (RANGE high): the 20 uA pump plus cp_boost's 60 uA
 LSB_FRACTION = 0.005  # trim step, as a fraction of Icp
 CODE_MID = 16         # offset-binary mid-scale code
 CODE_MAX = 31

@@ -1,6 +1,6 @@
 """Figures of Bohem's plain decks, read from the files each deck writes in $SIGNOFF_DIR.
 
-    python3 -m bohem.post pump | charge | power | startup | dac | recovery | pdwake
+    python3 -m bohem.post pump | charge | power | startup | dac | recovery | pdwake | range
 
 signoff runs this after each run of the deck (the bench's `post`). Each figure is printed as
 "name = number"; a missing or garbled file, or a figure that cannot be measured, exits non-zero.
@@ -41,6 +41,12 @@ PD_EDGE = 1e-6           # PD changes here in every run
 PD_RUNS = {"pd_rise": 5e-6, "pd_fall": 15e-6, "wake_up": 15e-6, "wake_dn": 15e-6}  # run: stop
 PD_FINAL = 1e-6          # the settled current: mean over the run's last 1 us
 PD_WAKE_TOL = 0.01       # wake-up: within 1% of the settled current
+# range deck
+RG_EDGE = 1e-6           # RANGE changes here in every run
+RG_STOP = 4e-6
+RG_RUNS = ("settle_up", "settle_dn", "kick_fall", "kick_rise")
+RG_FINAL = 0.5e-6        # the settled current: mean over the run's last 0.5 us
+RG_TOL = 0.01            # range_settle: within 1% of the settled current
 
 
 def _folder() -> Path:
@@ -76,8 +82,7 @@ def pump(folder: Path) -> dict[str, float]:
             raise measure.MeasureError(f"pump: {kind} current {iavg:.3g} A flows the wrong way")
         settle = measure.settle_time(t, sign * i, bench.T_EDGE,
                                      bench.T_EDGE + bench.WIDTH - bench.GUARD, 0.02, final=iavg)
-        sel = (t >= bench.T_EDGE - 5e-9) & (t <= bench.T_EDGE + bench.WIDTH + 4e-9)
-        xpeak = max(xpeak, float(np.max(np.abs(d["x"][sel] - v[sel]))))
+        xpeak = max(xpeak, bench.x_peak(t, d["x"], v))
         res[kind] = (iavg, vavg, settle)
     out = measure.pump_figures(res["up"][0], res["dn"][0])
     out["settle_up_ns"] = res["up"][2] * 1e9
@@ -110,13 +115,20 @@ def charge(folder: Path) -> dict[str, list[float]]:
     return out
 
 
-def power(folder: Path) -> dict[str, float]:
-    d = measure.read_wrdata(folder / "power.dat", ["i", "v"])
+def power_of(folder: Path, name: str) -> float:
+    """VDD power (W) over the period around the event, from one run of the power deck."""
+    d = measure.read_wrdata(folder / name, ["i", "v"])
     t0, t1 = EVENT_T - PERIOD / 2, EVENT_T + PERIOD / 2
     p = -measure.mean(d["scale"], d["i"] * d["v"], t0, t1)
     if p <= 0:
-        raise measure.MeasureError(f"power: {p:.3g} W drawn from VDD")
-    return {"supply_uw": p * 1e6}
+        raise measure.MeasureError(f"power: {p:.3g} W drawn from VDD ({name})")
+    return p
+
+
+def power(folder: Path) -> dict[str, float]:
+    """supply_uw in range 1 (power.dat) and supply_r2_uw in range 2 (power_r2.dat)."""
+    return {"supply_uw": power_of(folder, "power.dat") * 1e6,
+            "supply_r2_uw": power_of(folder, "power_r2.dat") * 1e6}
 
 
 def startup(folder: Path, vdd: float) -> dict[str, float]:
@@ -235,6 +247,38 @@ def pdwake(folder: Path) -> dict[str, list[float]]:
     return out
 
 
+def range_trace(folder: Path, run: str) -> dict[str, np.ndarray]:
+    """One run of the range deck: time and i, the current the pump puts into OUT (held at
+    VDD/2)."""
+    d = measure.read_wrdata(folder / f"range_{run}.dat", ["i"])
+    if d["scale"][0] > 0 or d["scale"][-1] < RG_STOP * (1 - 1e-6):
+        raise measure.MeasureError(f"range {run}: the record does not cover 0 to {RG_STOP:.3g} s")
+    return d
+
+
+def range_settle(t: np.ndarray, i: np.ndarray, sign: int) -> float:
+    """Time from RANGE falling until the current (taken with `sign`: +1 Iup, -1 Idn) stays within
+    1% of its settled value, which must be the range-1 current (near Icp, not Icp2)."""
+    iout = sign * np.asarray(i, float)
+    final = measure.mean(t, iout, t[-1] - RG_FINAL, t[-1])
+    if abs(final / measure.ICP - 1) > REC_FINAL_TOL:
+        raise measure.MeasureError(f"range: settled current {final * 1e6:.3g} uA after RANGE "
+                                   f"falls is not the range-1 current")
+    return measure.settle_time(t, iout, RG_EDGE, t[-1], RG_TOL, final=final)
+
+
+def range_figures(folder: Path) -> dict[str, list[float]]:
+    out: dict[str, list[float]] = {"range_settle_us": [], "range_kick_fc": []}
+    for run, sign in (("settle_up", 1), ("settle_dn", -1)):
+        d = range_trace(folder, run)
+        out["range_settle_us"].append(range_settle(d["scale"], d["i"], sign) * 1e6)
+    for run in ("kick_fall", "kick_rise"):
+        d = range_trace(folder, run)
+        out["range_kick_fc"].append(abs(measure.integral(d["scale"], d["i"], RG_EDGE,
+                                                         d["scale"][-1])) * 1e15)
+    return out
+
+
 def dac_currents(folder: Path) -> np.ndarray:
     """Iup (A) at codes 0 to 31 from the DAC bench's dac.txt: a header 'code iup', then one line a
     code, 'code current'. The current is i(Vhold), which the Up mirror's output current enters at
@@ -263,8 +307,8 @@ def dac(folder: Path) -> dict[str, float]:
 
 def main(argv: list[str]) -> int:
     if len(argv) != 1 or argv[0] not in ("pump", "charge", "power", "startup", "dac", "recovery",
-                                         "pdwake"):
-        print("usage: python3 -m bohem.post pump|charge|power|startup|dac|recovery|pdwake",
+                                         "pdwake", "range"):
+        print("usage: python3 -m bohem.post pump|charge|power|startup|dac|recovery|pdwake|range",
               file=sys.stderr)
         return 2
     folder = _folder()
@@ -281,6 +325,8 @@ def main(argv: list[str]) -> int:
         figs = recovery(folder, _vdd())
     elif which == "pdwake":
         figs = pdwake(folder)
+    elif which == "range":
+        figs = range_figures(folder)
     else:
         figs = startup(folder, _vdd())
     for name, val in figs.items():

@@ -110,8 +110,15 @@ def test_post_charge_known(tmp_path):
 def test_post_power_known(tmp_path):
     t = np.linspace(0, 260e-9, 2601)
     _write(tmp_path / "power.dat", t, np.full_like(t, -150e-6), np.full_like(t, 1.8))
-    assert post.power(tmp_path)["supply_uw"] == pytest.approx(270.0)
+    _write(tmp_path / "power_r2.dat", t, np.full_like(t, -300e-6), np.full_like(t, 1.8))
+    figs = post.power(tmp_path)
+    assert figs["supply_uw"] == pytest.approx(270.0)
+    assert figs["supply_r2_uw"] == pytest.approx(540.0)
     _write(tmp_path / "power.dat", t, np.full_like(t, 150e-6), np.full_like(t, 1.8))
+    with pytest.raises(measure.MeasureError):
+        post.power(tmp_path)
+    _write(tmp_path / "power.dat", t, np.full_like(t, -150e-6), np.full_like(t, 1.8))
+    (tmp_path / "power_r2.dat").unlink()
     with pytest.raises(measure.MeasureError):
         post.power(tmp_path)
 
