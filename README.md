@@ -9,6 +9,8 @@ section 2.1): the output current is sampled by a low-voltage mirror and a local 
 the reference, with the super-Wilson's diode replaced by a cascode for a further gm*ro of loop gain
 and output resistance. Current steering with dummy branches keeps both mirrors conducting; a
 class-AB follower holds the dummy node at V(OUT); a 5-bit DAC on the Up reference trims the match.
+For a duty-cycled radio it has a power-down (PD) with a three-stated output, and a second current
+range of 80 uA (RANGE) for fast lock.
 
 ## Block diagram
 
@@ -17,8 +19,10 @@ class-AB follower holds the dummy node at V(OUT); a 5-bit DAC on the Up referenc
                   |                    '- IIN_UP: sinks 10 uA * (0.92 + code/200) --.
                   |-- VCASP, IBS_N ------------------------------> cp_mirror_up <-' -- PU --.
                   |-- VCASN, IBS_P, IIN_DN (sources 10 uA) ------> cp_mirror_dn ---- PN ---|
-                  '-- vbn,vcn,vbp,vcp --> cp_follower                                     v
- UP, DN ----------------------------------------------------------------------> cp_switch --> OUT -> loop filter
+                  |-- vbn,vcn,vbp,vcp --> cp_follower (X at V(OUT); tracker in PD)         v
+ UP, DN --> cp_mode (gated by PD) ------ upg, dng -----------------------------> cp_switch --> OUT -> loop filter
+ PD ------> cp_mode -- pdi --> cp_bias -- pdl (late PD) --> cp_follower, cp_mode, all holds
+ RANGE ---> cp_mode -- rgi --> cp_boost (60 uA Up and Down, own steering to OUT or X) ----------> OUT, X
                     cp_follower holds X, the dummy branches' node (5 pF MIM), at V(OUT)
  cp_bias also reads OUT (anti-windup detectors) and IIN_UP (node A of the Up mirror; IIN_DN is its own)
  core (drawn, layout/cp_core.py) = cp_mirror_up + cp_mirror_dn + cp_switch = cp_core;  macro = cp_top
@@ -26,20 +30,35 @@ class-AB follower holds the dummy node at V(OUT); a 5-bit DAC on the Up referenc
 
 | block | file | what |
 |---|---|---|
-| cp_bias | cells/cp_bias.sp | wide-swing cascode bias from IREF; Down reference source; M1 cascode biases from replicas of each mirror's sampling node; level-shifter currents set by a servo a side that holds the replica's sampling node at a target; anti-windup: while OUT is beyond ~0.27 V of a rail, holds a side keep that mirror's node c at its replica's c and node A at an M3 replica's level (off inside the window) |
+| cp_bias | cells/cp_bias.sp | wide-swing cascode bias from IREF; Down reference source; M1 cascode biases from replicas of each mirror's sampling node; level-shifter currents set by a servo a side that holds the replica's sampling node at a target; anti-windup: while OUT is beyond ~0.27 V of a rail, holds a side keep that mirror's node c at its replica's c and node A at an M3 replica's level (off inside the window); the power-down lines: PD releases the bias generator, the late line PDL the rest once the P units are up |
 | cp_mirror_up | cells/cp_mirror_up.sp | pfet_01v8_lvt enhanced high-swing super-Wilson mirror, K = 2, sources 20 uA |
 | cp_mirror_dn | cells/cp_mirror_dn.sp | nfet_01v8 enhanced high-swing super-Wilson mirror, K = 2, sinks 20 uA |
 | cp_switch | cells/cp_switch.sp | current steering to OUT or to X, with make-before-break local drivers |
-| cp_follower | cells/cp_follower.sp | two-stage class-AB rail-to-rail follower holding X at V(OUT), 5 pF MIM on X |
+| cp_follower | cells/cp_follower.sp | two-stage class-AB rail-to-rail follower holding X at V(OUT), 5 pF MIM on X; a ~0.1 uA tracker (diamond buffer) that holds X near V(OUT) in power-down |
 | cp_trim | cells/cp_trim.sp | 5-bit offset-binary DAC, 9.2 uA + code x 0.05 uA, bits switched in true polarity |
+| cp_mode | cells/cp_mode.sp | PD buffered; UP and DN gated by the late power-down line; RANGE gated by it for cp_boost |
+| cp_boost | cells/cp_boost.sp | the second range: 60 uA Up and Down sources at the bias units' density, with their own steering, on only in range 2 |
 | cp_core, cp_top | cells/cp_core.sp, cells/cp_top.sp | the core (both mirrors and the switches) and the macro |
 
-Pins of cp_top: VDD VSS IREF UP DN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OUT (TRIM4 the MSB; code 16 is
-mid-scale).
+Pins of cp_top: VDD VSS IREF UP DN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PD RANGE OUT (TRIM4 the MSB; code
+16 is mid-scale). PD high: power-down, everything off, OUT three-stated, UP and DN ignored, a running
+IREF sunk to VSS at its pin; the macro wakes within the pd_wake row's time after PD falls. RANGE
+high: the second range, Icp2 = 80 uA (the trimmed 20 uA pump plus cp_boost's 60 uA), the range-1
+trim code kept; with R2 of the user's filter halved the loop's bandwidth doubles at the same
+damping.
 
-Bohem has no digital logic: the trim code is on static pins and the switch drivers are transistors
-in cp_switch. The specification's logic clauses (a self-checking bench, an Icarus reset test, the
-OpenROAD flow, a logic fault) have nothing to act on.
+Why a booster for range 2: range 2 asks 80 uA within 5%, mismatch within 5% of 80 uA and each
+current within 10% of its mid-rail value, for fast lock, not a 1% match. Scaling the reference four
+times through the enhanced mirrors needs ~0.74 V of stack at each window edge (0.4 V there) and
+leaves the replicas and shifter lines at their range-1 levels; slices of the mirrors on node c would
+triple its capacitance and cut the loops' margin near 40 deg. Plain 60 uA sources at the bias units'
+own density keep ~0.37 V of headroom, need no loop, and leave the range-1 path and every range-1 row
+as they were.
+
+Bohem has no digital logic beyond the mode gates: the trim code is on static pins, PD and RANGE are
+static pins, and the switch drivers are transistors in cp_switch. The specification's logic clauses
+(a self-checking bench, an Icarus reset test, the OpenROAD flow, a logic fault) have nothing to act
+on.
 
 ## Results
 

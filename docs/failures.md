@@ -303,3 +303,44 @@ block deck outside the project) and whether it was on the schematic. All of them
   stagger_excess_fc 0.28 to 1.79 fC and net charge -0.73 to 1.16 fC at slow_cold; stagger -1.28 to
   3.65 fC and net charge -0.89 to 1.65 fC over tt, slow_hot and fast_hot; pump bench at tt
   settle_dn 0.98 ns (was 1.74). signoff run signoff/cp_core.toml: DRC and LVS still clean.
+
+## F17. The power-down line was shorted to the PD pin by a net name
+
+- Seen: pdleak bench at fast_hot (signoff sim, schematic cells, extracted core), first cut of the
+  power-down: 2.6 to 2.8 uA of VDD current in power-down, and cp_mode's first inverter drawing
+  37 nA with both its devices on.
+- Cause: cp_top named the buffered power-down net `pd`, which SPICE reads as the pin `PD`: the
+  buffer's output was tied back to its input through the bench's 1 kOhm.
+- Fix: the nets are pdi, pdbi (and pdl, pdlb, rgi, rgbi): no net of cp_top differs from a port
+  only in case. Left over after it (the same run): 1.45 to 1.65 uA, then see F18.
+
+## F18. Waking from power-down drove X to a rail and OUT took 0.7 pC
+
+- Seen: pdwake bench at fast_hot (signoff sim, schematic cells, extracted core): pd_kick 715 fC at
+  PD falling (row 100 fC); a copy of the deck with the inner nets saved showed VBN up 1 us after PD
+  fell while VBP was still at VDD for another 1.5 us, the follower half biased drove X first to
+  0.13 V and then to VDD, and the off PMOS main switch, its source PU at VDD, passed ~1 uA into
+  OUT for 0.7 us. Releasing every node together, the mirrors and the follower woke on a bias that
+  was not there yet.
+- Fix: two power-down lines. PD releases the bias generator alone (the IREF pin, VCN, VBP, VCP);
+  the rest (mirror nodes, cascode gates, servos, detectors, the follower's output stage, UP and DN
+  at cp_mode) waits on the late line PDL, which falls when one P unit has charged a ~1.6 pF release
+  capacitor, so only once VBP is up. Held by a w=0.42 pfet, the follower's output gate gp still
+  fell to 1.0 V under its folding branches' ~12 uA as the biases came up: the output holds are
+  now w=2 l=0.5 (pfet) and w=1 l=0.5 (nfet). The tracker that holds X in power-down runs always,
+  so X is never handed over while the follower cannot hold it. After (same bench, fast_hot):
+  pd_kick 1.9 and 42.3 fC, pd_wake 3.3 and 5.1 us.
+
+## F19. The UP and DN gate upset the switch drivers' crossing at slow_cold
+
+- Seen: charge bench at slow_cold (signoff sim, schematic cells, extracted core), with UP and DN
+  gated by the power-down line in cp_mode (a NAND, then an inverter of cp_switch's first-stage
+  size): net charge 5.3 to 10.7 fC and staggered excess 3.0 to 11.2 fC (row stagger_charge, -5 to
+  5 fC), against -0.73 to 1.16 and 0.28 to 1.79 fC without the gate.
+- Cause: cp_switch's two paths per input (an inverter pair, and a transmission gate then an
+  inverter) were tuned for the bench's drive, 100 ps edges through 500 Ohm; the small inverter's
+  edge at ss, -20 C, 1.62 V is about three times slower and the passive and active paths slow
+  unequally, so the pair's crossing moved.
+- Fix: the gate's last inverter 4 x wider (nfet w=4.2, pfet w=8.4), which brings its edge back
+  near the bench's. After (same bench): slow_cold net charge 0.10 to 1.42 fC, staggered 0.97 to
+  2.66 fC; tt -0.73 to 0.67 fC and -1.62 to 2.11 fC.
