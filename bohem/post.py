@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, measure
+from . import bench, measure, spice
 
 # charge and power decks
 EVENT_T = 200e-9
@@ -50,6 +50,18 @@ def _vdd() -> float:
     if not v:
         raise measure.MeasureError("SIGNOFF_VDD is not set")
     return float(v)
+
+
+def check_log(folder: Path) -> None:
+    """The deck's own ngspice log (run.log, which signoff writes in the run folder) must exist and
+    show no operating point found only by ngspice's transient fallback."""
+    path = folder / "run.log"
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such file (the deck's ngspice log)")
+    fallback = spice.op_fallback(path.read_text(errors="replace"))
+    if fallback:
+        raise measure.MeasureError(f"{path}: the operating point needed ngspice's transient "
+                                   f"fallback ('{fallback}')")
 
 
 def pump_trace(folder: Path, kind: str) -> dict[str, np.ndarray]:
@@ -223,6 +235,7 @@ def main(argv: list[str]) -> int:
               file=sys.stderr)
         return 2
     folder = _folder()
+    check_log(folder)
     which = argv[0]
     if which == "pump":
         figs = pump(folder)

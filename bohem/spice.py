@@ -29,6 +29,11 @@ TIMEOUT_S = 1200
 _ERROR = re.compile(r"^\s*(error|fatal)|simulation interrupted|doAnalyses|"
                     r"timestep too small|singular matrix|no convergence|could not find",
                     re.IGNORECASE | re.MULTILINE)
+# ngspice's last resort for an operating point: after Newton iteration, gmin stepping and source
+# stepping have failed it runs a transient from zero ("Transient op started"), which can leave the
+# macro in any state the ramp reaches; an operating point found only that way is a failed one
+_FALLBACK = re.compile(r"^.*(transient op started|source stepping failed).*$",
+                       re.IGNORECASE | re.MULTILINE)
 
 
 class SimError(RuntimeError):
@@ -128,9 +133,18 @@ def deck(corner: Corner, body: str, title: str, at_trim_conditions: bool = False
     return "\n".join(lines) + "\n"
 
 
+def op_fallback(log: str) -> str | None:
+    """The first line of an ngspice log that shows its operating point was not found by Newton
+    iteration, gmin stepping or source stepping (source stepping failed, or the transient
+    fallback ran), else None."""
+    m = _FALLBACK.search(log)
+    return m.group(0).strip() if m else None
+
+
 def run(folder: Path, text: str, name: str) -> str:
     """Run one deck as folder/name.sp, in that folder; return its output. Raises SimError on a
-    non-zero exit, a time-out or an error line."""
+    non-zero exit, a time-out, an error line or an operating point that needed the transient
+    fallback."""
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(text)
@@ -146,6 +160,10 @@ def run(folder: Path, text: str, name: str) -> str:
     m = _ERROR.search(out)
     if m:
         raise SimError(f"{name}: ngspice said '{m.group(0).strip()}'; see {name}.log")
+    fallback = op_fallback(out)
+    if fallback:
+        raise SimError(f"{name}: no operating point without the transient fallback "
+                       f"('{fallback}'); see {name}.log")
     return out
 
 
