@@ -1,6 +1,6 @@
 """Figures of Bohem's plain decks, read from the files each deck writes in $SIGNOFF_DIR.
 
-    python3 -m bohem.post pump | charge | power | startup | dac | recovery
+    python3 -m bohem.post pump | charge | power | startup | dac | recovery | noise
 
 signoff runs this after each run of the deck (the bench's `post`). Each figure is printed as
 "name = number"; a missing or garbled file, or a figure that cannot be measured, exits non-zero.
@@ -36,6 +36,11 @@ REC_SKIP = 20e-9         # the peak is read from this long after the return star
 REC_FINAL = 0.5e-6       # the settled value: mean over the run's last 0.5 us
 REC_EDGE = 0.4           # the window's edge from each rail, V
 REC_FINAL_TOL = 0.10     # a settled current this far from Icp is no recovery to measure
+# noise deck: the densities printed, and the architecture's in-band phase-noise estimate
+NOISE_AT = {"noise_10k_pa": 1e4, "noise_100k_pa": 1e5, "noise_1m_pa": 1e6}
+PN_AT = 1e5              # the white-noise form takes the density here
+PN_N = 402               # divider
+PN_D = 1e-3              # reset overlap duty: 1 ns at 1 MHz
 
 
 def _folder() -> Path:
@@ -203,6 +208,38 @@ def recovery(folder: Path, vdd: float) -> dict[str, list[float]]:
     return out
 
 
+def noise_density(f: np.ndarray, i_n: np.ndarray, at: float) -> float:
+    """The current noise density (A/rtHz) at frequency `at`, interpolated in log-log between the
+    two points of the sweep around it; `at` outside the sweep raises."""
+    f = np.asarray(f, float)
+    i_n = np.asarray(i_n, float)
+    if f.size < 2 or np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise measure.MeasureError("noise: the frequencies are not a rising positive sweep")
+    if np.any(i_n <= 0):
+        raise measure.MeasureError("noise: a density that is not positive")
+    if not f[0] <= at <= f[-1]:
+        raise measure.MeasureError(f"noise: {at:g} Hz is outside the sweep {f[0]:g} to "
+                                   f"{f[-1]:g} Hz")
+    return float(np.exp(np.interp(np.log(at), np.log(f), np.log(i_n))))
+
+
+def phase_noise(i_n: float, n: int = PN_N, d: float = PN_D, icp: float = measure.ICP) -> float:
+    """S_phi (rad^2/Hz) of the white-noise form, (2 pi)^2 N^2 i_n^2 d / Icp^2."""
+    return (2 * np.pi) ** 2 * n ** 2 * i_n ** 2 * d / icp ** 2
+
+
+def noise(folder: Path) -> dict[str, float]:
+    """The noise deck's figures from noise.dat (frequency, onoise_spectrum in A/rtHz): the density
+    at 10 kHz, 100 kHz and 1 MHz in pA/rtHz, and the phase noise of the white-noise form from the
+    density at 100 kHz, as S_phi (dB rad^2/Hz) and L = S_phi / 2 (dBc/Hz)."""
+    d = measure.read_wrdata(folder / "noise.dat", ["i_n"])
+    out = {name: noise_density(d["scale"], d["i_n"], f) * 1e12 for name, f in NOISE_AT.items()}
+    s_phi = phase_noise(noise_density(d["scale"], d["i_n"], PN_AT))
+    out["pn_sphi_db"] = float(10 * np.log10(s_phi))
+    out["pn_l_dbc"] = float(10 * np.log10(s_phi / 2))
+    return out
+
+
 def dac_currents(folder: Path) -> np.ndarray:
     """Iup (A) at codes 0 to 31 from the DAC bench's dac.txt: a header 'code iup', then one line a
     code, 'code current'. The current is i(Vhold), which the Up mirror's output current enters at
@@ -230,8 +267,9 @@ def dac(folder: Path) -> dict[str, float]:
 
 
 def main(argv: list[str]) -> int:
-    if len(argv) != 1 or argv[0] not in ("pump", "charge", "power", "startup", "dac", "recovery"):
-        print("usage: python3 -m bohem.post pump|charge|power|startup|dac|recovery",
+    if len(argv) != 1 or argv[0] not in ("pump", "charge", "power", "startup", "dac", "recovery",
+                                         "noise"):
+        print("usage: python3 -m bohem.post pump|charge|power|startup|dac|recovery|noise",
               file=sys.stderr)
         return 2
     folder = _folder()
@@ -247,6 +285,11 @@ def main(argv: list[str]) -> int:
         figs = dac(folder)
     elif which == "recovery":
         figs = recovery(folder, _vdd())
+    elif which == "noise":
+        figs = noise(folder)
+        print(f"phase noise: white-noise form, (2 pi)^2 N^2 i_n^2 d / Icp^2 with i_n at "
+              f"{PN_AT / 1e3:g} kHz, N {PN_N}, d {PN_D:g}, Icp {measure.ICP * 1e6:g} uA; L is "
+              f"S_phi / 2 (flicker gated at d, which folds as d^2 near DC, is not counted)")
     else:
         figs = startup(folder, _vdd())
     for name, val in figs.items():
