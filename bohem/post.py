@@ -1,8 +1,9 @@
 """Figures of Bohem's plain decks, read from the files each deck writes in $SIGNOFF_DIR.
 
-    python3 -m bohem.post pump | charge | power | startup | dac | recovery | noise
+    python3 -m bohem.post pump | charge | power | startup | dac | recovery | noise | detector | log
 
-signoff runs this after each run of the deck (the bench's `post`). Each figure is printed as
+signoff runs this after each run of the deck (the bench's `post`); `log` only reads the deck's
+ngspice log, for a deck that prints its own figures. Each figure is printed as
 "name = number"; a missing or garbled file, or a figure that cannot be measured, exits non-zero.
 The timing constants are the decks' own (tests/test_bench.py holds them equal).
 """
@@ -36,6 +37,13 @@ REC_SKIP = 20e-9         # the peak is read from this long after the return star
 REC_FINAL = 0.5e-6       # the settled value: mean over the run's last 0.5 us
 REC_EDGE = 0.4           # the window's edge from each rail, V
 REC_FINAL_TOL = 0.10     # a settled current this far from Icp is no recovery to measure
+REC_PARK = 0.23          # up_park: OUT parked this far below VDD after the move
+REC_PARK_SKIP = 1e-6     # up_park: read from this long after the move starts
+REC_PARK_TOL = 5e-3      # up_park: OUT must sit this close to its park level while read
+# detector deck: the legs of OUT's ramp (s), and the reach of the window bench's edge pulses
+DET_LEGS = {"up_in": (1e-6, 6e-6), "up_out": (6e-6, 11e-6), "dn_in": (12e-6, 17e-6),
+            "dn_out": (17e-6, 22e-6)}
+DET_REACH = 0.4 - 0.033  # V from a rail: where the window bench's edge pulses start at most
 # noise deck: the densities printed, and the architecture's in-band phase-noise estimate
 NOISE_AT = {"noise_10k_pa": 1e4, "noise_100k_pa": 1e5, "noise_1m_pa": 1e6}
 PN_AT = 1e5              # the white-noise form takes the density here
@@ -191,6 +199,75 @@ def recovery_run(t: np.ndarray, i: np.ndarray, v: np.ndarray, kind: str,
     return peak / measure.ICP, settle, final
 
 
+def recovery_park(t: np.ndarray, i: np.ndarray, v: np.ndarray, wu: np.ndarray,
+                  vdd: float) -> tuple[int, float]:
+    """The up_park run of the recovery deck: the source's current i (the Up mirror's, positive),
+    V(OUT) and the Up detector's output wu against t. From REC_PARK_SKIP after the move to the end
+    of the run: the number of times wu changes state (its level against VDD/2), and the
+    peak-to-peak of the current against its mean, in percent. Raises unless OUT sits within
+    REC_PARK_TOL of VDD - REC_PARK over that interval and the current there is positive."""
+    t = np.asarray(t, float)
+    if t[0] > 0 or t[-1] < REC_T_STOP * (1 - 1e-6):
+        raise measure.MeasureError(f"recovery up_park: the record {t[0]:.4g} to {t[-1]:.4g} s "
+                                   f"does not span the run")
+    sel = t >= REC_T_RETURN + REC_PARK_SKIP
+    if np.count_nonzero(sel) < 2:
+        raise measure.MeasureError("recovery up_park: no samples after the move")
+    v = np.asarray(v, float)[sel]
+    level = vdd - REC_PARK
+    if np.max(np.abs(v - level)) > REC_PARK_TOL:
+        raise measure.MeasureError(f"recovery up_park: OUT between {v.min():.4f} and "
+                                   f"{v.max():.4f} V, not parked at {level:.4f} V")
+    high = np.asarray(wu, float)[sel] > vdd / 2
+    toggles = int(np.count_nonzero(high[1:] != high[:-1]))
+    iout = np.asarray(i, float)[sel]
+    mean = measure.mean(t[sel], iout, t[sel][0], t[sel][-1])
+    if mean <= 0:
+        raise measure.MeasureError(f"recovery up_park: mean current {mean * 1e6:.3g} uA")
+    return toggles, float(100 * (iout.max() - iout.min()) / mean)
+
+
+def detector_levels(t: np.ndarray, v: np.ndarray, wu: np.ndarray, wd: np.ndarray,
+                    vdd: float) -> dict[str, float]:
+    """The detector deck's levels against t: on each leg of DET_LEGS, V(OUT) where the detector's
+    output changes state (its first change on that leg), as a distance from the detector's rail
+    (VDD for the Up detector, VSS for the Down); det_clear_mv, DET_REACH less the largest of those
+    distances, in mV; and on each side the number of changes beyond the one a leg expects. Raises
+    when a leg has no change of state, or when a change goes the wrong way (wu or wd falling while
+    OUT goes toward its rail)."""
+    t = np.asarray(t, float)
+    if t[0] > 0 or t[-1] < DET_LEGS["dn_out"][1] * (1 - 1e-6):
+        raise measure.MeasureError(f"detector: the record {t[0]:.4g} to {t[-1]:.4g} s does not "
+                                   f"span the run")
+    v = np.asarray(v, float)
+    out: dict[str, float] = {}
+    extra = {"up": 0, "dn": 0}
+    for leg, (t0, t1) in DET_LEGS.items():
+        side = leg[:2]
+        w = np.asarray(wu if side == "up" else wd, float)
+        sel = (t >= t0) & (t <= t1)
+        high = w[sel] > vdd / 2
+        k = np.nonzero(high[1:] != high[:-1])[0]
+        if k.size == 0:
+            raise measure.MeasureError(f"detector {leg}: the detector never changes state")
+        entering = leg.endswith("_in")
+        if bool(high[k[0] + 1]) != entering:
+            raise measure.MeasureError(f"detector {leg}: the first change goes the wrong way")
+        vk = float(v[sel][k[0] + 1])
+        out[f"det_{leg}_v"] = vdd - vk if side == "up" else vk
+        extra[side] += int(k.size) - 1
+    out["det_clear_mv"] = 1e3 * (DET_REACH - max(out[f"det_{leg}_v"] for leg in DET_LEGS))
+    out["det_up_changes"] = float(extra["up"])
+    out["det_dn_changes"] = float(extra["dn"])
+    return out
+
+
+def detector(folder: Path, vdd: float) -> dict[str, float]:
+    """The detector deck's figures from detector.dat (time, V(OUT), wu, wd)."""
+    d = measure.read_wrdata(folder / "detector.dat", ["v", "wu", "wd"])
+    return detector_levels(d["scale"], d["v"], d["wu"], d["wd"], vdd)
+
+
 def recovery_trace(folder: Path, run: str) -> dict[str, np.ndarray]:
     """One run of the recovery deck (one of REC_RUNS): time, i (the holding source's current,
     positive when the Up mirror sources) and V(OUT)."""
@@ -205,6 +282,10 @@ def recovery(folder: Path, vdd: float) -> dict[str, list[float]]:
         out["peak_ratio"].append(peak)
         out["settle_us"].append(settle * 1e6)
         out["final_ua"].append(final * 1e6)
+    d = measure.read_wrdata(folder / "recovery_up_park.dat", ["i", "v", "wu"])
+    toggles, pp = recovery_park(d["scale"], d["i"], d["v"], d["wu"], vdd)
+    out["park_toggles"] = [float(toggles)]
+    out["park_pp_pct"] = [pp]
     return out
 
 
@@ -268,13 +349,15 @@ def dac(folder: Path) -> dict[str, float]:
 
 def main(argv: list[str]) -> int:
     if len(argv) != 1 or argv[0] not in ("pump", "charge", "power", "startup", "dac", "recovery",
-                                         "noise"):
-        print("usage: python3 -m bohem.post pump|charge|power|startup|dac|recovery|noise",
-              file=sys.stderr)
+                                         "noise", "detector", "log"):
+        print("usage: python3 -m bohem.post "
+              "pump|charge|power|startup|dac|recovery|noise|detector|log", file=sys.stderr)
         return 2
     folder = _folder()
     check_log(folder)
     which = argv[0]
+    if which == "log":
+        return 0            # a deck that prints its own figures: its log checked, nothing more
     if which == "pump":
         figs = pump(folder)
     elif which == "charge":
@@ -285,6 +368,8 @@ def main(argv: list[str]) -> int:
         figs = dac(folder)
     elif which == "recovery":
         figs = recovery(folder, _vdd())
+    elif which == "detector":
+        figs = detector(folder, _vdd())
     elif which == "noise":
         figs = noise(folder)
         print(f"phase noise: white-noise form, (2 pi)^2 N^2 i_n^2 d / Icp^2 with i_n at "

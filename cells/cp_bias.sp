@@ -271,21 +271,43 @@ XMSRVP vbsp sdo VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=
 XMPSDC vbsp VCP psd0 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * shifter line diode (w=6 l=2, P-unit density); XMPBA+XMPBB source 2 x its current, XMPRS 1 x
 XMPSD psd0 vbsp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* ---- Up anti-windup. While OUT is above rfu (~VDD - 0.27 V), where the Up mirror runs out of
+* ---- anti-windup bias lines: copies of VBN and VBP at the same unit density, each with its own
+* diode, 2.5 uA each. On VBN and VBP the anti-windup devices whose drains swing or whose current is
+* switched kicked the shared bias whenever a detector changed state (tt, the Up holds letting go
+* with DN high and OUT swept down at 0.1 V/us: VBN -16 mV, VCP +28 mV, Idn 5% low for ~0.5 us;
+* docs/failures.md F18). vbw feeds the hold tails and XMFRB; vbd and vpd feed the detectors' loads
+* and second stages. On one line together, the hold tails' kick moved the Down detector's load and
+* it chattered as it let go (~50 changes of state on a 35 mV/us ramp, tt).
+* vbw source: P unit, 2.5 uA
+XMPWB vbw VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* vbw diode: N unit (VBN's density, 2.5 uA a unit)
+XMNWB vbw vbw VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* vbd source: P unit, 2.5 uA
+XMPDB vbd VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* vbd diode: N unit
+XMNDB vbd vbd VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* vpd sink: N unit, 2.5 uA
+XMNWP vpd VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* vpd diode: P unit (VBP's density, 2.5 uA a unit)
+XMPWP vpd vpd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* ---- Up anti-windup. While OUT is above rfu (see XRDU), where the Up mirror runs out of
 * compliance, two holds keep the mirror where it will be when OUT comes back: one holds node c
 * (IBS_N) near ruc, the Up replica's c (above it by the hold's current x XRCS), by sinking the
 * current the shifter drives into c with d near VDD (current at c only moves the shifter's drop,
 * not the M2:M4 ratio); the other holds node A (IIN_UP) at sau, an M3 replica's level (~25 mV
 * above A's, see XRAU), by sourcing into A what M2 then lacks. Everything but the detector is off
 * inside the window.
-* detector reference: one N unit (2.5 uA) through two high-res poly resistors from VDD: rfu ~
-* VDD - 0.27 V at tt entering windup (~0.31 V at slow_hot's resistor corner: clear of the window
-* bench's edge pulses, which reach 33 mV outside the window), ~VDD - 0.20 V leaving it
-* (XMHYU shorts the second resistor while wu is high), so that the holds let go early on a return
+* detector reference: one N unit (2.5 uA) through two high-res poly resistors from VDD. Inside
+* the window XMHYU shorts the second one: OUT enters windup above ~VDD - 0.21 V; in windup both
+* carry the current: OUT lets go below ~VDD - 0.28 V (tt; the levels from the detector bench, see
+* the header). Entering further out than it lets go, the detector holds its state with OUT parked
+* between the two (review C7: the other way round, wu changed state ~120 times in 2.5 us there).
+* Both levels stay clear of the window bench's edge pulses, which start up to 33 mV outside the
+* window: at slow_hot's resistor corner the release is ~VDD - 0.32 V
 XRDU VDD rfm VSS sky130_fd_pr__res_high_po w=0.69 l=168
 XRDU2 rfm rfu VSS sky130_fd_pr__res_high_po w=0.69 l=58
-* hysteresis switch: on in windup (wub low), so OUT must fall to ~VDD - 0.20 V to release
-XMHYU rfu wub rfm VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hysteresis switch: on inside the window (wu low), off in windup
+XMHYU rfu wu rfm VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * detector reference sink: N unit, 2.5 uA
 XMNDU rfu VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * detector tail: 4 N units, 10 uA
@@ -297,11 +319,11 @@ XMDUA VDD rfu dus VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 XMDUB deu OUT dus VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * detector load: 2 P units, 5 uA (deu rises in ~4 ns when OUT falls back): deu falls once OUT is
 * above rfu
-XMDUL deu VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMDUL deu vpd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * second stage: on while deu is low
 XMDU2 wu deu VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * its pull-down, 4 N units (carries no current inside the window): wu is high in windup
-XMDU2L wu VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMDU2L wu vbd VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * inverter: wub high inside the window
 XMDUIN wub wu VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * inverter pull-up
@@ -321,7 +343,7 @@ XMRAUC sau VCN rau0 VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 
 XMRAUS rau0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * A hold: a symmetric OTA with an nfet pair (net output I(sau side) - I(A side)); tail 4 N units,
 * 10 uA, only in windup
-XMAUT aut0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMAUT aut0 vbw VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * its enable switch
 XMAUE aut wu aut0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * input on sau (w=20 l=1: weak inversion, for gm)
@@ -356,7 +378,7 @@ XMAUK IIN_UP auj VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 * c hold: the same OTA (nfet_01v8_lvt pair), cus against ruc (the Up replica's c; fixed in windup,
 * see XMFRB), output gcu on the sink's gate; tail 4 N units, 10 uA, only in windup. It holds c at
 * ruc + I(sink) x XRCS, see XRCS
-XMACT act0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMACT act0 vbw VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * its enable switch
 XMACE act wu act0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * input on cus: c (the IBS_N pin) less the sink current's drop on XRCS
@@ -398,7 +420,7 @@ XMFRZ vcpf wub vcpr VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * in windup the Up replica's feed gate goes to VBN (its nominal 10 uA) instead: the c hold's drop on
 * the mirror's XRL would otherwise move the copy (which reads c at IBS_N), the replica, VCASP and
 * ruc
-XMFRB vcpf wu VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFRB vcpf wu vbw VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- Down anti-windup. While OUT is below rfd (~0.27 V), as on the Up side: node c (IBS_P) is held
 * at rdc, the Down replica's c, by sourcing into c, and node A (IIN_DN) at sad, an M3 replica's
 * level, by sinking from A. The c hold is a single-pole loop at c (the Down c sits behind the
@@ -416,11 +438,11 @@ XMDDA VSS rfd dds VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2
 * detector input on OUT: small, as XMDUB
 XMDDB ded OUT dds VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * detector load: N unit: ded rises once OUT is below rfd
-XMDDL ded VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMDDL ded vbd VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * second stage (lvt: ded rises only to ~0.5 V): on while ded is high
 XMDD2 wdb ded VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * its pull-up, 4 P units (no current inside the window): wdb is low in windup
-XMDD2L wdb VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMDD2L wdb vpd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * inverter: wd high in windup
 XMDDIN wd wdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * inverter pull-up
@@ -435,7 +457,7 @@ XMRADC sad VCP rad0 VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60
 XMRADS rad0 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * A hold, as the Up one with an nfet_01v8_lvt pair (node A sits at ~0.76 to 0.9 V); tail 4 N
 * units, 10 uA, only in windup
-XMADT adt0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMADT adt0 vbw VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * its enable switch
 XMADE adt wd adt0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * input on sad (weak inversion, for gm)
@@ -469,7 +491,7 @@ XMADZ adj wdb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XMADK IIN_DN adj VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * c hold: the same OTA, c at the IBS_P pin against rdc (net output I(c side) - I(rdc side)); tail
 * 4 N units, 10 uA, only in windup
-XMAET aet0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMAET aet0 vbw VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * its enable switch
 XMAEE aet wd aet0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * input on c (IBS_P)

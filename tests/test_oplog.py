@@ -58,3 +58,11 @@ def test_post_main_stops_on_the_fallback_before_reading_figures(tmp_path, monkey
     monkeypatch.setenv("SIGNOFF_DIR", str(_folder(tmp_path, "transient")))
     with pytest.raises(measure.MeasureError, match="transient fallback"):
         post.main(["pump"])
+
+
+def test_post_log_mode_checks_the_log_alone(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(_folder(tmp_path, "source_stepping")))
+    assert post.main(["log"]) == 0
+    monkeypatch.setenv("SIGNOFF_DIR", str(_folder(tmp_path, "transient")))
+    with pytest.raises(measure.MeasureError, match="transient fallback"):
+        post.main(["log"])

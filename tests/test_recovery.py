@@ -133,7 +133,23 @@ def _write(path, t, *cols):
     path.write_text(header + "\n" + "\n".join(rows) + "\n")
 
 
+def _park_out():
+    """V(OUT) of the up_park run: VDD - 0.05 V, then in 10 ns to the park level."""
+    x = np.clip((T - post.REC_T_RETURN) / 10e-9, 0, 1)
+    return (VDD - 0.05) + (post.REC_PARK - 0.05) * -x
+
+
+def _park_wu(times):
+    """wu: high (in windup) from the start, changing state at each of `times`."""
+    wu = np.full_like(T, VDD)
+    for k, tk in enumerate(times):
+        wu[T >= tk] = 0.0 if k % 2 == 0 else VDD
+    return wu
+
+
 def _write_all(folder):
+    _write(folder / "recovery_up_park.dat", T, np.full_like(T, 16e-6), _park_out(),
+           _park_wu([]))
     tslow = (VDD / 2 - 0.05) * 1e-6
     _write(folder / "recovery_up_fast.dat", T, _burst(1.5), _out("up", 10e-9))
     _write(folder / "recovery_up_slow.dat", T, _burst(1.1, t_peak=5.7e-6), _out("up", tslow))
@@ -146,11 +162,51 @@ def test_post_recovery_files(tmp_path):
     f = post.recovery(tmp_path, VDD)
     assert f["peak_ratio"] == pytest.approx([1.5, 1.1, 1.3, 1.2], rel=1e-3)
     assert len(f["settle_us"]) == 4 and f["final_ua"] == pytest.approx([20.0] * 4, rel=1e-6)
+    assert f["park_toggles"] == [0.0] and f["park_pp_pct"] == pytest.approx([0.0], abs=1e-9)
+
+
+def test_park_counts_each_change_of_the_detector_after_the_move():
+    v = _park_out()
+    i = np.full_like(T, 16e-6)
+    # a change before the read interval (during the move) is not counted
+    assert post.recovery_park(T, i, v, _park_wu([5.005e-6]), VDD) == (0, pytest.approx(0.0))
+    assert post.recovery_park(T, i, v, _park_wu([7e-6]), VDD)[0] == 1
+    assert post.recovery_park(T, i, v, _park_wu([6.5e-6, 7e-6, 8e-6]), VDD)[0] == 3
+    # wu held low the whole time (never in windup) is no chatter either
+    assert post.recovery_park(T, i, v, np.zeros_like(T), VDD)[0] == 0
+
+
+def test_park_ripple_is_peak_to_peak_over_the_mean():
+    v = _park_out()
+    i = np.full_like(T, 16e-6)
+    i[(T > 7e-6) & (T < 7.5e-6)] = 17.6e-6          # a 1.6 uA step for 0.5 us of 4 us
+    mean = (16 * 3.5 + 17.6 * 0.5) / 4
+    pp = post.recovery_park(T, i, v, _park_wu([]), VDD)[1]
+    assert pp == pytest.approx(100 * 1.6 / mean, rel=2e-3)
+    # a current swing before the read interval does not count
+    j = np.full_like(T, 16e-6)
+    j[(T > 5.2e-6) & (T < 5.8e-6)] = 30e-6
+    assert post.recovery_park(T, j, v, _park_wu([]), VDD)[1] == pytest.approx(0.0)
+
+
+def test_park_fails_when_out_is_not_parked_or_the_current_is_gone():
+    i = np.full_like(T, 16e-6)
+    with pytest.raises(measure.MeasureError, match="not parked"):
+        post.recovery_park(T, i, _out("up", 10e-9), _park_wu([]), VDD)    # back to mid-rail
+    with pytest.raises(measure.MeasureError, match="mean current"):
+        post.recovery_park(T, -i, _park_out(), _park_wu([]), VDD)
+    n = len(T) * 3 // 4
+    with pytest.raises(measure.MeasureError):
+        post.recovery_park(T[:n], i[:n], _park_out()[:n], _park_wu([])[:n], VDD)
 
 
 def test_post_recovery_missing_or_garbled_fails(tmp_path):
     _write_all(tmp_path)
     (tmp_path / "recovery_dn_slow.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        post.recovery(tmp_path, VDD)
+    _write_all(tmp_path)
+    (tmp_path / "recovery_up_park.dat").unlink()
     with pytest.raises(measure.MeasureError):
         post.recovery(tmp_path, VDD)
     _write_all(tmp_path)
@@ -165,8 +221,10 @@ def test_recovery_deck_timing_matches_post():
     assert "(vdd/2 - 0.05) * 1u : 10n" in text
     assert "vdd - 0.05 : 0.05" in text
     for run in post.REC_RUNS:
-        assert f"wrdata recovery_{run}.dat vs#branch v(out)" in text
+        assert f"wrdata recovery_{run}.dat vs#branch v(out)\n" in text
+    assert "wrdata recovery_up_park.dat vs#branch v(out) v(xfx.xdut.xbias.wu)" in text
+    assert f"vdd - {post.REC_PARK:g} : vdd/2" in text
     stops = re.findall(r"tran \S+ ([0-9.]+)u", text)
-    assert len(stops) == 4
+    assert len(stops) == 5
     assert all(float(s) * 1e-6 == pytest.approx(post.REC_T_STOP) for s in stops)
-    assert f"10u {{vdd/2}}" in text
+    assert "10u {vend}" in text
