@@ -26,7 +26,7 @@
 * VDD/2, this file): Down 11.6 uA at tt, 3.5 at slow_cold, 8.9 at slow_hot, 23.3 at fast_hot; Up 4.9,
 * 9.9, 4.0, 1.7 uA (Up 0.14 to 18.9 uA over the crossings of crossings/crossings.toml: fs the
 * least, sf the most). Anti-windup: Up detector 12.5 uA, Down detector 7.5 uA, M3 replicas 5 uA
-* each, always; the holds only in windup.
+* each, its three bias lines (vbw, vbd, vpd) 2.5 uA each, always; the holds only in windup.
 * Matched chain of the Down reference: IREF diode -> NMOS feed -> PMOS diode -> IIN_DN source,
 * each side 4 separate unit instances (200 um2 nfet, 300 um2 pfet_01v8_lvt).
 * Replicas: M2 copy with its own level shifter, and an M1 copy as a diode on top, so that
@@ -63,24 +63,38 @@
 * 60.0 (Up) at fs the least over the crossings. Neither servo sits at a range end at any of them.
 * Anti-windup (review B1, L4; docs/failures.md F14): with OUT near a rail a mirror's loop runs out of
 * headroom, its node A (5 pF) winds to a rail, node c runs past its level, and the current bursts
-* when OUT comes back. A comparator on OUT a side (Up: above ~VDD - 0.27 V, let go at ~VDD - 0.20
-* V; Down: below ~0.27 V) enables, for that mirror, two holds: node c at its replica's c (ruc, rdc)
+* when OUT comes back. A comparator on OUT a side (Up: enters above ~VDD - 0.21 V and lets go below
+* ~VDD - 0.28 V; Down: enters below ~0.24 V; tt) enables, for that mirror, two holds: node c at its
+* replica's c (ruc, rdc)
 * by current at the IBS pin, which moves only the shifter's drop, and node A at an M3 replica's
 * level (sau, sad) by current into or out of A, which stands in for what M2 lacks. The Up holds sit
 * above those levels by what a fast return takes away before the detector lets go: c by the c
 * hold's own current x 2 kOhm (XRCS), A by ~25 mV (XRAU). Inside the window
 * the holds and their amplifiers carry no current and leak pA into A and c; the detectors (Up 12.5
 * uA, Down 7.5 uA) and the M3 replicas (5 uA each) run always. In windup the Up replica's feed gate
-* is switched from the copy path to VBN (nominal 10 uA), so that the c hold's current, which drops
-* across the mirror's XRL before the IBS_N pin the copy reads, does not move VCASP or ruc.
-* Recovery, loop, window, pump and startup figures with this file and the extracted core: the
-* whole sign-off run named in README.md (Results).
+* is switched from the copy path to vbw (VBN's level, nominal 10 uA), so that the c hold's current,
+* which drops across the mirror's XRL before the IBS_N pin the copy reads, does not move VCASP or
+* ruc. The detectors and the holds draw their bias from their own lines (vbw, vbd, vpd): on VBN
+* and VBP a detector changing state kicked the Down reference (F18).
+* Detector levels as distances from the rail (detector bench, extracted core, signoff sim at each
+* corner; Up enters, Up lets go, Down enters, Down lets go, in V): tt 0.210, 0.280, 0.237, 0.243;
+* slow_cold 0.236, 0.306, 0.268, 0.274; slow_hot 0.242, 0.318, 0.276, 0.283; fast_hot 0.185, 0.251,
+* 0.184, 0.190: at least 49 mV (slow_hot) outside the 0.367 V that the window bench's edge pulses
+* reach, no chatter on the sweep; 5 mismatch samples at tt (`--samples 5`): sigma 6 mV (Up) and
+* 13 mV (Down), clearance 77 to 93 mV. Between the Up levels the detector keeps its state, so an
+* operating point with OUT parked there has two solutions; the states the benches start from (OUT
+* at VDD/2, 0.4 V, VDD - 0.4 V, or 0.05 V from a rail) lie outside both detectors' bands and each
+* has one.
+* Recovery, loop, window, pump and startup figures with this file before the anti-windup's own
+* bias lines and the hysteresis' new sense: the whole sign-off run named in README.md (Results);
+* with them, see docs/failures.md F18 and F19 for the benches re-run.
 * Pump and window benches, extracted core: against this cell with the Up holds at ruc and at the
 * d target itself, Iup and Idn the same to the printed nA and mismatch within 0.0003% (pump, four
 * corners), and mismatch within 0.001% at the nine window points (tt).
 * Simulated: this schematic with the extracted core, every bench of signoff/bohem.toml at the four
 * sign-off corners; loop and window also at the six crossings (crossings/crossings.toml).
-* Not simulated: this cell's layout, noise.
+* Noise: the noise bench (docs/failures.md F17); this cell gives about a third of the output noise
+* power at 10 kHz (tt). Not simulated: this cell's layout.
 .subckt cp_bias VDD VSS IREF VBN VCN VBP VCP IIN_DN VCASN VCASP IBS_N IBS_P IIN_UP OUT
 * IREF diode unit 1 of 4 (N unit bottom, 50 um2; 4 units = 200 um2 for 0.6% ratio sigma)
 XMND1 nd0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58

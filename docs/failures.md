@@ -415,3 +415,82 @@ block deck outside the project) and whether it was on the schematic. All of them
   stagger_excess_fc 0.28 to 1.79 fC and net charge -0.73 to 1.16 fC at slow_cold; stagger -1.28 to
   3.65 fC and net charge -0.89 to 1.65 fC over tt, slow_hot and fast_hot; pump bench at tt
   settle_dn 0.98 ns (was 1.74). signoff run signoff/cp_core.toml: DRC and LVS still clean.
+
+## F17. The output current noise at 10 kHz is nearly twice the noise_10k row
+
+- Seen: noise bench (benches/noise.sp, UP and DN high, OUT held at VDD/2 through a noiseless
+  10 kOhm; `signoff sim signoff/bohem.toml noise` at each corner, extracted core, commit 3f50fda):
+  noise_10k_pa 18.2 (tt), 18.8 (slow_cold), 17.5 (slow_hot), 19.2 (fast_hot) against 10 pA/rtHz;
+  at 100 kHz 12.0 to 13.8, at 1 MHz 18.6 to 20.9 pA/rtHz (the loops' peaking). Phase-noise
+  estimate, white form from the 100 kHz density: L -88.2 to -89.4 dBc/Hz.
+- Cause: the whole reference chain, not one device. .noise with per-device contributions at
+  10 kHz (tt, a copy of the deck outside the project): 68% MOS flicker, 31% MOS thermal; by block
+  the core 38% (the Down mirror's M2/M4 units, nfet w=10 l=5, about 3% each), cp_bias 34% (the
+  NMOS feed and P units of the Down reference), the trim DAC 28% (its four main units); the poly
+  resistors make noise in .noise (the copy path's ~100 kOhm XRCF 1.7 pA/rtHz, the shifters'
+  resistors 0.1 to 0.2), under 1% together. With bias and DAC noiseless the core alone would
+  still give ~11 pA/rtHz.
+- Fix: none yet. The flicker current noise of a unit at a fixed current falls about as 1/L, its
+  thermal noise with gm: the cure is longer, lower-gm units through the whole chain, the core's
+  matched rows (drawn) included, or degenerated sources; each re-runs the matching, headroom and
+  loop rows. Row noise_10k is on signoff/pending; no attempt recorded yet.
+
+## F18. A detector changing state kicked the shared bias lines (review C10)
+
+- Seen: a deck outside the project (the macro with its fixture, tt, extracted core; DN high, UP
+  low, OUT swept by a source through 100 Ohm from VDD - 0.12 V down to VDD - 0.45 V at 0.1 V/us):
+  when the Up holds let go (OUT near VDD - 0.29 V) Idn fell from 20.07 to 19.03 uA (-5.2%) and was
+  still 0.5% low at VDD - 0.37 V, where the window bench's top-edge Down pulse starts; VBN fell
+  16 mV, VBP and VCP rose 9.5 and 28 mV for ~0.5 us.
+- Cause: the anti-windup's switched tails (XMAUT, XMACT, 4 N units each), the detector's second
+  stage (XMDU2L) and its loads sat on VBN and VBP; when their drains fell to a rail their gate
+  capacitance, a few pF, pulled the shared gate lines, and the Down reference (NMOS feed, P units)
+  with them.
+- Fix (cells/cp_bias.sp): three bias lines for the anti-windup, each a unit diode fed by a unit
+  of the other type (2.5 uA each, 7.5 uA in all): vbw for the hold tails and XMFRB, vbd and vpd for
+  the detectors' loads and second stages. One line for all of them was tried first: the tails'
+  kick then moved the Down detector's load and it chattered about 50 times as it let go on a
+  35 mV/us ramp (tt). After, the same sweep: Idn 20.054 to 20.076 uA through the release, VBN
+  within 40 uV. Power bench at tt 434.3 uW (was ~420).
+
+## F19. The Up detector's hysteresis ran the wrong way (review C7)
+
+- Seen: with OUT parked between its levels (VDD - 0.235 V, Up on, tt, extracted core) the Up
+  detector's output changed state ~120 times in 2.5 us and Iup jumped between 14.8 and 16.6 uA
+  (F14); a slow ramp (35 mV/us, tt, a deck outside the project) showed ~30 changes of state
+  between VDD - 0.29 V and VDD - 0.22 V each way.
+- Cause: XMHYU shorted the second reference resistor in windup, which moved the level toward the
+  rail once entered: the detector entered at ~VDD - 0.27 V and let go at ~VDD - 0.20 V, further
+  out than it entered.
+- Fix: XMHYU's gate on wu, so that it shorts the resistor inside the window: it enters at
+  VDD - 0.210 V and lets go at VDD - 0.280 V (tt); 0.236 and 0.306 (slow_cold), 0.242 and 0.318
+  (slow_hot), 0.185 and 0.251 V (fast_hot); detector bench, each corner, `signoff sim`. Recovery
+  bench, the new run up_park (OUT moved from VDD - 0.05 V to VDD - 0.23 V and parked): no change
+  of state at any corner (row recovery_park). Letting go further in, the Up holds now let go
+  ~80 mV later on a return: recovery up_fast 1.007, 1.005, 1.010, 1.104 x Icp at tt, slow_cold,
+  slow_hot, fast_hot (was 1.062, 1.188, 1.040, 1.101); up_slow settling 0.50 us at tt and
+  0.65 us at fast_hot (was 0.19 and 0.26), under the 1 us row.
+
+## F20. Newton iteration does not find the macro's operating point (review C3)
+
+- Seen: op of the macro with its fixture (block decks outside the project, this branch,
+  extracted core) in ten states (UP and DN low, each alone, both high; OUT held at VDD/2, 0.4 V,
+  VDD - 0.4 V, and at VDD - 0.05 V or 0.05 V with its mirror on) at the four corners: Newton
+  iteration and dynamic gmin stepping fail in all 40, true gmin stepping in 36, and source
+  stepping (or gmin stepping, the Up rail states) finds the point: about 3.7 s of ngspice time an
+  op. No state needed the transient fallback, and .noise runs (noise bench, four corners). Each
+  point of a DC sweep fails Newton again from its neighbour's solution (5 mV away) and needs gmin
+  stepping: that is what makes the follower bench's DC points slow.
+- Cause: not a second state. The transient fallback's solution (forced with `noopiter
+  gminsteps=0 srcsteps=0`) matches source stepping's at every node that carries current; the 20
+  nodes that differ (0.1 to 0.36 V) are the internal nodes of the off hold amplifiers and the
+  off trim bits' cascode sources, defined only by leakage; tying each to its value through
+  10 MOhm did not help Newton. Bisecting the circuit brought it down to two devices: the VCN
+  branch's P unit and its cascode (pfet_01v8_lvt w=15 l=5 under w=15 l=1, gates at VBP and VCP)
+  into a 200 kOhm load fails Newton on each DC-sweep point, and converges with VCP at 0.6 or
+  1.0 V instead of 0.795 V, with 20 kOhm, a cascode at l=5, or outside ngspice's hsa mode: a
+  Newton cycle of the kit's lvt pfet model near some bias points, which the macro's dozens of
+  such pairs always meet somewhere. The fixture's IREF source, whose current follows V(VDD) (a B
+  source), also stops Newton on a reduced deck where a plain current source does not.
+- Fix: none in the circuit; the rule is kept that no bench passes on the fallback (bohem.spice.run
+  and bohem.post read the logs). Left: Newton failing costs ~3 s an operating point.

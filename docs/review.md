@@ -46,3 +46,11 @@ and follower as schematics.
 | L3 | Dummies on the c line fail LVS or sink the loops | layout/cp_core.py: each matched row's dummies have gate, drain and source on their rail, the c bar touches active fingers only (docs/layout.md); LVS matches in `signoff run signoff/cp_core.toml`; the planted layout fault dummy_gate_on_c (dummies' gates on c) is caught by LVS there | answered |
 | L4 | A clamp on A or on d cannot meet the recovery budget | no clamp on d; A and c are held only while a comparator on OUT sees OUT beyond ~0.27 V of a rail, so nothing flows into A or c inside the window (pump bench currents within 3 nA of the cell without anti-windup, four corners). Each side holds c at its replica's c (the Up side through ~2 kOhm, so that c lands at its level when the hold lets go) through the IBS pin and A at an M3 replica's level through current into or out of A; all of it in cp_bias, nothing added inside cp_core. Left: the Up detector enters at about VDD - 0.27 V and lets go at about VDD - 0.20 V, so with OUT parked between the two (outside the window) the holds switch on and off (F14) | answered for the recovery rows; the detector's hysteresis is noted, not mended |
 | L5 | The model's agreement check could not fail on the trim law | the model bench (bohem/modelbench.py) builds Iup(V, 16) and Idn(V) from pulses at five points, 0.4 V to VDD - 0.4 V, and compares at the four points halfway between them (code 16) and at codes 0, 31 and the corner's held code at the outer two of those: no check shares a point or a code with the tables; s is a fraction, the least-squares step over the 32 codes of its own DAC sweep against that sweep's Iup at code 16, and a value above 0.05 (a percent given as a fraction) raises; Qx = Qnet - (Iup - Idn) x overlap, so the coincident event counts the mismatch once (tests/test_model.py). The whole sign-off in .ci/run on a clean clone of commit 49ea87e (model bench, extracted core): err_ua 0.0176 (tt), 0.0145 (slow_cold), 0.0150 (slow_hot), 0.0189 uA (fast_hot), lsb_pct 0.508 to 0.510%; its fault run of dac_msb_units_doubled (bit 4's units drawn w=2): lsb_pct 0.89 to 0.97% and err_ua 1.43 to 1.74 uA at the four corners, trim_lsb failed as the fault asks | answered |
+
+## Third round: review of the built specification
+
+| id | finding | answered by | state |
+|---|---|---|---|
+| C3 | The macro's operating point needs ngspice's transient fallback | a bench fails when its log shows the fallback ("source stepping failed", "Transient op started"): bohem.spice.run for the command benches, bohem.post for every plain deck (the follower deck through `bohem.post log`); tests/test_oplog.py on small log cases and on a deck forced into the fallback. Op of the macro in ten states (UP and DN low, each, both high; OUT at VDD/2, 0.4 V, VDD - 0.4 V, 0.05 V from a rail) at the four corners: found by source stepping (gmin stepping at the Up rail), never by the fallback; the fallback's solution matches at every node that carries current (docs/failures.md F20). Bench `noise` (benches/noise.sp) runs .noise at the four corners: 17.5 to 19.2 pA/rtHz at 10 kHz, row noise_10k (10 pA/rtHz) missed (F17, signoff/pending) | answered for the fallback and the noise bench; Newton iteration still fails (a Newton cycle of the kit's lvt pfet cascode pairs, F20); noise_10k pending |
+| C7 | The Up anti-windup detector's hysteresis runs the wrong way | XMHYU shorts the second reference resistor inside the window: the Up detector enters at VDD - 0.210 V and lets go at VDD - 0.280 V (tt), 0.185 to 0.242 and 0.251 to 0.318 V over the four corners (bench `detector`); recovery bench run up_park (OUT parked at VDD - 0.23 V after the rail): no change of state at any corner, row recovery_park (F19) | answered |
+| C10 | The Up detector sits close above the window's top edge, and its hold disturbs the Down side | bench `detector` (benches/detector.sp) sweeps OUT through both detectors, row det_clear: every level at least 48.8 mV (slow_hot) outside the 0.367 V from a rail that the window bench's edge pulses reach, 76.6 to 92.8 mV over 5 mismatch samples at tt (`signoff sim ... detector --corner tt --samples 5`), no chatter. The detectors and the holds draw from their own bias lines (vbw, vbd, vpd): with OUT swept down through the Up release at 0.1 V/us and DN high, Idn stays within 20.054 to 20.076 uA (tt), was 19.03 uA (-5.2%) with the shared lines (F18) | answered at the four corners (nominal) and 5 samples at tt |
