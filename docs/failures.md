@@ -487,8 +487,9 @@ block deck outside the project) and whether it was on the schematic. All of them
   off trim bits' cascode sources, defined only by leakage; tying each to its value through
   10 MOhm did not help Newton. Bisecting the circuit brought it down to two devices: the VCN
   branch's P unit and its cascode (pfet_01v8_lvt w=15 l=5 under w=15 l=1, gates at VBP and VCP)
-  into a 200 kOhm load fails Newton on each DC-sweep point, and converges with VCP at 0.6 or
-  1.0 V instead of 0.795 V, with 20 kOhm, a cascode at l=5, or outside ngspice's hsa mode: a
+  into a 200 kOhm load fails Newton on each of five DC-sweep points (tt), and converges on all
+  five with VCP at 0.6 or 1.0 V instead of 0.795 V, with 20 kOhm, or with the cascode at l=5
+  (outside ngspice's hsa compatibility mode, which signoff sets, it fails on one of the five): a
   Newton cycle of the kit's lvt pfet model near some bias points, which the macro's dozens of
   such pairs always meet somewhere. The fixture's IREF source, whose current follows V(VDD) (a B
   source), also stops Newton on a reduced deck where a plain current source does not.
