@@ -147,8 +147,8 @@ first) and prints signoff/pending.
 - cells/: one block a file, hand-written SPICE; every device with ad/as/pd/ps and the reason for
   its size; wire-load estimates at the end of each cell until it is drawn (the core's cells have
   none now).
-- benches/: plain ngspice decks (pump, charge, power, startup, dac, recovery, follower), the shared
-  sources (fixture.sp) and loop-filter load (loopfilter.sp).
+- benches/: plain ngspice decks (pump, charge, power, startup, dac, recovery, follower, noise,
+  detector), the shared sources (fixture.sp) and loop-filter load (loopfilter.sp).
 - bohem/: Python measurement (measure.py), the pulse benches (bench.py), the commands
   `python3 -m bohem.window`, `bohem.trim` (production trim), `bohem.loopgain` (Tian's method),
   `bohem.model` (the model bench, modelbench.py, around the behavioural model of model.py), and
