@@ -9,9 +9,9 @@ Bohem recovery bench: each mirror switched onto OUT while OUT sits at its rail, 
 * fast return's edge, which drives OUT's own capacitance at 85 V/us) and the time from OUT crossing
 * back into the window (VDD - 0.4 V for Up, 0.4 V for Down) to the moment from which the current
 * stays within 2% of its settled value, the mean over the last 0.5 us of the run (settle_us).
-* A fifth run, up_park, shows that the Up holds do not chatter with OUT parked between the Up
-* detector's two levels (it enters windup near VDD - 0.22 V and lets go near VDD - 0.28 V at tt):
-* the same start at VDD - 0.05 V, then OUT moved in 10 ns to VDD - 0.23 V and held there to the end;
+* A fifth run, up_park, shows that the Up holds do not chatter with OUT parked near the Up
+* detector's level (VDD - 0.24 V at tt, where a switched level in the wrong sense chattered, review
+* C7): the same start at VDD - 0.05 V, then OUT moved in 10 ns to VDD - 0.23 V and held there;
 * bohem.post recovery counts the detector's output wu changing state from 1 us after the move
 * (park_toggles) and prints the peak-to-peak of the Up current there against its mean (park_pp_pct).
 * Timing (the same numbers as bohem/post.py, held equal by tests/test_recovery.py):

@@ -63,9 +63,8 @@
 * 60.0 (Up) at fs the least over the crossings. Neither servo sits at a range end at any of them.
 * Anti-windup (review B1, L4; docs/failures.md F14): with OUT near a rail a mirror's loop runs out of
 * headroom, its node A (5 pF) winds to a rail, node c runs past its level, and the current bursts
-* when OUT comes back. A comparator on OUT a side (Up: enters above ~VDD - 0.21 V and lets go below
-* ~VDD - 0.28 V; Down: enters below ~0.24 V; tt) enables, for that mirror, two holds: node c at its
-* replica's c (ruc, rdc)
+* when OUT comes back. A comparator on OUT a side (Up: above ~VDD - 0.24 V; Down: below ~0.24 V;
+* tt) enables, for that mirror, two holds: node c at its replica's c (ruc, rdc)
 * by current at the IBS pin, which moves only the shifter's drop, and node A at an M3 replica's
 * level (sau, sad) by current into or out of A, which stands in for what M2 lacks. The Up holds sit
 * above those levels by what a fast return takes away before the detector lets go: c by the c
@@ -77,17 +76,15 @@
 * ruc. The detectors and the holds draw their bias from their own lines (vbw, vbd, vpd): on VBN
 * and VBP a detector changing state kicked the Down reference (F18).
 * Detector levels as distances from the rail (detector bench, extracted core, signoff sim at each
-* corner; Up enters, Up lets go, Down enters, Down lets go, in V): tt 0.210, 0.280, 0.237, 0.243;
-* slow_cold 0.236, 0.306, 0.268, 0.274; slow_hot 0.242, 0.318, 0.276, 0.283; fast_hot 0.185, 0.251,
-* 0.184, 0.190: at least 49 mV (slow_hot) outside the 0.367 V that the window bench's edge pulses
-* reach, no chatter on the sweep; 5 mismatch samples at tt (`--samples 5`): sigma 6 mV (Up) and
-* 13 mV (Down), clearance 77 to 93 mV. Between the Up levels the detector keeps its state, so an
-* operating point with OUT parked there has two solutions; the states the benches start from (OUT
-* at VDD/2, 0.4 V, VDD - 0.4 V, or 0.05 V from a rail) lie outside both detectors' bands and each
-* has one.
+* corner; Up enters, Up lets go, Down enters, Down lets go, in V): tt 0.237, 0.244, 0.237, 0.243;
+* slow_cold 0.260, 0.266, 0.268, 0.274; slow_hot 0.269, 0.277, 0.276, 0.283; fast_hot 0.211, 0.218,
+* 0.184, 0.190: at least 84 mV (slow_hot) outside the 0.367 V that the window bench's edge pulses
+* reach, one change of state each way; 5 mismatch samples at tt (`--samples 5`): sigma 4.6 mV (Up)
+* and 12 mV (Down), clearance 114 to 124 mV. Each detector has one level at DC (the Up one's
+* hysteresis acts in time only, XCHU), so the macro has one operating point whatever OUT.
 * Recovery, loop, window, pump and startup figures with this file before the anti-windup's own
-* bias lines and the hysteresis' new sense: the whole sign-off run named in README.md (Results);
-* with them, see docs/failures.md F18 and F19 for the benches re-run.
+* bias lines and the Up hysteresis in time: the whole sign-off run named in README.md (Results);
+* with them, docs/failures.md F18 and F19 name the benches re-run and their figures.
 * Pump and window benches, extracted core: against this cell with the Up holds at ruc and at the
 * d target itself, Iup and Idn the same to the printed nA and mismatch within 0.0003% (pump, four
 * corners), and mismatch within 0.001% at the nine window points (tt).
@@ -311,17 +308,20 @@ XMPWP vpd vpd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30
 * not the M2:M4 ratio); the other holds node A (IIN_UP) at sau, an M3 replica's level (~25 mV
 * above A's, see XRAU), by sourcing into A what M2 then lacks. Everything but the detector is off
 * inside the window.
-* detector reference: one N unit (2.5 uA) through two high-res poly resistors from VDD. Inside
-* the window XMHYU shorts the second one: OUT enters windup above ~VDD - 0.21 V; in windup both
-* carry the current: OUT lets go below ~VDD - 0.28 V (tt; the levels from the detector bench, see
-* the header). Entering further out than it lets go, the detector holds its state with OUT parked
-* between the two (review C7: the other way round, wu changed state ~120 times in 2.5 us there).
-* Both levels stay clear of the window bench's edge pulses, which start up to 33 mV outside the
-* window: at slow_hot's resistor corner the release is ~VDD - 0.32 V
+* detector reference: one N unit (2.5 uA) through two high-res poly resistors from VDD: rfu ~
+* VDD - 0.245 V at tt, one level at DC, so that the detector has one DC solution whatever OUT (a
+* level switched by wu, as first drawn, is a latch: with OUT held near the top by a source that
+* does not follow the supply, source stepping met its fold and ngspice fell back to a transient,
+* follower bench, tt; docs/failures.md F19)
 XRDU VDD rfm VSS sky130_fd_pr__res_high_po w=0.69 l=168
-XRDU2 rfm rfu VSS sky130_fd_pr__res_high_po w=0.69 l=58
-* hysteresis switch: on inside the window (wu low), off in windup
-XMHYU rfu wu rfm VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRDU2 rfm rfu VSS sky130_fd_pr__res_high_po w=0.69 l=29
+* hysteresis that acts in time only: XCHU couples wub onto rfu (~60 mV), XCRU holds it there with
+* the reference resistors (~0.4 us): on entering windup rfu steps further in, on letting go further
+* out, so that OUT passing the level or the holds' own kicks cannot flip the detector back at once
+* (review C7: with a switched level in the wrong sense, wu changed state ~120 times in 2.5 us
+* with OUT parked at VDD - 0.235 V)
+XCHU wub rfu sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCRU rfu VDD sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 * detector reference sink: N unit, 2.5 uA
 XMNDU rfu VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * detector tail: 4 N units, 10 uA

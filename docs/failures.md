@@ -462,14 +462,38 @@ block deck outside the project) and whether it was on the schematic. All of them
 - Cause: XMHYU shorted the second reference resistor in windup, which moved the level toward the
   rail once entered: the detector entered at ~VDD - 0.27 V and let go at ~VDD - 0.20 V, further
   out than it entered.
-- Fix: XMHYU's gate on wu, so that it shorts the resistor inside the window: it enters at
-  VDD - 0.210 V and lets go at VDD - 0.280 V (tt); 0.236 and 0.306 (slow_cold), 0.242 and 0.318
-  (slow_hot), 0.185 and 0.251 V (fast_hot); detector bench, each corner, `signoff sim`. Recovery
-  bench, the new run up_park (OUT moved from VDD - 0.05 V to VDD - 0.23 V and parked): no change
-  of state at any corner (row recovery_park). Letting go further in, the Up holds now let go
-  ~80 mV later on a return: recovery up_fast 1.007, 1.005, 1.010, 1.104 x Icp at tt, slow_cold,
-  slow_hot, fast_hot (was 1.062, 1.188, 1.040, 1.101); up_slow settling 0.50 us at tt and
-  0.65 us at fast_hot (was 0.19 and 0.26), under the 1 us row.
+- First fix: XMHYU's gate on wu, so that it shorted the resistor inside the window: it entered at
+  VDD - 0.210 V and let go at VDD - 0.280 V (tt), 0.185 to 0.242 and 0.251 to 0.318 V over the
+  four corners (detector bench); the new recovery run up_park (OUT moved from VDD - 0.05 V to
+  VDD - 0.23 V and parked) showed no change of state at any corner. But a level switched by the
+  detector's own state is a latch: with OUT held by a source that does not follow the supply
+  (the follower bench's B source) at VDD - 0.6 to VDD - 0.4 V, source stepping ramped the supply
+  past the latch's fold, failed, and ngspice fell back to a transient on the top five of the 21
+  points in each of the three states (follower bench, tt, `signoff sim`); with the original
+  cell the top point (idle, tt, a deck outside the project) was found by source stepping.
+- Fix: one reference level at DC (XRDU2 l=29, rfu ~VDD - 0.245 V at tt) and a hysteresis that
+  acts in time only: XCHU (~0.14 pF) couples wub onto rfu, ~60 mV, and XCRU (~4 pF to VDD) holds
+  that step for ~0.4 us with the reference resistors, further in on entering windup, further out
+  on letting go. The detector has one DC solution whatever OUT, and OUT passing the level cannot
+  flip it back at once. Detector bench (70 mV/us ramps; `signoff sim`, each corner): enters at
+  VDD - 0.237 and lets go at VDD - 0.244 V at tt, 0.260 / 0.266 slow_cold, 0.269 / 0.277
+  slow_hot, 0.211 / 0.218 V fast_hot, one change of state each way; 5 mismatch samples at tt
+  0.235 to 0.253 V. Recovery bench up_park: no change of state at any corner (row
+  recovery_park). The follower point at VDD - 0.4 V (idle, tt, a deck outside the project) is
+  found by source stepping again.
+- Recovery bench with both fixes (this one and F18; `signoff sim`, extracted core), peak x Icp
+  and settling in us, up_fast, up_slow, dn_fast, dn_slow:
+
+  | corner | peak | settling |
+  |---|---|---|
+  | tt | 1.040, 1.026, 1.213, 1.040 | 0.04, 0.50, 0.26, 0.29 |
+  | slow_cold | 1.093, 1.018, 1.231, 1.079 | 0.04, 0.12, 0.27, 0.10 |
+  | slow_hot | 1.039, 1.048, 1.223, 1.055 | 0.06, 0.19, 0.33, 0.34 |
+  | fast_hot | 1.105, 1.038, 1.168, 1.048 | 0.12, 0.59, 0.33, 0.32 |
+
+  Against F14's last table the Up side is as good or better; dn_fast is 0.012 to 0.024 higher
+  at every corner (1.231 at slow_cold, under the 1.25 row): with its own bias lines the Down
+  holds' letting go no longer pulls the Down reference down for the first half microsecond.
 
 ## F20. Newton iteration does not find the macro's operating point (review C3)
 
