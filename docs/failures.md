@@ -450,8 +450,8 @@ block deck outside the project) and whether it was on the schematic. All of them
   of the other type (2.5 uA each, 7.5 uA in all): vbw for the hold tails and XMFRB, vbd and vpd for
   the detectors' loads and second stages. One line for all of them was tried first: the tails'
   kick then moved the Down detector's load and it chattered about 50 times as it let go on a
-  35 mV/us ramp (tt). After, the same sweep: Idn 20.054 to 20.076 uA through the release, VBN
-  within 40 uV. Power bench at tt 434.3 uW (was ~420).
+  35 mV/us ramp (tt). After, the same sweep (with F19's detector): Idn within 20.032 to
+  20.074 uA over the whole sweep, the release included. Power bench at tt 434.3 uW (was ~420).
 
 ## F19. The Up detector's hysteresis ran the wrong way (review C7)
 

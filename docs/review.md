@@ -53,4 +53,4 @@ and follower as schematics.
 |---|---|---|---|
 | C3 | The macro's operating point needs ngspice's transient fallback | a bench fails when its log shows the fallback ("source stepping failed", "Transient op started"): bohem.spice.run for the command benches, bohem.post for every plain deck (the follower deck through `bohem.post log`); tests/test_oplog.py on small log cases and on a deck forced into the fallback. Op of the macro in ten states (UP and DN low, each, both high; OUT at VDD/2, 0.4 V, VDD - 0.4 V, 0.05 V from a rail) at the four corners: found by source stepping (gmin stepping at the Up rail), never by the fallback; the fallback's solution matches at every node that carries current (docs/failures.md F20). Bench `noise` (benches/noise.sp) runs .noise at the four corners: 17.5 to 19.2 pA/rtHz at 10 kHz, row noise_10k (10 pA/rtHz) missed (F17, signoff/pending) | answered for the fallback and the noise bench; Newton iteration still fails (a Newton cycle of the kit's lvt pfet cascode pairs, F20); noise_10k pending |
 | C7 | The Up anti-windup detector's hysteresis runs the wrong way | the Up detector has one level at DC (~VDD - 0.245 V at tt) and a hysteresis that acts in time: XCHU couples its output onto the reference, ~60 mV for ~0.4 us, further in on entering windup, further out on letting go; a level switched by the detector's state in the right sense was tried first and chattered no more, but is a latch, whose fold sent the follower bench's top points to ngspice's transient fallback (docs/failures.md F19). Recovery bench run up_park (OUT moved from VDD - 0.05 V to VDD - 0.23 V and parked): no change of state at the four corners, row recovery_park | answered |
-| C10 | The Up detector sits close above the window's top edge, and its hold disturbs the Down side | bench `detector` (benches/detector.sp) sweeps OUT through both detectors, row det_clear: every level at least 84 mV (slow_hot) outside the 0.367 V from a rail that the window bench's edge pulses reach, 114 to 124 mV over 5 mismatch samples at tt (`signoff sim signoff/bohem.toml detector --corner tt --samples 5`), one change of state each way. The detectors and the holds draw from their own bias lines (vbw, vbd, vpd): with OUT swept down through the Up level at 0.1 V/us and DN high, Idn stays within 20.054 to 20.076 uA (tt), was 19.03 uA (-5.2%) with the shared lines (F18) | answered at the four corners (nominal) and 5 samples at tt |
+| C10 | The Up detector sits close above the window's top edge, and its hold disturbs the Down side | bench `detector` (benches/detector.sp) sweeps OUT through both detectors, row det_clear: every level at least 84 mV (slow_hot) outside the 0.367 V from a rail that the window bench's edge pulses reach, 114 to 124 mV over 5 mismatch samples at tt (`signoff sim signoff/bohem.toml detector --corner tt --samples 5`), one change of state each way. The detectors and the holds draw from their own bias lines (vbw, vbd, vpd): with OUT swept down through the Up level at 0.1 V/us and DN high, Idn stays within 20.032 to 20.074 uA (tt), was down to 19.03 uA (-5.2%) with the shared lines (F18) | answered at the four corners (nominal) and 5 samples at tt |
