@@ -497,14 +497,16 @@ block deck outside the project) and whether it was on the schematic. All of them
 
 ## F20. Newton iteration does not find the macro's operating point (review C3)
 
-- Seen: op of the macro with its fixture (block decks outside the project, this branch,
-  extracted core) in ten states (UP and DN low, each alone, both high; OUT held at VDD/2, 0.4 V,
+- Seen: op of the macro with its fixture (block decks outside the project, extracted core, with
+  cp_bias before this round's changes and with commit 75885ac: the same outcome) in ten states (UP and DN low, each alone, both high; OUT held at VDD/2, 0.4 V,
   VDD - 0.4 V, and at VDD - 0.05 V or 0.05 V with its mirror on) at the four corners: Newton
   iteration and dynamic gmin stepping fail in all 40, true gmin stepping in 36, and source
   stepping (or gmin stepping, the Up rail states) finds the point: about 3.7 s of ngspice time an
   op. No state needed the transient fallback, and .noise runs (noise bench, four corners). Each
   point of a DC sweep fails Newton again from its neighbour's solution (5 mV away) and needs gmin
-  stepping: that is what makes the follower bench's DC points slow.
+  stepping: that is what makes the follower bench's DC points slow. While the Up detector had a
+  level switched by its own state, the follower bench's top points needed the fallback (F19);
+  with commit 75885ac the follower bench at tt passes its log check.
 - Cause: not a second state. The transient fallback's solution (forced with `noopiter
   gminsteps=0 srcsteps=0`) matches source stepping's at every node that carries current; the 20
   nodes that differ (0.1 to 0.36 V) are the internal nodes of the off hold amplifiers and the
