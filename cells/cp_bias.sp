@@ -287,8 +287,8 @@ XMPSD psd0 vbsp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=1
 * switched kicked the shared bias whenever a detector changed state (tt, the Up holds letting go
 * with DN high and OUT swept down at 0.1 V/us: VBN -16 mV, VCP +28 mV, Idn 5% low for ~0.5 us;
 * docs/failures.md F18). vbw feeds the hold tails and XMFRB; vbd and vpd feed the detectors' loads
-* and second stages. On one line together, the hold tails' kick moved the Down detector's load and
-* it chattered as it let go (~50 changes of state on a 35 mV/us ramp, tt).
+* and second stages, apart from the tails, whose kick on a shared line moves the Down detector's
+* load as it lets go and makes it chatter (~50 changes of state on a 35 mV/us ramp, tt).
 * vbw source: P unit, 2.5 uA
 XMPWB vbw VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * vbw diode: N unit (VBN's density, 2.5 uA a unit)
@@ -310,16 +310,15 @@ XMPWP vpd vpd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30
 * inside the window.
 * detector reference: one N unit (2.5 uA) through two high-res poly resistors from VDD: rfu ~
 * VDD - 0.245 V at tt, one level at DC, so that the detector has one DC solution whatever OUT (a
-* level switched by wu, as first drawn, is a latch: with OUT held near the top by a source that
-* does not follow the supply, source stepping met its fold and ngspice fell back to a transient,
-* follower bench, tt; docs/failures.md F19)
+* level switched by wu is a latch: with OUT held near the top by a source that does not follow the
+* supply, source stepping meets its fold and ngspice falls back to a transient; docs/failures.md
+* F19)
 XRDU VDD rfm VSS sky130_fd_pr__res_high_po w=0.69 l=168
 XRDU2 rfm rfu VSS sky130_fd_pr__res_high_po w=0.69 l=29
 * hysteresis that acts in time only: XCHU couples wub onto rfu (~60 mV), XCRU holds it there with
 * the reference resistors (~0.4 us): on entering windup rfu steps further in, on letting go further
 * out, so that OUT passing the level or the holds' own kicks cannot flip the detector back at once
-* (review C7: with a switched level in the wrong sense, wu changed state ~120 times in 2.5 us
-* with OUT parked at VDD - 0.235 V)
+* (review C7)
 XCHU wub rfu sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XCRU rfu VDD sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 * detector reference sink: N unit, 2.5 uA
@@ -431,9 +430,9 @@ XMCUS cus gcu VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.5
 XMCUP gcu wub VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * copy-path switch, on inside the window
 XMFRZ vcpf wub vcpr VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* in windup the Up replica's feed gate goes to VBN (its nominal 10 uA) instead: the c hold's drop on
-* the mirror's XRL would otherwise move the copy (which reads c at IBS_N), the replica, VCASP and
-* ruc
+* in windup the Up replica's feed gate goes to vbw (VBN's level, its nominal 10 uA) instead: the
+* c hold's drop on the mirror's XRL would otherwise move the copy (which reads c at IBS_N), the
+* replica, VCASP and ruc
 XMFRB vcpf wu vbw VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- Down anti-windup. While OUT is below rfd (~0.27 V), as on the Up side: node c (IBS_P) is held
 * at rdc, the Down replica's c, by sourcing into c, and node A (IIN_DN) at sad, an M3 replica's
