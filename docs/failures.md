@@ -502,7 +502,8 @@ block deck outside the project) and whether it was on the schematic. All of them
   pm_dn 68.7, pm_fol 72.8, pm_srv 81.2 deg and node d 0.171 to 0.172 V at tt, pm_up 63.1 deg and
   node d 0.153 to 0.159 V at fast_hot (b); startup 2.69, 5.09, 4.69, 3.89 us at tt, slow_cold,
   slow_hot, fast_hot, final error at most 0.95%; charge net -0.73 to +1.65 fC, staggered -0.50 to
-  +3.65 fC, x_peak at most 21.2 mV at slow_cold and fast_hot, -0.89 to +2.39 fC at tt (b);
+  +3.65 fC, x_peak at most 21.2 mV at slow_cold and fast_hot; net -0.89 to +0.64 fC and
+  staggered -1.27 to +2.39 fC at tt (b);
   follower at most 0.14, 0.54, 1.17, 5.56 mV at slow_cold, tt, slow_hot, fast_hot, with its log
   checked; power 434.3 uW at tt. Not re-run: trim, dac, model, window at slow_cold, loop at
   slow_cold and slow_hot, charge at slow_hot.
