@@ -498,15 +498,16 @@ block deck outside the project) and whether it was on the schematic. All of them
   bias lines with the switched level of the first fix, commit 40a26bf, which differ only in the
   Up detector's level): pump icp_err 0.947% and mismatch -0.900% at tt, within 1 nA of the cell
   before at the four corners (b); window mismatch -0.34 to +1.20% and flatness 0.68% at tt (b),
-  -0.46 to +1.26% and 0.64% at slow_hot, -0.62 to +0.60% and 0.53% at fast_hot; loop pm_up 74.6,
-  pm_dn 68.7, pm_fol 72.8, pm_srv 81.2 deg and node d 0.171 to 0.172 V at tt, pm_up 63.1 deg and
-  node d 0.153 to 0.159 V at fast_hot (b); startup 2.69, 5.09, 4.69, 3.89 us at tt, slow_cold,
+  -0.42 to +1.14% and 0.72% at slow_cold, -0.46 to +1.26% and 0.64% at slow_hot, -0.62 to +0.60%
+  and 0.53% at fast_hot; loop pm_up 74.6, pm_dn 68.7, pm_fol 72.8, pm_srv 81.2 deg and node d
+  0.171 to 0.172 V at tt, pm_up 77.9, pm_dn 61.3, pm_fol 76.3, pm_srv 82.9 deg and node d 0.187 V
+  at slow_cold, pm_up 74.0, pm_dn 69.7, pm_fol 69.3, pm_srv 82.3 deg and node d 0.197 to 0.198 V
+  at slow_hot, pm_up 63.1 deg and node d 0.153 to 0.159 V at fast_hot (b); startup 2.69, 5.09, 4.69, 3.89 us at tt, slow_cold,
   slow_hot, fast_hot, final error at most 0.95%; charge net -0.73 to +1.65 fC, staggered -0.50 to
-  +3.65 fC, x_peak at most 21.2 mV at slow_cold and fast_hot; net -0.89 to +0.64 fC and
-  staggered -1.27 to +2.39 fC at tt (b);
+  +3.65 fC, x_peak at most 21.2 mV at slow_cold, slow_hot and fast_hot; net -0.89 to +0.64 fC
+  and staggered -1.27 to +2.39 fC at tt (b);
   follower at most 0.14, 0.54, 1.17, 5.56 mV at slow_cold, tt, slow_hot, fast_hot, with its log
-  checked; power 434.3 uW at tt. Not re-run: trim, dac, model, window at slow_cold, loop at
-  slow_cold and slow_hot, charge at slow_hot.
+  checked; power 434.3 uW at tt. Not re-run: trim, dac, model, and the crossings.
 
 ## F20. Newton iteration does not find the macro's operating point (review C3)
 
