@@ -503,7 +503,7 @@ block deck outside the project) and whether it was on the schematic. All of them
   0.171 to 0.172 V at tt, pm_up 77.9, pm_dn 61.3, pm_fol 76.3, pm_srv 82.9 deg and node d 0.187 V
   at slow_cold, pm_up 74.0, pm_dn 69.7, pm_fol 69.3, pm_srv 82.3 deg and node d 0.197 to 0.198 V
   at slow_hot, pm_up 63.1 deg and node d 0.153 to 0.159 V at fast_hot (b); startup 2.69, 5.09, 4.69, 3.89 us at tt, slow_cold,
-  slow_hot, fast_hot, final error at most 0.95%; charge net -0.73 to +1.65 fC, staggered -0.50 to
+  slow_hot, fast_hot, final error at most 0.95%; charge net -0.73 to +1.65 fC, staggered -0.83 to
   +3.65 fC, x_peak at most 21.2 mV at slow_cold, slow_hot and fast_hot; net -0.89 to +0.64 fC
   and staggered -1.27 to +2.39 fC at tt (b);
   follower at most 0.14, 0.54, 1.17, 5.56 mV at slow_cold, tt, slow_hot, fast_hot, with its log
