@@ -30,7 +30,7 @@
 * VDD/2, this file): Down 11.6 uA at tt, 3.5 at slow_cold, 8.9 at slow_hot, 23.3 at fast_hot; Up 4.9,
 * 9.9, 4.0, 1.7 uA (Up 0.14 to 18.9 uA over the crossings of crossings/crossings.toml: fs the
 * least, sf the most). Anti-windup: Up detector 12.5 uA, Down detector 7.5 uA, M3 replicas 5 uA
-* each, always; the holds only in windup.
+* each, its three bias lines (vbw, vbd, vpd) 2.5 uA each, always; the holds only in windup.
 * Matched chain of the Down reference: IREF diode -> NMOS feed -> PMOS diode -> IIN_DN source,
 * each side 4 separate unit instances (200 um2 nfet, 300 um2 pfet_01v8_lvt).
 * Replicas: M2 copy with its own level shifter, and an M1 copy as a diode on top, so that
@@ -67,24 +67,35 @@
 * 60.0 (Up) at fs the least over the crossings. Neither servo sits at a range end at any of them.
 * Anti-windup (review B1, L4; docs/failures.md F14): with OUT near a rail a mirror's loop runs out of
 * headroom, its node A (5 pF) winds to a rail, node c runs past its level, and the current bursts
-* when OUT comes back. A comparator on OUT a side (Up: above ~VDD - 0.27 V, let go at ~VDD - 0.20
-* V; Down: below ~0.27 V) enables, for that mirror, two holds: node c at its replica's c (ruc, rdc)
+* when OUT comes back. A comparator on OUT a side (Up: above ~VDD - 0.24 V; Down: below ~0.24 V;
+* tt) enables, for that mirror, two holds: node c at its replica's c (ruc, rdc)
 * by current at the IBS pin, which moves only the shifter's drop, and node A at an M3 replica's
 * level (sau, sad) by current into or out of A, which stands in for what M2 lacks. The Up holds sit
 * above those levels by what a fast return takes away before the detector lets go: c by the c
 * hold's own current x 2 kOhm (XRCS), A by ~25 mV (XRAU). Inside the window
 * the holds and their amplifiers carry no current and leak pA into A and c; the detectors (Up 12.5
 * uA, Down 7.5 uA) and the M3 replicas (5 uA each) run always. In windup the Up replica's feed gate
-* is switched from the copy path to VBN (nominal 10 uA), so that the c hold's current, which drops
-* across the mirror's XRL before the IBS_N pin the copy reads, does not move VCASP or ruc.
-* Recovery, loop, window, pump and startup figures with this file and the extracted core: the
-* whole sign-off run named in README.md (Results).
+* is switched from the copy path to vbw (VBN's level, nominal 10 uA), so that the c hold's current,
+* which drops across the mirror's XRL before the IBS_N pin the copy reads, does not move VCASP or
+* ruc. The detectors and the holds draw their bias from their own lines (vbw, vbd, vpd): on VBN
+* and VBP a detector changing state kicked the Down reference (F18).
+* Detector levels as distances from the rail (detector bench, extracted core, signoff sim at each
+* corner; Up enters, Up lets go, Down enters, Down lets go, in V): tt 0.237, 0.244, 0.237, 0.243;
+* slow_cold 0.260, 0.266, 0.268, 0.274; slow_hot 0.269, 0.277, 0.276, 0.283; fast_hot 0.211, 0.218,
+* 0.184, 0.190: at least 84 mV (slow_hot) outside the 0.367 V that the window bench's edge pulses
+* reach, one change of state each way; 5 mismatch samples at tt (`--samples 5`): sigma 4.6 mV (Up)
+* and 12 mV (Down), clearance 114 to 124 mV. Each detector has one level at DC (the Up one's
+* hysteresis acts in time only, XCHU), so the macro has one operating point whatever OUT.
+* Recovery, loop, window, pump and startup figures with this file before the anti-windup's own
+* bias lines and the Up hysteresis in time: the whole sign-off run named in README.md (Results);
+* with them, docs/failures.md F18 and F19 name the benches re-run and their figures.
 * Pump and window benches, extracted core: against this cell with the Up holds at ruc and at the
 * d target itself, Iup and Idn the same to the printed nA and mismatch within 0.0003% (pump, four
 * corners), and mismatch within 0.001% at the nine window points (tt).
 * Simulated: this schematic with the extracted core, every bench of signoff/bohem.toml at the four
 * sign-off corners; loop and window also at the six crossings (crossings/crossings.toml).
-* Not simulated: this cell's layout, noise.
+* Noise: the noise bench (docs/failures.md F17); this cell gives about a third of the output noise
+* power at 10 kHz (tt). Not simulated: this cell's layout.
 .subckt cp_bias VDD VSS IREF VBN VCN VBP VCP IIN_DN VCASN VCASP IBS_N IBS_P IIN_UP OUT PD PDB PDL
 + PDLB
 * IREF diode unit 1 of 4 (N unit bottom, 50 um2; 4 units = 200 um2 for 0.6% ratio sigma)
@@ -276,7 +287,26 @@ XMSRVP vbsp sdo VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=
 XMPSDC vbsp VCP psd0 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * shifter line diode (w=6 l=2, P-unit density); XMPBA+XMPBB source 2 x its current, XMPRS 1 x
 XMPSD psd0 vbsp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* ---- Up anti-windup. While OUT is above rfu (~VDD - 0.27 V), where the Up mirror runs out of
+* ---- anti-windup bias lines: copies of VBN and VBP at the same unit density, each with its own
+* diode, 2.5 uA each. On VBN and VBP the anti-windup devices whose drains swing or whose current is
+* switched kicked the shared bias whenever a detector changed state (tt, the Up holds letting go
+* with DN high and OUT swept down at 0.1 V/us: VBN -16 mV, VCP +28 mV, Idn 5% low for ~0.5 us;
+* docs/failures.md F18). vbw feeds the hold tails and XMFRB; vbd and vpd feed the detectors' loads
+* and second stages, apart from the tails, whose kick on a shared line moves the Down detector's
+* load as it lets go and makes it chatter (~50 changes of state on a 35 mV/us ramp, tt).
+* vbw source: P unit, 2.5 uA
+XMPWB vbw VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* vbw diode: N unit (VBN's density, 2.5 uA a unit)
+XMNWB vbw vbw VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* vbd source: P unit, 2.5 uA
+XMPDB vbd VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* vbd diode: N unit
+XMNDB vbd vbd VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* vpd sink: N unit, 2.5 uA
+XMNWP vpd VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* vpd diode: P unit (VBP's density, 2.5 uA a unit)
+XMPWP vpd vpd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* ---- Up anti-windup. While OUT is above rfu (see XRDU), where the Up mirror runs out of
 * compliance, two holds keep the mirror where it will be when OUT comes back: one holds node c
 * (IBS_N) near ruc, the Up replica's c (above it by the hold's current x XRCS), by sinking the
 * current the shifter drives into c with d near VDD (current at c only moves the shifter's drop,
@@ -284,13 +314,18 @@ XMPSD psd0 vbsp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=1
 * above A's, see XRAU), by sourcing into A what M2 then lacks. Everything but the detector is off
 * inside the window.
 * detector reference: one N unit (2.5 uA) through two high-res poly resistors from VDD: rfu ~
-* VDD - 0.27 V at tt entering windup (~0.31 V at slow_hot's resistor corner: clear of the window
-* bench's edge pulses, which reach 33 mV outside the window), ~VDD - 0.20 V leaving it
-* (XMHYU shorts the second resistor while wu is high), so that the holds let go early on a return
+* VDD - 0.245 V at tt, one level at DC, so that the detector has one DC solution whatever OUT (a
+* level switched by wu is a latch: with OUT held near the top by a source that does not follow the
+* supply, source stepping meets its fold and ngspice falls back to a transient; docs/failures.md
+* F19)
 XRDU VDD rfm VSS sky130_fd_pr__res_high_po w=0.69 l=168
-XRDU2 rfm rfu VSS sky130_fd_pr__res_high_po w=0.69 l=58
-* hysteresis switch: on in windup (wub low), so OUT must fall to ~VDD - 0.20 V to release
-XMHYU rfu wub rfm VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRDU2 rfm rfu VSS sky130_fd_pr__res_high_po w=0.69 l=29
+* hysteresis that acts in time only: XCHU couples wub onto rfu (~60 mV), XCRU holds it there with
+* the reference resistors (~0.4 us): on entering windup rfu steps further in, on letting go further
+* out, so that OUT passing the level or the holds' own kicks cannot flip the detector back at once
+* (review C7)
+XCHU wub rfu sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCRU rfu VDD sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 * detector reference sink: N unit, 2.5 uA
 XMNDU rfu VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * detector tail: 4 N units, 10 uA
@@ -302,11 +337,11 @@ XMDUA VDD rfu dus VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 XMDUB deu OUT dus VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * detector load: 2 P units, 5 uA (deu rises in ~4 ns when OUT falls back): deu falls once OUT is
 * above rfu
-XMDUL deu VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMDUL deu vpd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * second stage: on while deu is low
 XMDU2 wu deu VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * its pull-down, 4 N units (carries no current inside the window): wu is high in windup
-XMDU2L wu VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMDU2L wu vbd VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * inverter: wub high inside the window
 XMDUIN wub wu VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * inverter pull-up
@@ -326,7 +361,7 @@ XMRAUC sau VCN rau0 VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 
 XMRAUS rau0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * A hold: a symmetric OTA with an nfet pair (net output I(sau side) - I(A side)); tail 4 N units,
 * 10 uA, only in windup
-XMAUT aut0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMAUT aut0 vbw VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * its enable switch
 XMAUE aut wu aut0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * input on sau (w=20 l=1: weak inversion, for gm)
@@ -361,7 +396,7 @@ XMAUK IIN_UP auj VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 * c hold: the same OTA (nfet_01v8_lvt pair), cus against ruc (the Up replica's c; fixed in windup,
 * see XMFRB), output gcu on the sink's gate; tail 4 N units, 10 uA, only in windup. It holds c at
 * ruc + I(sink) x XRCS, see XRCS
-XMACT act0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMACT act0 vbw VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * its enable switch
 XMACE act wu act0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * input on cus: c (the IBS_N pin) less the sink current's drop on XRCS
@@ -400,10 +435,10 @@ XMCUS cus gcu VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.5
 XMCUP gcu wub VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * copy-path switch, on inside the window
 XMFRZ vcpf wub vcpr VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* in windup the Up replica's feed gate goes to VBN (its nominal 10 uA) instead: the c hold's drop on
-* the mirror's XRL would otherwise move the copy (which reads c at IBS_N), the replica, VCASP and
-* ruc
-XMFRB vcpf wu VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* in windup the Up replica's feed gate goes to vbw (VBN's level, its nominal 10 uA) instead: the
+* c hold's drop on the mirror's XRL would otherwise move the copy (which reads c at IBS_N), the
+* replica, VCASP and ruc
+XMFRB vcpf wu vbw VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- Down anti-windup. While OUT is below rfd (~0.27 V), as on the Up side: node c (IBS_P) is held
 * at rdc, the Down replica's c, by sourcing into c, and node A (IIN_DN) at sad, an M3 replica's
 * level, by sinking from A. The c hold is a single-pole loop at c (the Down c sits behind the
@@ -421,11 +456,11 @@ XMDDA VSS rfd dds VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2
 * detector input on OUT: small, as XMDUB
 XMDDB ded OUT dds VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * detector load: N unit: ded rises once OUT is below rfd
-XMDDL ded VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMDDL ded vbd VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * second stage (lvt: ded rises only to ~0.5 V): on while ded is high
 XMDD2 wdb ded VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * its pull-up, 4 P units (no current inside the window): wdb is low in windup
-XMDD2L wdb VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMDD2L wdb vpd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * inverter: wd high in windup
 XMDDIN wd wdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * inverter pull-up
@@ -440,7 +475,7 @@ XMRADC sad VCP rad0 VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60
 XMRADS rad0 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * A hold, as the Up one with an nfet_01v8_lvt pair (node A sits at ~0.76 to 0.9 V); tail 4 N
 * units, 10 uA, only in windup
-XMADT adt0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMADT adt0 vbw VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * its enable switch
 XMADE adt wd adt0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * input on sad (weak inversion, for gm)
@@ -474,7 +509,7 @@ XMADZ adj wdb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XMADK IIN_DN adj VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * c hold: the same OTA, c at the IBS_P pin against rdc (net output I(c side) - I(rdc side)); tail
 * 4 N units, 10 uA, only in windup
-XMAET aet0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMAET aet0 vbw VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * its enable switch
 XMAEE aet wd aet0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * input on c (IBS_P)

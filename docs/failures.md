@@ -304,7 +304,126 @@ block deck outside the project) and whether it was on the schematic. All of them
   3.65 fC and net charge -0.89 to 1.65 fC over tt, slow_hot and fast_hot; pump bench at tt
   settle_dn 0.98 ns (was 1.74). signoff run signoff/cp_core.toml: DRC and LVS still clean.
 
-## F17. The power-down line was shorted to the PD pin by a net name
+## F17. The output current noise at 10 kHz is nearly twice the noise_10k row
+
+- Seen: noise bench (benches/noise.sp, UP and DN high, OUT held at VDD/2 through a noiseless
+  10 kOhm; `signoff sim signoff/bohem.toml noise` at each corner, extracted core, commit 3f50fda):
+  noise_10k_pa 18.2 (tt), 18.8 (slow_cold), 17.5 (slow_hot), 19.2 (fast_hot) against 10 pA/rtHz;
+  at 100 kHz 12.0 to 13.8, at 1 MHz 18.6 to 20.9 pA/rtHz (the loops' peaking). Phase-noise
+  estimate, white form from the 100 kHz density: L -88.2 to -89.4 dBc/Hz.
+- Cause: the whole reference chain, not one device. .noise with per-device contributions at
+  10 kHz (tt, a copy of the deck outside the project): 68% MOS flicker, 31% MOS thermal; by block
+  the core 38% (the Down mirror's M2/M4 units, nfet w=10 l=5, about 3% each), cp_bias 34% (the
+  NMOS feed and P units of the Down reference), the trim DAC 28% (its four main units); the poly
+  resistors make noise in .noise (the copy path's ~100 kOhm XRCF 1.7 pA/rtHz, the shifters'
+  resistors 0.1 to 0.2), under 1% together. With bias and DAC noiseless the core alone would
+  still give ~11 pA/rtHz.
+- Fix: none yet. The flicker current noise of a unit at a fixed current falls about as 1/L, its
+  thermal noise with gm: the cure is longer, lower-gm units through the whole chain, the core's
+  matched rows (drawn) included, or degenerated sources; each re-runs the matching, headroom and
+  loop rows. Row noise_10k is on signoff/pending; no attempt recorded yet.
+
+## F18. A detector changing state kicked the shared bias lines (review C10)
+
+- Seen: a deck outside the project (the macro with its fixture, tt, extracted core; DN high, UP
+  low, OUT swept by a source through 100 Ohm from VDD - 0.12 V down to VDD - 0.45 V at 0.1 V/us):
+  when the Up holds let go (OUT near VDD - 0.29 V) Idn fell from 20.07 to 19.03 uA (-5.2%) and was
+  still 0.5% low at VDD - 0.37 V, where the window bench's top-edge Down pulse starts; VBN fell
+  16 mV, VBP and VCP rose 9.5 and 28 mV for ~0.5 us.
+- Cause: the anti-windup's switched tails (XMAUT, XMACT, 4 N units each), the detector's second
+  stage (XMDU2L) and its loads sat on VBN and VBP; when their drains fell to a rail their gate
+  capacitance, a few pF, pulled the shared gate lines, and the Down reference (NMOS feed, P units)
+  with them.
+- Fix (cells/cp_bias.sp): three bias lines for the anti-windup, each a unit diode fed by a unit
+  of the other type (2.5 uA each, 7.5 uA in all): vbw for the hold tails and XMFRB, vbd and vpd for
+  the detectors' loads and second stages. One line for all of them was tried first: the tails'
+  kick then moved the Down detector's load and it chattered about 50 times as it let go on a
+  35 mV/us ramp (tt). After, the same sweep (with F19's detector): Idn within 20.032 to
+  20.074 uA over the whole sweep, the release included. Power bench at tt 434.3 uW (was ~420).
+
+## F19. The Up detector's hysteresis ran the wrong way (review C7)
+
+- Seen: with OUT parked between its levels (VDD - 0.235 V, Up on, tt, extracted core) the Up
+  detector's output changed state ~120 times in 2.5 us and Iup jumped between 14.8 and 16.6 uA
+  (F14); a slow ramp (35 mV/us, tt, a deck outside the project) showed ~30 changes of state
+  between VDD - 0.29 V and VDD - 0.22 V each way.
+- Cause: XMHYU shorted the second reference resistor in windup, which moved the level toward the
+  rail once entered: the detector entered at ~VDD - 0.27 V and let go at ~VDD - 0.20 V, further
+  out than it entered.
+- First fix: XMHYU's gate on wu, so that it shorted the resistor inside the window: it entered at
+  VDD - 0.210 V and let go at VDD - 0.280 V (tt), 0.185 to 0.242 and 0.251 to 0.318 V over the
+  four corners (detector bench); the new recovery run up_park (OUT moved from VDD - 0.05 V to
+  VDD - 0.23 V and parked) showed no change of state at any corner. But a level switched by the
+  detector's own state is a latch: with OUT held by a source that does not follow the supply
+  (the follower bench's B source) at VDD - 0.6 to VDD - 0.4 V, source stepping ramped the supply
+  past the latch's fold, failed, and ngspice fell back to a transient on the top five of the 21
+  points in each of the three states (follower bench, tt, `signoff sim`); with the original
+  cell the top point (idle, tt, a deck outside the project) was found by source stepping.
+- Fix: one reference level at DC (XRDU2 l=29, rfu ~VDD - 0.245 V at tt) and a hysteresis that
+  acts in time only: XCHU (~0.14 pF) couples wub onto rfu, ~60 mV, and XCRU (~4 pF to VDD) holds
+  that step for ~0.4 us with the reference resistors, further in on entering windup, further out
+  on letting go. The detector has one DC solution whatever OUT, and OUT passing the level cannot
+  flip it back at once. Detector bench (70 mV/us ramps; `signoff sim`, each corner): enters at
+  VDD - 0.237 and lets go at VDD - 0.244 V at tt, 0.260 / 0.266 slow_cold, 0.269 / 0.277
+  slow_hot, 0.211 / 0.218 V fast_hot, one change of state each way; 5 mismatch samples at tt
+  0.235 to 0.253 V. Recovery bench up_park: no change of state at any corner (row
+  recovery_park). The follower point at VDD - 0.4 V (idle, tt, a deck outside the project) is
+  found by source stepping again.
+- Recovery bench with both fixes (this one and F18; `signoff sim`, extracted core), peak x Icp
+  and settling in us, up_fast, up_slow, dn_fast, dn_slow:
+
+  | corner | peak | settling |
+  |---|---|---|
+  | tt | 1.040, 1.026, 1.213, 1.040 | 0.04, 0.50, 0.26, 0.29 |
+  | slow_cold | 1.093, 1.018, 1.231, 1.079 | 0.04, 0.12, 0.27, 0.10 |
+  | slow_hot | 1.039, 1.048, 1.223, 1.055 | 0.06, 0.19, 0.33, 0.34 |
+  | fast_hot | 1.105, 1.038, 1.168, 1.048 | 0.12, 0.59, 0.33, 0.32 |
+
+  Against F14's last table the Up side is as good or better; dn_fast is 0.012 to 0.024 higher
+  at every corner (1.231 at slow_cold, under the 1.25 row): with its own bias lines the Down
+  holds' letting go no longer pulls the Down reference down for the first half microsecond.
+- Other rows re-run (`signoff sim`, extracted core; with commit 75885ac unless marked (b), the
+  bias lines with the switched level of the first fix, commit 40a26bf, which differ only in the
+  Up detector's level): pump icp_err 0.947% and mismatch -0.900% at tt, within 1 nA of the cell
+  before at the four corners (b); window mismatch -0.34 to +1.20% and flatness 0.68% at tt (b),
+  -0.42 to +1.14% and 0.72% at slow_cold, -0.46 to +1.26% and 0.64% at slow_hot, -0.62 to +0.60%
+  and 0.53% at fast_hot; loop pm_up 74.6, pm_dn 68.7, pm_fol 72.8, pm_srv 81.2 deg and node d
+  0.171 to 0.172 V at tt, pm_up 77.9, pm_dn 61.3, pm_fol 76.3, pm_srv 82.9 deg and node d 0.187 V
+  at slow_cold, pm_up 74.0, pm_dn 69.7, pm_fol 69.3, pm_srv 82.3 deg and node d 0.197 to 0.198 V
+  at slow_hot, pm_up 63.1 deg and node d 0.153 to 0.159 V at fast_hot (b); startup 2.69, 5.09, 4.69, 3.89 us at tt, slow_cold,
+  slow_hot, fast_hot, final error at most 0.95%; charge net -0.73 to +1.65 fC, staggered -0.83 to
+  +3.65 fC, x_peak at most 21.2 mV at slow_cold, slow_hot and fast_hot; net -0.89 to +0.64 fC
+  and staggered -1.27 to +2.39 fC at tt (b);
+  follower at most 0.14, 0.54, 1.17, 5.56 mV at slow_cold, tt, slow_hot, fast_hot, with its log
+  checked; power 434.3 uW at tt. Not re-run: trim, dac, model, and the crossings.
+
+## F20. Newton iteration does not find the macro's operating point (review C3)
+
+- Seen: op of the macro with its fixture (block decks outside the project, extracted core, with
+  cp_bias before this round's changes and with commit 75885ac: the same outcome) in ten states (UP and DN low, each alone, both high; OUT held at VDD/2, 0.4 V,
+  VDD - 0.4 V, and at VDD - 0.05 V or 0.05 V with its mirror on) at the four corners: Newton
+  iteration and dynamic gmin stepping fail in all 40, true gmin stepping in 36, and source
+  stepping (or gmin stepping, the Up rail states) finds the point: about 3.7 s of ngspice time an
+  op. No state needed the transient fallback, and .noise runs (noise bench, four corners). Each
+  point of a DC sweep fails Newton again from its neighbour's solution (5 mV away) and needs gmin
+  stepping: that is what makes the follower bench's DC points slow. While the Up detector had a
+  level switched by its own state, the follower bench's top points needed the fallback (F19);
+  with commit 75885ac the follower bench at tt passes its log check.
+- Cause: not a second state. The transient fallback's solution (forced with `noopiter
+  gminsteps=0 srcsteps=0`) matches source stepping's at every node that carries current; the 20
+  nodes that differ (0.1 to 0.36 V) are the internal nodes of the off hold amplifiers and the
+  off trim bits' cascode sources, defined only by leakage; tying each to its value through
+  10 MOhm did not help Newton. Bisecting the circuit brought it down to two devices: the VCN
+  branch's P unit and its cascode (pfet_01v8_lvt w=15 l=5 under w=15 l=1, gates at VBP and VCP)
+  into a 200 kOhm load fails Newton on each of five DC-sweep points (tt), and converges on all
+  five with VCP at 0.6 or 1.0 V instead of 0.795 V, with 20 kOhm, or with the cascode at l=5
+  (outside ngspice's hsa compatibility mode, which signoff sets, it fails on one of the five): a
+  Newton cycle of the kit's lvt pfet model near some bias points, which the macro's dozens of
+  such pairs always meet somewhere. The fixture's IREF source, whose current follows V(VDD) (a B
+  source), also stops Newton on a reduced deck where a plain current source does not.
+- Fix: none in the circuit; the rule is kept that no bench passes on the fallback (bohem.spice.run
+  and bohem.post read the logs). Left: Newton failing costs ~3 s an operating point.
+## F21. The power-down line was shorted to the PD pin by a net name
 
 - Seen: pdleak bench at fast_hot (signoff sim, schematic cells, extracted core), first cut of the
   power-down: 2.6 to 2.8 uA of VDD current in power-down, and cp_mode's first inverter drawing
@@ -312,9 +431,9 @@ block deck outside the project) and whether it was on the schematic. All of them
 - Cause: cp_top named the buffered power-down net `pd`, which SPICE reads as the pin `PD`: the
   buffer's output was tied back to its input through the bench's 1 kOhm.
 - Fix: the nets are pdi, pdbi (and pdl, pdlb, rgi, rgbi): no net of cp_top differs from a port
-  only in case. Left over after it (the same run): 1.45 to 1.65 uA, then see F18.
+  only in case. Left over after it (the same run): 1.45 to 1.65 uA, then see F22.
 
-## F18. Waking from power-down drove X to a rail and OUT took 0.7 pC
+## F22. Waking from power-down drove X to a rail and OUT took 0.7 pC
 
 - Seen: pdwake bench at fast_hot (signoff sim, schematic cells, extracted core): pd_kick 715 fC at
   PD falling (row 100 fC); a copy of the deck with the inner nets saved showed VBN up 1 us after PD
@@ -331,7 +450,7 @@ block deck outside the project) and whether it was on the schematic. All of them
   so X is never handed over while the follower cannot hold it. After (same bench, fast_hot):
   pd_kick 1.9 and 42.3 fC, pd_wake 3.3 and 5.1 us.
 
-## F19. The UP and DN gate upset the switch drivers' crossing at slow_cold
+## F23. The UP and DN gate upset the switch drivers' crossing at slow_cold
 
 - Seen: charge bench at slow_cold (signoff sim, schematic cells, extracted core), with UP and DN
   gated by the power-down line in cp_mode (a NAND, then an inverter of cp_switch's first-stage
