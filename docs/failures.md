@@ -463,3 +463,22 @@ block deck outside the project) and whether it was on the schematic. All of them
 - Fix: the gate's last inverter 4 x wider (nfet w=4.2, pfet w=8.4), which brings its edge back
   near the bench's. After (same bench): slow_cold net charge 0.10 to 1.42 fC, staggered 0.97 to
   2.66 fC; tt -0.73 to 0.67 fC and -1.62 to 2.11 fC.
+
+## F24. In range 2 X lags OUT's slope by up to 0.17 V (row x_peak_r2)
+
+- Seen: window bench in range 2 (`signoff sim signoff/bohem.toml window_r2 --corner slow_hot`,
+  schematic cells, extracted core): x_peak_mv 171 mV against the 50 mV row; mismatch -2.3 to
+  +4.0% and flatness 3.8% met. Through an 80 uA UP pulse at mid-rail OUT rises 183 mV in 50 ns
+  (3.7 mV/ns); X rises 51 mV, steadily, and X - OUT reaches -133 mV at the pulse's end.
+- Cause: the follower slews. Its Miller capacitors (2 x 1.5 pF) are charged by its input pairs'
+  5 uA tails: ~1.7 mV/ns, under OUT's range-2 slope (range 1: ~0.9 mV/ns, peak 26 to 34 mV).
+- Attempt 1: the boosters' idle currents into a node x2 of their own (~10 pF MIM) joined to X by
+  ~20 kOhm, so that the idle booster's 60 uA reaches X only as a slow ramp: 166 mV (same bench and
+  corner). The boosters' step was not the cause; dropped.
+- Attempt 2: in range 2, each tail of the follower +15 uA and each top folding source +7.5 uA,
+  switched in on their drains: 97.7 mV at slow_hot, but the follower's loop fell to 42.8 deg at
+  fast_hot with UP alone (loop bench in range 2, pm_fol_r2, row 50 deg): the input pairs' gm rose
+  four times with the cascode and output poles where they were. Dropped.
+- Left: x_peak_r2 on signoff/pending. The cure is a faster follower in range 2, slew and
+  bandwidth together (a larger output-stage current and Miller capacitors scaled with the tails),
+  with its margin re-run at every corner.
