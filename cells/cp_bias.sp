@@ -174,12 +174,12 @@ XMNRC VCASP VCN nr0 VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.5
 * Up replica M1, diode (same size as cp_mirror_up M1)
 XMRU1 VCASP VCASP rud VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * Up replica M2
-XMRU2 rud ruc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=3 ad=29.0 as=29.0 pd=200.58 ps=200.58
+XMRU2 rud ruc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.58 ps=100.58
 * Up replica level shifter: same as cp_mirror_up XMLS (w=400 l=0.5, body on its source rus), at the
 * same current (XMNRS twin of XMNB), so the replica is a one-to-one copy
-XMRULS VDD rud rus rus sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 ad=116.0 as=116.0 pd=800.58 ps=800.58
+XMRULS VDD rud rus rus sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 ad=58.0 as=58.0 pd=400.58 ps=400.58
 * Up replica shifter resistor: same as cp_mirror_up XRS (~7.9 kOhm, body VDD as drawn there)
-XRRUS ruc rus VDD sky130_fd_pr__res_high_po w=0.69 l=16
+XRRUS ruc rus VDD sky130_fd_pr__res_high_po w=0.69 l=24
 * Up replica shifter current: twin of XMNB, 2 x the vbsn diode current
 XMNRS nrs0 vbsn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * its cascode
@@ -187,7 +187,7 @@ XMNRSC ruc VCN nrs0 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58
 * ---- Up replica current copy: the replica runs at the Up mirror's own current ----
 * copy of cp_mirror_up M2 at 1/4 width, gate on the Up mirror's node c (sensed at IBS_N, no DC
 * current): carries I(M2)/4, so the replica follows the trim code
-XMCP2 cpb IBS_N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=25 l=3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMCP2 cpb IBS_N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.35 l=6 ad=3.5815 as=3.5815 pd=25.28 ps=25.28
 * copy of cp_mirror_up M1 at 1/4 width on VCASP: holds the copy's VSD at the mirror's VSD(M2)
 XMCP1 vcpy VCASP cpb VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * copy-path low-pass, ~100 kOhm high-res poly from the copy diode to XMNR's gate (vcpf) ...

@@ -27,11 +27,11 @@
 * Not simulated: mismatch of this change (trim, trim_edges).
 .subckt cp_mirror_up VDD VSS IIN VCAS IBS OUT
 * M4 unit A of 2, sampler: 300 um2 for ~0.6% M2:M4 sigma; 10 uA, vdsat ~0.12 V at VSD ~0.18 V
-XM4A d c VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=3 ad=29.0 as=29.0 pd=200.58 ps=200.58
+XM4A d c VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.58 ps=100.58
 * M4 unit B of 2 (separate instance, own mismatch draw; common centroid with M2 later)
-XM4B d c VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=3 ad=29.0 as=29.0 pd=200.58 ps=200.58
+XM4B d c VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.58 ps=100.58
 * M2, 1 unit, same W/L as M4: mirrors Iout/2 into the amplifier branch
-XM2 b c VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=3 ad=29.0 as=29.0 pd=200.58 ps=200.58
+XM2 b c VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.58 ps=100.58
 * M1 cascode on M2, gate on VCAS (not a diode: node A gain gm2*gm1*ro1*ro2); l=2 for ro1
 XM1 IIN VCAS b VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * M3 output device (gate = node A): W/L 200 for a low vdsat (the top edge leaves it ~0.19 V at
@@ -44,12 +44,12 @@ XM3 OUT IIN d VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=1.5 ad=87.0 as=87.0 pd=600
 * level shifter, nfet_01v8_lvt follower (gate d, source s, body on s: its own isolated p-well in
 * deep n-well), wide (W/L 800) for the most current where the drop is smallest (fast_hot 1.7 uA,
 * w=200 alone gave 1.2); l=0.5, since l=0.15 needs a higher VGS at slow nfet corners (fs)
-XMLS VDD d s s sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 ad=116.0 as=116.0 pd=800.58 ps=800.58
+XMLS VDD d s s sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 ad=58.0 as=58.0 pd=400.58 ps=400.58
 * shifter series resistor, high-res poly, ~7.9 kOhm at tt (l=16, ~0.4 kOhm of it the ends), from
 * node c to the shifter's source s; body VDD (drawn over the mirror's n-well). Its I*R takes the
 * part of the drop that grows with the corners, so the servo's current at sf is 18.9 uA, not more
 * than 60 (w=200 l=0.5 alone); it adds ~7.9 kOhm to node c's ~1/gm, which costs pm_up ~10 deg at tt
-XRS c s VDD sky130_fd_pr__res_high_po w=0.69 l=16
+XRS c s VDD sky130_fd_pr__res_high_po w=0.69 l=24
 * series poly link from the IBS pin to node c (~0.1 kOhm, ~0.5 mV at 4.9 uA): keeps c an
 * internal net; in series with a current source it has no effect on the loop
 XRL IBS c sky130_fd_pr__res_generic_po w=1 l=2

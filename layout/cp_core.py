@@ -23,11 +23,11 @@ import klayout.db as db
 # nf: fingers of a plain device. Finger width = w / (2 nfr) or w / nf (7 um or more keeps
 # the mirror fingers in the kit's widest model bin). nfr and nf are even, so that every device
 # starts and ends on its source.
-UP = dict(m24=dict(w=100, l=3, nfr=4),      # M2, M4A, M4B pfet_01v8_lvt (300 um2 each)
+UP = dict(m24=dict(w=50, l=6, nfr=2),       # M2, M4A, M4B pfet_01v8_lvt (300 um2 each)
           m1=dict(w=40, l=2, nf=4),          # cascode pfet_01v8_lvt
           m3=dict(w=300, l=1.5, nf=24),      # output pfet_01v8_lvt
-          ls=dict(w=400, l=0.5, nf=32),      # shifter nfet_01v8_lvt, isolated p-well on s
-          rs=dict(w=0.69, l=16),             # XRS res_high_po, node c to the shifter's source s
+          ls=dict(w=200, l=0.5, nf=16),      # shifter nfet_01v8_lvt, isolated p-well on s
+          rs=dict(w=0.69, l=24),             # XRS res_high_po, node c to the shifter's source s
           rl=dict(w=1, l=2),                 # XRL res_generic_po
           cc=dict(w=60, l=60))               # XCC cap_mim_m3_1, node A to VDD
 DN = dict(m24=dict(w=40, l=5, nfr=2),       # M2, M4A, M4B nfet_01v8 (200 um2 each)
