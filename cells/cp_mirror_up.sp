@@ -13,20 +13,21 @@
 * Loop: more current sunk from IIN than M2 gives pulls node A down, XM3 conducts more, node d
 * and (through the shifter) node c fall until M2 carries IIN; M4 = 2 x M2 carries 2 x IIN.
 * Currents from the rails: 20 uA at OUT, 10 uA at IIN, the servo-set IBS (op with cp_bias at VDD/2,
-* schematic: 4.9 uA at tt, 9.9 at slow_cold, 4.0 at slow_hot, 1.7 at fast_hot; 18.9 at sf, 17.6 at
-* ss/-20 C/1.62 V passives low, 13.1 at ss/-20 C/1.98 V, 1.0 and 0.57 at ff/85 C 1.62 V and 1.98 V
-* passives high, 0.14 at fs); nothing else.
-* Level shift: node c sits VSG(M4) - VSD(M4) under d, 0.17 to 0.58 V over the corners, and the
-* shifter makes it as VGS(XMLS) + IBS x R(XRS). At fs (fast pfet, slow nfet) that drop is 0.25 V,
-* under what the nfet_01v8_lvt follower needs at any usable current (VGS 0.28 V at 0.3 uA, w=400),
-* so the shifter there runs at 0.14 uA, the node-c pole falls under the loop's unity gain and pm_up
-* is 44 deg (loop bench at fs, extracted core): the series resistor narrows the top of the range only.
+* schematic, commit 1e1121d: 11.3 uA at tt, 13.5 at slow_cold, 9.4 at slow_hot, 9.9 at fast_hot;
+* 3.1 at fs, 21.7 at sf, 22.0 at ss/-20 C/1.62 V passives low, 17.0 at ss/-20 C/1.98 V, 6.5 and
+* 4.5 at ff/85 C 1.62 V and 1.98 V passives high); nothing else.
+* Level shift: node c sits VSG(M4) - VSD(M4) under d, and the shifter makes it as VGS(XMLS) +
+* IBS x R(XRS). M2 and M4 are long (l=6, W/L 8.3) so that VSG(M4) is 0.60 V even at fs (fast
+* pfet, slow nfet; 0.42 V at w=100 l=3): the drop there, 0.43 V, leaves the follower a usable
+* current (3.1 uA), and node c's pole stays above the loop's unity gain (F15).
 * Simulated: drawn in cp_core (layout/cp_core.py) and extracted; in the whole macro, the project
 * benches loop, window, pump, startup, charge, dac at the four sign-off corners and power at tt, and
 * loop and window at the six crossings, on the extracted core; op with cp_bias on the schematic.
 * Not simulated: mismatch of this change (trim, trim_edges).
 .subckt cp_mirror_up VDD VSS IIN VCAS IBS OUT
-* M4 unit A of 2, sampler: 300 um2 for ~0.6% M2:M4 sigma; 10 uA, vdsat ~0.12 V at VSD ~0.18 V
+* M4 unit A of 2, sampler: 300 um2 for ~0.6% M2:M4 sigma; W/L 8.3 for VSG 0.71 V at 10 uA (tt), so
+* that the shift to c exceeds the shifter's VGS at fs (see Level shift); gds/Id 1.9/V at VSD 0.17 V
+* (tt, 2.6/V at fast_hot; device run), so the replica's current must match M2's (cp_bias XMCP2)
 XM4A d c VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.58 ps=100.58
 * M4 unit B of 2 (separate instance, own mismatch draw; common centroid with M2 later)
 XM4B d c VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.58 ps=100.58
@@ -42,20 +43,21 @@ XM1 IIN VCAS b VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58
 * at tt (ramp x junction), which the trim takes
 XM3 OUT IIN d VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=1.5 ad=87.0 as=87.0 pd=600.58 ps=600.58
 * level shifter, nfet_01v8_lvt follower (gate d, source s, body on s: its own isolated p-well in
-* deep n-well), wide (W/L 800) for the most current where the drop is smallest (fast_hot 1.7 uA,
-* w=200 alone gave 1.2); l=0.5, since l=0.15 needs a higher VGS at slow nfet corners (fs)
+* deep n-well); W/L 400 (VGS 0.34 V at 1 uA, fs); l=0.5, since l=0.15 needs a higher VGS at slow
+* nfet corners (fs); w=400 drew ~16% more current everywhere (op) for no need now
 XMLS VDD d s s sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 ad=58.0 as=58.0 pd=400.58 ps=400.58
-* shifter series resistor, high-res poly, ~7.9 kOhm at tt (l=16, ~0.4 kOhm of it the ends), from
-* node c to the shifter's source s; body VDD (drawn over the mirror's n-well). Its I*R takes the
-* part of the drop that grows with the corners, so the servo's current at sf is 18.9 uA, not more
-* than 60 (w=200 l=0.5 alone); it adds ~7.9 kOhm to node c's ~1/gm, which costs pm_up ~10 deg at tt
+* shifter series resistor, high-res poly, ~11.8 kOhm at tt (l=24), from node c to the shifter's
+* source s; body VDD (drawn over the mirror's n-well). Its I*R takes the part of the drop that grows
+* with the corners, so the servo's current spans 3.1 to 22 uA (op above), not 3 to 60; with l=16 it
+* spanned 3.8 to 30 uA (op)
 XRS c s VDD sky130_fd_pr__res_high_po w=0.69 l=24
-* series poly link from the IBS pin to node c (~0.1 kOhm, ~0.5 mV at 4.9 uA): keeps c an
-* internal net; in series with a current source it has no effect on the loop
+* series poly link from the IBS pin to node c (~0.1 kOhm, ~1.2 mV at 11.3 uA, which cp_bias's copy
+* XMCP2 reads as part of c's level): keeps c an internal net; in series with a current source it
+* has no effect on the loop
 XRL IBS c sky130_fd_pr__res_generic_po w=1 l=2
 * compensation at node A (kit MIM, ~7.3 pF to VDD, with M3's gate ~10 pF on A in all): dominant
 * pole of the local loop, sized for ~60 deg at fast_hot, where the Up shifter carries ~1.7 uA and
 * node c's pole is lowest of the four corners. Loop bench, extracted core: pm_up 74.7 deg at tt
 * (UGF 1.0 MHz), 77.9 slow_cold, 74.1 slow_hot, 63.3 fast_hot
-XCC IIN VDD sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+XCC IIN VDD sky130_fd_pr__cap_mim_m3_1 w=48 l=48
 .ends cp_mirror_up

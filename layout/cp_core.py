@@ -29,7 +29,7 @@ UP = dict(m24=dict(w=50, l=6, nfr=2),       # M2, M4A, M4B pfet_01v8_lvt (300 um
           ls=dict(w=200, l=0.5, nf=16),      # shifter nfet_01v8_lvt, isolated p-well on s
           rs=dict(w=0.69, l=24),             # XRS res_high_po, node c to the shifter's source s
           rl=dict(w=1, l=2),                 # XRL res_generic_po
-          cc=dict(w=60, l=60))               # XCC cap_mim_m3_1, node A to VDD
+          cc=dict(w=48, l=48))               # XCC cap_mim_m3_1, node A to VDD
 DN = dict(m24=dict(w=40, l=5, nfr=2),       # M2, M4A, M4B nfet_01v8 (200 um2 each)
           m1=dict(w=20, l=2, nf=2),          # cascode nfet_01v8
           m3=dict(w=40, l=1, nf=4),          # output nfet_01v8
