@@ -23,9 +23,9 @@
 * shifter, Up replica I(M2) (9.2 to 10.8 uA with the trim code) + its shifter, Up copy I(M2)/4, each
 * servo 2.5 tail + 2.5 target + its shifter-line diode; plus 10 uA IIN_DN and the servo-set IBS_P
 * delivered, IBS_N sunk, and IREF's 10 uA. Servo-set shifter currents (each mirror shifter, op at
-* VDD/2, this file): Down 11.6 uA at tt, 3.5 at slow_cold, 8.9 at slow_hot, 23.3 at fast_hot; Up 4.9,
-* 9.9, 4.0, 1.7 uA (Up 0.14 to 18.9 uA over the crossings of crossings/crossings.toml: fs the
-* least, sf the most). Anti-windup: Up detector 12.5 uA, Down detector 7.5 uA, M3 replicas 5 uA
+* VDD/2, this file): Down 11.6 uA at tt, 3.5 at slow_cold, 8.9 at slow_hot, 23.3 at fast_hot; Up 11.3,
+* 13.5, 9.4, 9.9 uA (Up 3.1 to 22.0 uA over the crossings of crossings/crossings.toml: fs the
+* least, ss/-20 C/1.62 V passives low and sf the most; op, commit 1e1121d). Anti-windup: Up detector 12.5 uA, Down detector 7.5 uA, M3 replicas 5 uA
 * each, always; the holds only in windup.
 * Matched chain of the Down reference: IREF diode -> NMOS feed -> PMOS diode -> IIN_DN source,
 * each side 4 separate unit instances (200 um2 nfet, 300 um2 pfet_01v8_lvt).
@@ -36,7 +36,8 @@
 * single l=50 put Down d 3.4 mV under rdd at tt), fed half the mirror's shifter current (XMPRS is one
 * of XMPB's two units). Op, this file: Down d - rdd -0.8 to +2.6 mV over the four sign-off corners.
 * The Up replica's current is a copy of the Up mirror's own M2 current (XMCP2 senses node c through
-* the IBS_N pin), so VCASP follows the trim code: Up ratio -0.15% to -0.20% from code 0 to 31 at tt.
+* the IBS_N pin), so VCASP follows the trim code (Up ratio -0.15% to -0.20% from code 0 to 31 at tt,
+* with the Up M2/M4 at w=100 l=3, block deck).
 * Servos (case S1): a 5-transistor OTA per side compares the replica's sampling node (rud, rdd) with
 * a poly-resistor target (2.5 uA x ~69 kOhm, l=145: 0.1726 V from the rail at tt, 0.1892 at
 * slow_cold, 0.1997 at slow_hot, 0.1549 at fast_hot, the resistor's corner and temperature; a
@@ -48,19 +49,20 @@
 * sees ~(R + 1/gm) at every corner; at ss/-20 C the servo holds Down d at 0.186 V.
 * Up servo loads w=64 l=4: at ff/85 C/1.98 V XMSRVN needs only ~0.23 V of VSG, and a narrow load
 * (w=4, VSG 0.54 V) would put XMSUL2 in triode and the servo's loop gain near 13 dB.
-* Up shifter (cp_mirror_up XMLS, replica XMRULS): nfet_01v8_lvt w=400 l=0.5 in series with a
-* ~7.9 kOhm poly resistor (XRS, XRRUS), so the servo's current spans 1.7 to 9.9 uA over the four
-* sign-off corners and 0.14 (fs) to 18.9 uA (sf) over the crossings, not 0.08 to 79 uA, and XMSRVN
+* Up shifter (cp_mirror_up XMLS, replica XMRULS): nfet_01v8_lvt w=200 l=0.5 in series with a
+* ~11.8 kOhm poly resistor (XRS, XRRUS), under M2/M4 of l=6, so the servo's current spans 9.4 to
+* 13.5 uA over the four sign-off corners and 3.1 (fs) to 22.0 uA over the crossings, and XMSRVN
 * stays well inside its range.
-* Up copy path low-passed (XRCF/XCCF, ~0.3 MHz); the Up mirror's XCC is ~7.3 pF: that path had cut
-* pm_up at fast_hot to 40 deg.
+* Up copy path low-passed (XRCF/XCCF, ~0.3 MHz): that path had cut pm_up at fast_hot to 40 deg
+* (F8). Neither ~200 kOhm nor ~50 kOhm in XRCF shortened the Up recovery at fast_hot (recovery
+* bench, extracted core, XCC ~7.3 pF, XCSU ~2 pF: 2.10 and 1.81 us against 1.94).
 * Up start-up detector (XMPSX/XMNSX/XMSXA/XMSXB): all-off held itself (startup bench failed at tt).
 * Loop cut points for Tian's method: XMSRVN (gate net suo, Up servo) and XMSRVP (gate net sdo,
-* Down servo), both in cp_bias. Loop bench, whole macro with the extracted core, this file:
-* srv_gain_db of the two servos 40.0 to 44.5 at tt, 41.4 to 42.7 at slow_cold, 40.0 to 43.4 at
-* slow_hot, 31.3 to 41.5 at fast_hot, and 22.5 (Up) at fs the least over the crossings; pm_srv 81.2
-* to 81.8 deg at tt, 82.9 to 83.9 at slow_cold, 82.1 to 83.1 at slow_hot, 76.9 to 79.9 at fast_hot,
-* 60.0 (Up) at fs the least over the crossings. Neither servo sits at a range end at any of them.
+* Down servo), both in cp_bias. Loop bench, whole macro with the extracted core, this file
+* (commit 0739f9a): srv_gain_db of the two servos 43.3 to 44.5 at tt, 41.4 to 45.8 at slow_cold,
+* 43.4 to 43.5 at slow_hot, 37.8 to 41.5 at fast_hot, 36.1 (Up) at fs; pm_srv 81.2 to 81.3 deg at
+* tt, 80.0 to 83.9 at slow_cold, 81.7 to 83.1 at slow_hot, 76.9 to 81.2 at fast_hot, 78.2 at fs.
+* Neither servo sits at a range end at any of them.
 * Anti-windup (review B1, L4; docs/failures.md F14): with OUT near a rail a mirror's loop runs out of
 * headroom, its node A (5 pF) winds to a rail, node c runs past its level, and the current bursts
 * when OUT comes back. A comparator on OUT a side (Up: above ~VDD - 0.27 V, let go at ~VDD - 0.20
@@ -74,7 +76,9 @@
 * is switched from the copy path to VBN (nominal 10 uA), so that the c hold's current, which drops
 * across the mirror's XRL before the IBS_N pin the copy reads, does not move VCASP or ruc.
 * Recovery, loop, window, pump and startup figures with this file and the extracted core: the
-* whole sign-off run named in README.md (Results).
+* whole sign-off run named in README.md (Results), before the Up replica, copy and shifter took the
+* mirror's l=6 M2 (commit 1e1121d); the runs since are named beside the figures above and in
+* docs/failures.md F15.
 * Pump and window benches, extracted core: against this cell with the Up holds at ruc and at the
 * d target itself, Iup and Idn the same to the printed nA and mismatch within 0.0003% (pump, four
 * corners), and mismatch within 0.001% at the nine window points (tt).
@@ -173,20 +177,25 @@ XMNR nr0 vcpf VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 
 XMNRC VCASP VCN nr0 VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * Up replica M1, diode (same size as cp_mirror_up M1)
 XMRU1 VCASP VCASP rud VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* Up replica M2
+* Up replica M2 (same as cp_mirror_up M2, w=50 l=6)
 XMRU2 rud ruc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.58 ps=100.58
-* Up replica level shifter: same as cp_mirror_up XMLS (w=400 l=0.5, body on its source rus), at the
+* Up replica level shifter: same as cp_mirror_up XMLS (w=200 l=0.5, body on its source rus), at the
 * same current (XMNRS twin of XMNB), so the replica is a one-to-one copy
 XMRULS VDD rud rus rus sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 ad=58.0 as=58.0 pd=400.58 ps=400.58
-* Up replica shifter resistor: same as cp_mirror_up XRS (~7.9 kOhm, body VDD as drawn there)
+* Up replica shifter resistor: same as cp_mirror_up XRS (~11.8 kOhm, body VDD as drawn there)
 XRRUS ruc rus VDD sky130_fd_pr__res_high_po w=0.69 l=24
 * Up replica shifter current: twin of XMNB, 2 x the vbsn diode current
 XMNRS nrs0 vbsn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * its cascode
 XMNRSC ruc VCN nrs0 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * ---- Up replica current copy: the replica runs at the Up mirror's own current ----
-* copy of cp_mirror_up M2 at 1/4 width, gate on the Up mirror's node c (sensed at IBS_N, no DC
-* current): carries I(M2)/4, so the replica follows the trim code
+* copy of cp_mirror_up M2 at 1/4 width less 1.2%, gate on the Up mirror's node c (sensed at IBS_N,
+* no DC current): carries I(M2)/4, so the replica follows the trim code. M2 sits at gds/Id 1.9 to
+* 2.6/V (l=6), so a replica current off by 1% moves d against b by ~1.5 mV and the M4:M2 ratio by
+* ~0.3 to 0.4%; at w=12.5 the copy chain ran 2.4 to 3.6% high (XRL's drop at the IBS_N pin, the
+* copy's VSD) and the ratio read -0.80% at tt, -2.12% at fast_hot, -0.39% slow_cold, -0.63%
+* slow_hot; at w=12.35 -0.26, -0.90, -0.19, -0.21% (op at VDD/2, extracted core of commit
+* 1e1121d); w=12.3 took node d 0.199 V from VDD at slow_hot, too near row node_d's 0.2 V
 XMCP2 cpb IBS_N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.35 l=6 ad=3.5815 as=3.5815 pd=25.28 ps=25.28
 * copy of cp_mirror_up M1 at 1/4 width on VCASP: holds the copy's VSD at the mirror's VSD(M2)
 XMCP1 vcpy VCASP cpb VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -233,10 +242,11 @@ XMSUB suo tgtp stn VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 XMSUL1 sua sua VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 * Up servo load mirror; suo is the servo output
 XMSUL2 suo sua VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
-* Up servo compensation at suo (kit MIM to VDD, ~6 pF): dominant pole of the servo, sized for fs,
-* where the Up shifter and its replica run at ~0.14 uA and the replica's node-c pole is lowest
-* (loop bench, fs, extracted core: pm_srv 45.6 deg with ~2 pF, 51.8 with ~4, 60.0 with ~6, 66.6
-* with ~8; startup 5.09 us at slow_cold and slow_hot with ~6 pF, 4.69 with ~2)
+* Up servo compensation at suo (kit MIM to VDD, ~6 pF): dominant pole of the servo, sized when the
+* Up shifter ran at ~0.14 uA at fs (loop bench, fs, extracted core: pm_srv 45.6 deg with ~2 pF,
+* 60.0 with ~6). With the shifter at 3.1 uA there, ~2 pF speeds start-up (startup bench, fast_hot,
+* extracted core, XCC ~3.5 pF: 6.29 us against 7.89) but the faster servo lengthens the Up
+* recovery after a slow return from VDD (recovery bench, fast_hot: 1.47 us against 1.12)
 XCSU suo VDD sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 * Up servo output device (loop cut point), wide so the top of the range needs little VSG
 XMSRVN vbsn suo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58

@@ -20,10 +20,11 @@
 * IBS x R(XRS). M2 and M4 are long (l=6, W/L 8.3) so that VSG(M4) is 0.60 V even at fs (fast
 * pfet, slow nfet; 0.42 V at w=100 l=3): the drop there, 0.43 V, leaves the follower a usable
 * current (3.1 uA), and node c's pole stays above the loop's unity gain (F15).
-* Simulated: drawn in cp_core (layout/cp_core.py) and extracted; in the whole macro, the project
-* benches loop, window, pump, startup, charge, dac at the four sign-off corners and power at tt, and
-* loop and window at the six crossings, on the extracted core; op with cp_bias on the schematic.
-* Not simulated: mismatch of this change (trim, trim_edges).
+* Simulated: drawn in cp_core (layout/cp_core.py) and extracted; in the whole macro on the extracted
+* core, commit 0739f9a: loop, recovery, startup at the four sign-off corners, loop at fs and sf,
+* recovery at fs, pump, power at tt, window at fast_hot (and window at tt, slow_cold, slow_hot with
+* ~7.3 pF at XCC, commit 1e1121d); op with cp_bias on the schematic.
+* Not simulated on these sizes: mismatch (trim, trim_edges), dac, charge, follower, model.
 .subckt cp_mirror_up VDD VSS IIN VCAS IBS OUT
 * M4 unit A of 2, sampler: 300 um2 for ~0.6% M2:M4 sigma; W/L 8.3 for VSG 0.71 V at 10 uA (tt), so
 * that the shift to c exceeds the shifter's VGS at fs (see Level shift); gds/Id 1.9/V at VSD 0.17 V
@@ -55,9 +56,10 @@ XRS c s VDD sky130_fd_pr__res_high_po w=0.69 l=24
 * XMCP2 reads as part of c's level): keeps c an internal net; in series with a current source it
 * has no effect on the loop
 XRL IBS c sky130_fd_pr__res_generic_po w=1 l=2
-* compensation at node A (kit MIM, ~7.3 pF to VDD, with M3's gate ~10 pF on A in all): dominant
-* pole of the local loop, sized for ~60 deg at fast_hot, where the Up shifter carries ~1.7 uA and
-* node c's pole is lowest of the four corners. Loop bench, extracted core: pm_up 74.7 deg at tt
-* (UGF 1.0 MHz), 77.9 slow_cold, 74.1 slow_hot, 63.3 fast_hot
+* compensation at node A (kit MIM, ~4.6 pF to VDD, with M3's gate ~10 pF on A in all): dominant
+* pole of the local loop. Loop bench, extracted core, commit 0739f9a: pm_up 64.7 deg at tt (UGF
+* 0.80 MHz), 65.8 slow_cold, 65.8 slow_hot, 60.4 fast_hot, 57.8 fs, 66.0 sf. With ~7.3 pF the
+* l=6 M2 left the loop at 0.41 MHz at fast_hot and the recovery from VDD at 1.68 us there (1.30
+* now); with ~3.5 pF pm_up at fs fell to 54.8 deg
 XCC IIN VDD sky130_fd_pr__cap_mim_m3_1 w=48 l=48
 .ends cp_mirror_up

@@ -33,12 +33,12 @@ renderer and the kit's layer colours (layout/plot.py).
    the switch twins at the right next to the PU and PN trunks: XMPM beside XMPD and XMNM beside
    XMND, each pair drawn alike in the same orientation, OUT and X on adjacent bus levels to trunks
    side by side, both leaving at the right edge.
-4. Up mirror: a row with XRL, the shifter (nfet_01v8_lvt, 32 fingers of 12.5 um) in an isolated
+4. Up mirror: a row with XRL, the shifter (nfet_01v8_lvt, 16 fingers of 12.5 um) in an isolated
    p-well on its source s (deep n-well 64/18 under it, the n-well around it tied to VDD, p-tap on s),
-   XRS (res_high_po 0.69 x 16, drawn straight over the n-well, from node c to s), M1
+   XRS (res_high_po 0.69 x 24, drawn straight over the n-well, from node c to s), M1
    and M3 (fingers of 10 and 12.5 um); then two common-centroid rows of M2, M4A and M4B
-   (pfet_01v8_lvt, l = 3, fingers of 12.5 um). The n-well at VDD covers the Up mirror and the
-   PMOS band. Its 5 pF MIM lies over these rows, bottom plate on the VDD rail, top plate IIN_UP.
+   (pfet_01v8_lvt, l = 6, fingers of 12.5 um). The n-well at VDD covers the Up mirror and the
+   PMOS band. Its ~4.6 pF MIM (48 x 48 um) lies over these rows, bottom plate on the VDD rail, top plate IIN_UP.
 5. VDD rail (over an n-tap strip).
 
 Ports are labelled on metal in the top cell (met1 68/5 for the rails, met2 69/5 for the rest):
@@ -47,7 +47,7 @@ cp_trim), OUT and X at the right edge.
 
 ## Matching
 
-- Each mirror's M2 (M), M4A (A) and M4B (B) are split into equal fingers (Up: 8 of 12.5 um a unit,
+- Each mirror's M2 (M), M4A (A) and M4B (B) are split into equal fingers (Up: 4 of 12.5 um a unit,
   Down: 4 of 10 um) in two rows, D A M B D over D B M A D (cc_rows), so that the three units share
   one centroid; each unit's fingers share a drain between two source columns, so every unit starts
   and ends on the rail.
@@ -57,7 +57,7 @@ cp_trim), OUT and X at the right edge.
   own poly bar to the outer source column, so gate, drain and source are on the rail and LVS drops
   it. Node c's poly bar spans the active fingers alone.
 - Magic extracts each finger as its own device (build/extracted/cp_core.spice: the Up array gives
-  8 fingers on b, 16 on d and 4 shorted dummies, the Down array 4, 8 and 4), so each unit's
+  4 fingers on b, 8 on d and 4 shorted dummies, the Down array 4, 8 and 4), so each unit's
   fingers keep independent mismatch draws. All fingers are 10 um wide or more (one model bin).
 
 ## Sign-off (signoff/cp_core.toml)
