@@ -62,29 +62,29 @@ cp_trim), OUT and X at the right edge.
 
 ## Sign-off (signoff/cp_core.toml)
 
-Whole `signoff run signoff/cp_core.toml` at commit 20f09c7: SIGNOFF PASS (lock, drc, lvs, pex,
+Whole `signoff run signoff/cp_core.toml` at commit ca305e0: SIGNOFF PASS (lock, drc, lvs, pex,
 spec, faults).
 
 - DRC: zero errors in Magic's full rules and in the kit's KLayout deck (sky130A_mr.drc, front and
   back end, off-grid).
 - LVS: netgen matches the extracted core to cells/cp_core.sp and its three children (the cells
   lost their wire-load estimates once drawn).
-- Area: 144.8 x 156.3 um, 22,623 um2 (cp_core.area_um2, CI run of commit 96ba645, with the switch
-  drivers at 2.5 x); the Up shifter row (XRL, the 32-finger
-  shifter in its deep n-well, XRS, M1, M3) sets the width.
+- Area: 136.8 x 156.3 um, 21,373 um2 (cp_core.area_um2, the run above; 144.8 x 156.3 um with the
+  32-finger Up shifter, CI run of commit 96ba645); the Up shifter row (XRL, the 16-finger shifter
+  in its deep n-well, XRS, M1, M3) sets the width.
 - Row core_icp (benches/core.sp, the core alone fed by bench sources at each corner's bias point,
-  UP high then DN high, OUT at VDD/2), extracted core: Iup 20.03 / Idn 20.04 uA at tt, 20.02 /
-  20.02 uA at slow_cold, 20.02 / 20.09 uA at fast_hot; worst error 0.44% (fast_hot) against the
-  row's 5%.
+  UP high then DN high, OUT at VDD/2), extracted core, the run above: Iup 20.03 / Idn 20.04 uA at
+  tt, 20.04 / 20.02 uA at slow_cold, 19.80 / 20.09 uA at fast_hot; worst error 0.99% (fast_hot)
+  against the row's 5%.
 - Fault dummy_gate_on_c (tests/faults/dummy_gate_on_c.patch): the matched rows' dummies with
   their gates on node c; LVS refuses it (one more nfet_01v8 and one more pfet_01v8_lvt class, and
   node c unmatched in each mirror).
 - tests/test_layout.py: one centroid for A, M and B in the row order; the drawn matched fingers
   against the device table; every port labelled; the picture script refusing a missing GDS.
-- Extracted capacitance (Magic, C only; cp_core.wiring_fF 2851 fF in all), summed over the
-  capacitors on each net in build/extracted/cp_core.spice: OUT 55 fF, X 54 fF, PU 65 fF, PN 35 fF;
-  Up c 124 fF, s 152 fF (most of it the isolated p-well's junction to its deep n-well, on s,
-  behind XRS), d 171 fF, b 64 fF; Down c 75 fF, d 67 fF.
+- Extracted capacitance (Magic, C only; cp_core.wiring_fF 2520 fF in all, the run above), summed
+  over the capacitors on each net in build/extracted/cp_core.spice: OUT 52 fF, X 50 fF, PU 64 fF,
+  PN 33 fF; Up c 95 fF, s 82 fF (most of it the isolated p-well's junction to its deep n-well, on
+  s, behind XRS), d 127 fF, b 51 fF; Down c 75 fF, d 67 fF.
 
 ## Resizing
 

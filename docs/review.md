@@ -46,3 +46,9 @@ and follower as schematics.
 | L3 | Dummies on the c line fail LVS or sink the loops | layout/cp_core.py: each matched row's dummies have gate, drain and source on their rail, the c bar touches active fingers only (docs/layout.md); LVS matches in `signoff run signoff/cp_core.toml`; the planted layout fault dummy_gate_on_c (dummies' gates on c) is caught by LVS there | answered |
 | L4 | A clamp on A or on d cannot meet the recovery budget | no clamp on d; A and c are held only while a comparator on OUT sees OUT beyond ~0.27 V of a rail, so nothing flows into A or c inside the window (pump bench currents within 3 nA of the cell without anti-windup, four corners). Each side holds c at its replica's c (the Up side through ~2 kOhm, so that c lands at its level when the hold lets go) through the IBS pin and A at an M3 replica's level through current into or out of A; all of it in cp_bias, nothing added inside cp_core. Left: the Up detector enters at about VDD - 0.27 V and lets go at about VDD - 0.20 V, so with OUT parked between the two (outside the window) the holds switch on and off (F14) | answered for the recovery rows; the detector's hysteresis is noted, not mended |
 | L5 | The model's agreement check could not fail on the trim law | the model bench (bohem/modelbench.py) builds Iup(V, 16) and Idn(V) from pulses at five points, 0.4 V to VDD - 0.4 V, and compares at the four points halfway between them (code 16) and at codes 0, 31 and the corner's held code at the outer two of those: no check shares a point or a code with the tables; s is a fraction, the least-squares step over the 32 codes of its own DAC sweep against that sweep's Iup at code 16, and a value above 0.05 (a percent given as a fraction) raises; Qx = Qnet - (Iup - Idn) x overlap, so the coincident event counts the mismatch once (tests/test_model.py). The whole sign-off in .ci/run on a clean clone of commit 49ea87e (model bench, extracted core): err_ua 0.0176 (tt), 0.0145 (slow_cold), 0.0150 (slow_hot), 0.0189 uA (fast_hot), lsb_pct 0.508 to 0.510%; its fault run of dac_msb_units_doubled (bit 4's units drawn w=2): lsb_pct 0.89 to 0.97% and err_ua 1.43 to 1.74 uA at the four corners, trim_lsb failed as the fault asks | answered |
+
+## Third round of the review: the built specification
+
+| id | finding | answered by | state |
+|---|---|---|---|
+| C4 | The Up loop's margin is missed at fs | the Up mirror's M2, M4A, M4B and the replica's M2 at w=50 l=6 (same 300 um2), so that VSG(M4) at fs (0.60 V, was 0.42) leaves the shifter 3.1 uA (was 0.14); the shifter at w=200 with XRS and XRRUS at ~11.8 kOhm; the copy XMCP2 a quarter less 1.2% for the M4:M2 ratio; XCC ~4.6 pF (docs/failures.md F15). Loop bench, extracted core, commit 0739f9a: pm_up 57.8 deg at fs (was 44.0), 66.0 at sf, 60.4 to 65.8 at the four corners; recovery_settle 0.73 us at fs (was 1.57). Cost: recovery_settle 1.30 us at fast_hot (up_slow), in signoff/pending with its attempts; startup 8.69 us at fast_hot; power 448 uW at tt | answered at fs and sf (make crossings not rerun); recovery_settle at fast_hot open |
