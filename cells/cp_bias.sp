@@ -70,7 +70,7 @@
 * by current at the IBS pin, which moves only the shifter's drop, and node A at an M3 replica's
 * level (sau, sad) by current into or out of A, which stands in for what M2 lacks. The Up holds sit
 * above those levels by what a fast return takes away before the detector lets go: c by the c
-* hold's own current x 2 kOhm (XRCS), A by ~25 mV (XRAU). Inside the window
+* hold's own current x 2 kOhm (XRCS); A is held near its own level (XRAU). Inside the window
 * the holds and their amplifiers carry no current and leak pA into A and c; the detectors (Up 12.5
 * uA, Down 7.5 uA) and the M3 replicas (5 uA each) run always. In windup the Up replica's feed gate
 * is switched from the copy path to VBN (nominal 10 uA), so that the c hold's current, which drops
@@ -285,8 +285,8 @@ XMPSD psd0 vbsp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=1
 * compliance, two holds keep the mirror where it will be when OUT comes back: one holds node c
 * (IBS_N) near ruc, the Up replica's c (above it by the hold's current x XRCS), by sinking the
 * current the shifter drives into c with d near VDD (current at c only moves the shifter's drop,
-* not the M2:M4 ratio); the other holds node A (IIN_UP) at sau, an M3 replica's level (~25 mV
-* above A's, see XRAU), by sourcing into A what M2 then lacks. Everything but the detector is off
+* not the M2:M4 ratio); the other holds node A (IIN_UP) at sau, an M3 replica's level (see
+* XRAU), by sourcing into A what M2 then lacks. Everything but the detector is off
 * inside the window.
 * detector reference: one N unit (2.5 uA) through two high-res poly resistors from VDD: rfu ~
 * VDD - 0.27 V at tt entering windup (~0.31 V at slow_hot's resistor corner: clear of the window
@@ -317,12 +317,14 @@ XMDUIN wub wu VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * inverter pull-up
 XMDUIP wub wu VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * node A's level: an M3 replica (1/4 of cp_mirror_up's XM3, w=300 l=1.5, at the same current
-* density) under a d target, VDD - 5 uA x ~30.4 kOhm (l=64), ~20 mV above the servo's d target:
-* A is held ~25 mV above its level at mid-rail (sau 1.130 V, A 1.11 to 1.12 V after a return; tt,
-* recovery deck, extracted core). On a fast return d falls ~0.13 V as M3 leaves triode, and M3's
-* gate (~450 um2, most of it to d) pulls A down by ~20 mV; at the d target itself (l=72.5) A landed
-* that much low and the Up current overshot for ~50 ns
-XRAU VDD tau VSS sky130_fd_pr__res_high_po w=0.69 l=64
+* density) under a d target, VDD - 5 uA x ~34.6 kOhm (l=73), near the servo's d target. On a fast
+* return d falls ~0.13 V as M3 leaves triode, and M3's gate (~450 um2, most of it to d) pulls A
+* down by ~20 mV, which the hold at l=64 (A ~25 mV higher) made up for; with the Up M2 at l=6 the
+* loop is slower, and A held that high left Iup 21% low as OUT came back at 1 V/us (fast_hot).
+* Recovery bench, extracted core, settling of the slowest run at slow_hot / fast_hot: l=64 0.79 /
+* 1.30 us, l=70 - / 1.06, l=73 0.90 / 0.91, l=74.5 0.92 / 0.84, l=76 0.94 / 0.77 (peaks at most
+* 1.22 x Icp at each)
+XRAU VDD tau VSS sky130_fd_pr__res_high_po w=0.69 l=73
 * M3 replica, diode: sau ~ node A of the Up mirror at mid-rail
 XMRAU sau sau tau VDD sky130_fd_pr__pfet_01v8_lvt w=75 l=1.5 ad=21.75 as=21.75 pd=150.58 ps=150.58
 * its sink cascode

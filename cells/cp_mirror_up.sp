@@ -60,6 +60,6 @@ XRL IBS c sky130_fd_pr__res_generic_po w=1 l=2
 * pole of the local loop. Loop bench, extracted core, commit 0739f9a: pm_up 64.7 deg at tt (UGF
 * 0.80 MHz), 65.8 slow_cold, 65.8 slow_hot, 60.4 fast_hot, 57.8 fs, 66.0 sf. With ~7.3 pF the
 * l=6 M2 left the loop at 0.41 MHz at fast_hot and the recovery from VDD at 1.68 us there (1.30
-* now); with ~3.5 pF pm_up at fs fell to 54.8 deg
+* with ~4.6 pF, 0.91 with cp_bias XRAU at l=73 as well); with ~3.5 pF pm_up at fs fell to 54.8 deg
 XCC IIN VDD sky130_fd_pr__cap_mim_m3_1 w=48 l=48
 .ends cp_mirror_up

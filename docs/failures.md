@@ -390,23 +390,26 @@ block deck outside the project) and whether it was on the schematic. All of them
   quarter less 1.2% gives -0.26 and -0.90% (op, extracted core, cp_bias XMCP2). Start-up is slower
   at fast_hot (8.69 us, was 4.69 at the CI run of 96ba645) and the supply current at tt is ~16 uA
   more (op: 257.8 against 242.1 uA).
-- After (signoff sim, extracted core, commit 0739f9a and these cells): loop bench pm_up 57.8 deg at fs (`signoff sim
-  crossings/crossings.toml loop --corner fs`, was 44.0), 66.0 at sf (was 77.9), 64.7 at tt, 65.8
-  slow_cold, 65.8 slow_hot, 60.4 fast_hot (was 63.3); pm_srv at least 76.9 deg (fast_hot), 78.2 at
-  fs;
-  node_d 0.153 to 0.198 V at the four corners, 0.168 to 0.176 at fs and sf. Recovery bench, recovery_settle: 0.73 us at fs (was 1.57), 0.66 tt, 0.67
-  slow_cold, 0.79 slow_hot. Startup 5.09 us tt, 5.49 slow_cold and slow_hot, 8.69 fast_hot.
+- After (signoff sim, extracted core, commit 0739f9a and these cells): loop bench pm_up 57.8 deg
+  at fs (`signoff sim crossings/crossings.toml loop --corner fs`, was 44.0), 66.0 at sf (was
+  77.9), 64.7 at tt, 65.8 slow_cold, 65.8 slow_hot, 60.4 fast_hot (was 63.3); pm_srv at least
+  76.9 deg (fast_hot), 78.2 at fs; node_d 0.153 to 0.198 V at the four corners, 0.168 to 0.176 V
+  at fs and sf. Startup (with XRAU at l=73, below) 5.09 us tt, 5.49 slow_cold and slow_hot, 8.69
+  fast_hot.
   Pump bench at tt: Iup 19.80, Idn 19.99 uA (icp 1.01%); power bench at tt 448.3 uW. Window bench:
   mismatch -0.94 to +0.30%, flatness 0.56% at fast_hot; at commit 1e1121d (XCC ~7.3 pF) -0.36 to
   +1.12% / 0.67% at tt, -0.27 to +1.14% / 0.65% slow_cold, -0.43 to +1.22% / 0.61% slow_hot.
   Not run on this change: trim, trim_edges, dac, charge, follower, model, and window at the crossings.
-- Left: recovery_settle at fast_hot, 1.30 us against 1 us (up_slow, the 1 V/us return from VDD;
-  signoff/pending). OUT enters the window with Iup 21% low, the loop overshoots +6% while OUT is
-  still ramping, and the last 2% takes ~0.4 us more. Tried (recovery bench at fast_hot, extracted
+- The recovery from VDD at fast_hot then settled in 1.30 us (up_slow, the 1 V/us return; row
+  recovery_settle, 1 us): OUT entered the window with Iup 21% low, because the Up A hold, set ~25 mV
+  above A's level for the fast return (F14, XRAU l=64), left A too high for the slower loop, and
+  the loop overshot +6% while OUT still ramped. Tried first (recovery bench at fast_hot, extracted
   core): XCC ~7.3 pF: 1.68 us; the c hold's offset resistor XRCS at ~1 kOhm: 1.69; the Up servo's
-  XCSU at ~2 pF: 1.94 (and with XRCF ~200 or ~50 kOhm: 2.10, 1.81); XCC ~4.6 pF: 1.30; XCC ~3.5 pF:
-  1.12 (with XCSU ~2 pF 1.47), but pm_up 54.8 deg at fs. The anti-windup holds' levels (XRCS, XRAU)
-  were set for the shifter at 1.2 uA at fast_hot; it now runs at ~10 uA there.
+  XCSU at ~2 pF: 1.94 (with XRCF ~200 or ~50 kOhm: 2.10, 1.81); XCC ~4.6 pF: 1.30; XCC ~3.5 pF:
+  1.12 (pm_up 54.8 deg at fs). Fix: the A hold's level resistor XRAU at l=73 (A held near its own
+  level). Recovery bench, extracted core, slowest settling and highest peak: 0.78 us / 1.199 x Icp
+  at tt, 0.70 / 1.218 slow_cold, 0.90 / 1.211 slow_hot, 0.91 / 1.149 fast_hot, 0.78 / 1.188 at fs
+  (was 1.57 us at fs); l=76 gave 0.94 us at slow_hot, l=70 1.06 us at fast_hot.
 
 ## F16. Staggered events carried 16 fC at slow_cold on the drawn core
 

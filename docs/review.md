@@ -51,4 +51,4 @@ and follower as schematics.
 
 | id | finding | answered by | state |
 |---|---|---|---|
-| C4 | The Up loop's margin is missed at fs | the Up mirror's M2, M4A, M4B and the replica's M2 at w=50 l=6 (same 300 um2), so that VSG(M4) at fs (0.60 V, was 0.42) leaves the shifter 3.1 uA (was 0.14); the shifter at w=200 with XRS and XRRUS at ~11.8 kOhm; the copy XMCP2 a quarter less 1.2% for the M4:M2 ratio; XCC ~4.6 pF (docs/failures.md F15). Loop bench, extracted core, commit 0739f9a: pm_up 57.8 deg at fs (was 44.0), 66.0 at sf, 60.4 to 65.8 at the four corners; recovery_settle 0.73 us at fs (was 1.57). Cost: recovery_settle 1.30 us at fast_hot (up_slow), in signoff/pending with its attempts; startup 8.69 us at fast_hot; power 448 uW at tt | answered at fs and sf (make crossings not rerun); recovery_settle at fast_hot open |
+| C4 | The Up loop's margin is missed at fs | the Up mirror's M2, M4A, M4B and the replica's M2 at w=50 l=6 (same 300 um2), so that VSG(M4) at fs (0.60 V, was 0.42) leaves the shifter 3.1 uA (was 0.14); the shifter at w=200 with XRS and XRRUS at ~11.8 kOhm; the copy XMCP2 a quarter less 1.2% for the M4:M2 ratio; XCC ~4.6 pF; the Up A hold's level XRAU at l=73 for the slower loop's recovery (docs/failures.md F15). Extracted core, `signoff sim`, commit 0739f9a and cp_bias as committed with this line: pm_up 57.8 deg at fs (was 44.0), 66.0 at sf, 60.4 to 65.8 at the four corners; recovery_settle at most 0.91 us at the four corners and 0.78 us at fs (was 1.57). Cost: startup 8.69 us at fast_hot (was 4.69); power 448 uW at tt | answered at fs and sf on the loop bench; make crossings not rerun |
