@@ -21,10 +21,10 @@
 * pfet, slow nfet; 0.42 V at w=100 l=3): the drop there, 0.43 V, leaves the follower a usable
 * current (3.1 uA), and node c's pole stays above the loop's unity gain (F15).
 * Simulated: drawn in cp_core (layout/cp_core.py) and extracted; in the whole macro on the extracted
-* core, commit 0739f9a: loop, recovery, startup at the four sign-off corners, loop at fs and sf,
-* recovery at fs, pump, power at tt, window at fast_hot (and window at tt, slow_cold, slow_hot with
-* ~7.3 pF at XCC, commit 1e1121d); op with cp_bias on the schematic.
-* Not simulated on these sizes: mismatch (trim, trim_edges), dac, charge, follower, model.
+* core, commit 0739f9a with cp_bias of 4d85ddc: loop, window, recovery, startup at the four
+* sign-off corners, loop and recovery at fs, loop at sf and the passives crossings, pump, charge and
+* power at tt; op with cp_bias on the schematic.
+* Not simulated on these sizes: mismatch (trim, trim_edges), dac, follower, model.
 .subckt cp_mirror_up VDD VSS IIN VCAS IBS OUT
 * M4 unit A of 2, sampler: 300 um2 for ~0.6% M2:M4 sigma; W/L 8.3 for VSG 0.71 V at 10 uA (tt), so
 * that the shift to c exceeds the shifter's VGS at fs (see Level shift); gds/Id 1.9/V at VSD 0.17 V

@@ -396,10 +396,11 @@ block deck outside the project) and whether it was on the schematic. All of them
   76.9 deg (fast_hot), 78.2 at fs; node_d 0.153 to 0.198 V at the four corners, 0.168 to 0.176 V
   at fs and sf. Startup (with XRAU at l=73, below) 5.09 us tt, 5.49 slow_cold and slow_hot, 8.69
   fast_hot.
-  Pump bench at tt: Iup 19.80, Idn 19.99 uA (icp 1.01%); power bench at tt 448.3 uW. Window bench:
-  mismatch -0.94 to +0.30%, flatness 0.56% at fast_hot; at commit 1e1121d (XCC ~7.3 pF) -0.36 to
-  +1.12% / 0.67% at tt, -0.27 to +1.14% / 0.65% slow_cold, -0.43 to +1.22% / 0.61% slow_hot.
-  Not run on this change: trim, trim_edges, dac, charge, follower, model, and window at the crossings.
+  Pump bench at tt: Iup 19.80, Idn 19.99 uA (icp 1.01%); power bench at tt 448.3 uW; charge bench
+  at tt: net -0.85 to 0.66 fC, staggered excess -1.33 to 2.38 fC, x_peak 14.9 mV. Window bench,
+  mismatch / flatness: -0.38 to +1.11% / 0.67% at tt, -0.28 to +1.14% / 0.65% slow_cold, -0.44 to
+  +1.21% / 0.62% slow_hot, -0.94 to +0.30% / 0.56% fast_hot. Not run on this change: trim,
+  trim_edges, dac, follower, model, charge off tt, and window at the crossings.
 - The recovery from VDD at fast_hot then settled in 1.30 us (up_slow, the 1 V/us return; row
   recovery_settle, 1 us): OUT entered the window with Iup 21% low, because the Up A hold, set ~25 mV
   above A's level for the fast return (F14, XRAU l=64), left A too high for the slower loop, and
