@@ -28,6 +28,7 @@
 * microsecond. No cascode: at l=5 the sources' output resistance keeps each current within a few
 * percent over the window, and the headroom stays ~0.37 V at each edge.
 .subckt cp_boost VDD VSS VBN VCN VBP VCP RG RGB UP DN OUT X
+* Logic pfets at l=0.18, as in cp_mode (leakage at ff/85 C).
 * ---- Up source: 60 uA out of pu2 ----
 * feed: 4 N units (10 uA) under a 4-unit cascode, then the enable switch (on in range 2)
 XMUF1 uf0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -46,7 +47,7 @@ XMUS4 pu2 gbu VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=5 ad=26.1 as=26.1 pd=18
 * feed: 4 P units (10 uA) under a 4-unit cascode, then the enable switch (on in range 2)
 XMDF1 df0 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMDFC df1 VCP df0 VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMDFE gbd RGB df1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDFE gbd RGB df1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * diode: 4 N units (w=40 l=5) at 10 uA
 XMDD gbd gbd VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * gate line to VSS in range 1
@@ -62,12 +63,12 @@ XMDS4 pn2 gbd VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=5 ad=17.4 as=17.4 pd=120.58
 * high while idle
 XMNue1 uen UP ue0 VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 XMNue2 ue0 RG VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-XMPue1 uen UP VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-XMPue2 uen RG VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMPue1 uen UP VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.18 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMPue2 uen RG VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.18 ad=0.609 as=0.609 pd=4.78 ps=4.78
 XMNde1 den DN de0 VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 XMNde2 de0 RG VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-XMPde1 den DN VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-XMPde2 den RG VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMPde1 den DN VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.18 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMPde2 den RG VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.18 ad=0.609 as=0.609 pd=4.78 ps=4.78
 * PMOS main switch pu2 -> OUT (on while UP): lvt, 3 x cp_switch's (w=30 l=0.35) for 60 uA
 XMPM2 OUT gpm2 pu2 VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * PMOS twin pu2 -> X, the same size
@@ -84,22 +85,22 @@ XMND2 X gnt2 pn2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9
 XMNut uet VDD uen VSS sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 XMPut uet VSS uen VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.2 ad=0.609 as=0.609 pd=4.78 ps=4.78
 XMNua gpt2 uet VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMPua gpt2 uet VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMPua gpt2 uet VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.18 ad=0.609 as=0.609 pd=4.78 ps=4.78
 * gpm2 = not UP (main on while UP): an inverter, then the same skewed inverter
 XMNub upe uen VSS VSS sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-XMPub upe uen VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMPub upe uen VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.18 ad=0.609 as=0.609 pd=4.78 ps=4.78
 XMNuc gpm2 upe VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMPuc gpm2 upe VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMPuc gpm2 upe VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.18 ad=0.609 as=0.609 pd=4.78 ps=4.78
 * gnm2 = DN (main on while DN): transmission gate, then a skewed inverter (strong pull-up)
 XMNdt det VDD den VSS sky130_fd_pr__nfet_01v8 w=1.05 l=0.2 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 XMPdt det VSS den VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.2 ad=0.609 as=0.609 pd=4.78 ps=4.78
 XMNda gnm2 det VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.3 ad=0.609 as=0.609 pd=4.78 ps=4.78
-XMPda gnm2 det VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPda gnm2 det VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * gnt2 = not DN (twin on while idle): an inverter, then the same skewed inverter
 XMNdb dne den VSS VSS sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-XMPdb dne den VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMPdb dne den VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.18 ad=0.609 as=0.609 pd=4.78 ps=4.78
 XMNdc gnt2 dne VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.3 ad=0.609 as=0.609 pd=4.78 ps=4.78
-XMPdc gnt2 dne VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPdc gnt2 dne VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * wire-load estimates (schematic only, removed once drawn)
 Cw_gbu gbu VSS 30f
 Cw_gbd gbd VSS 30f

@@ -12,7 +12,9 @@
 *   UPG, DNG  outputs, UP and DN gated by PDLB (low in power-down and while the macro wakes), to
 *             cp_core's UP and DN and cp_boost's
 *   RGI, RGBI outputs, RANGE and PDLB (range 2, the macro awake), and its complement, to cp_boost
-* Currents: static CMOS, no static current but leakage.
+* Currents: static CMOS, no static current but leakage. Every pfet here is at l=0.18: off at
+* ff/85 C/1.98 V a pfet_01v8 leaks ~40 nA per um of width at l=0.15 and ~0.15 nA at l=0.18 (device
+* run), and in power-down half of them are off.
 *
 * UP and DN pass through the same two stages each (a NAND with PDLB, then an inverter), so their
 * delays stay equal: the net charge of a coincident event depends on the skew of UP and DN at the
@@ -26,11 +28,11 @@
 * stage 1 nfet: minimum inverter (the pin sees ~3 fF)
 XMNP1 PDBI PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * stage 1 pfet: twice the nfet width, threshold near mid-supply
-XMPP1 PDBI PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPP1 PDBI PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * stage 2 nfet: 4 x the minimum, for the PD lines' gates
 XMNP2 PDI PDBI VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.00 ps=4.00
 * stage 2 pfet
-XMPP2 PDI PDBI VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.36 ps=7.36
+XMPP2 PDI PDBI VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.9744 as=0.9744 pd=7.36 ps=7.36
 * ---- RANGE: RGI = RANGE and PDLB, so the booster stays off in power-down and while the macro wakes
 * NAND, series nfet on RANGE (minimum sizes: RGI drives ~10 gates, static)
 XMNR1 RGBI RANGE rn0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -48,19 +50,19 @@ XMNU1 upn UP un VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.
 * NAND, series nfet on PDLB
 XMNU2 un PDLB VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 * NAND, parallel pfet on UP
-XMPU1 upn UP VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMPU1 upn UP VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.18 ad=0.609 as=0.609 pd=4.78 ps=4.78
 * NAND, parallel pfet on PDLB
-XMPU2 upn PDLB VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMPU2 upn PDLB VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.18 ad=0.609 as=0.609 pd=4.78 ps=4.78
 * inverter to UPG, 4 x cp_switch's first stage
 XMNU3 UPG upn VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
-XMPU3 UPG upn VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.78 ps=17.78
+XMPU3 UPG upn VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.18 ad=2.436 as=2.436 pd=17.78 ps=17.78
 * ---- DN gate: DNG = DN and PDLB, the same devices as the UP gate ----
 XMND1 dnn DN dn1 VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 XMND2 dn1 PDLB VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-XMPD1 dnn DN VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-XMPD2 dnn PDLB VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMPD1 dnn DN VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.18 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMPD2 dnn PDLB VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.18 ad=0.609 as=0.609 pd=4.78 ps=4.78
 XMND3 DNG dnn VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
-XMPD3 DNG dnn VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.78 ps=17.78
+XMPD3 DNG dnn VDD VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.18 ad=2.436 as=2.436 pd=17.78 ps=17.78
 * wire-load estimates (schematic only, removed once drawn): the PD lines run across the macro
 Cw_pdi PDI VSS 60f
 Cw_pdbi PDBI VSS 60f
