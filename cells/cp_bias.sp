@@ -306,7 +306,7 @@ XMDU2L wu VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 
 XMDUIN wub wu VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * inverter pull-up
 XMDUIP wub wu VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* node A's level: an M3 replica (1/4 of cp_mirror_up's XM3, w=300 l=1.5, at the same current
+* node A's level: an M3 replica (1/4 of cp_mirror_up's XM3, w=100 l=1.5, at the same current
 * density) under a d target, VDD - 5 uA x ~30.4 kOhm (l=64), ~20 mV above the servo's d target:
 * A is held ~25 mV above its level at mid-rail (sau 1.130 V, A 1.11 to 1.12 V after a return; tt,
 * recovery deck, extracted core). On a fast return d falls ~0.13 V as M3 leaves triode, and M3's
@@ -314,7 +314,7 @@ XMDUIP wub wu VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 * that much low and the Up current overshot for ~50 ns
 XRAU VDD tau VSS sky130_fd_pr__res_high_po w=0.69 l=64
 * M3 replica, diode: sau ~ node A of the Up mirror at mid-rail
-XMRAU sau sau tau VDD sky130_fd_pr__pfet_01v8_lvt w=75 l=1.5 ad=21.75 as=21.75 pd=150.58 ps=150.58
+XMRAU sau sau tau VDD sky130_fd_pr__pfet_01v8_lvt w=25 l=1.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 * its sink cascode
 XMRAUC sau VCN rau0 VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * its sink: 2 N units, 5 uA

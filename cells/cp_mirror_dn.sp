@@ -26,8 +26,14 @@ XM4B d c VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80
 XM2 b c VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * M1 cascode on M2, gate on VCAS (not a diode: node A gain gm2*gm1*ro1*ro2); l=2 for ro1
 XM1 IIN VCAS b VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* M3 output device (gate = node A): 20 uA at VDS ~0.19 V at the window edge, vdsat ~0.08 V; l=1 for ro3
-XM3 OUT IIN d VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* M3 output device (gate = node A): 20 uA at VDS ~0.19 V at the window edge, vdsat ~0.08 V; l=1 for ro3;
+* drawn as 4 fingers of 10 um with shared drains (2 drain columns on PN)
+XM3 OUT IIN d VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=10.0 as=15.0 pd=42.0 ps=63.0
+* PN's matching capacitance (kit MIM, ~55 fF to VSS): PN follows OUT while DN steers it there, and a
+* pulse into the loop filter loses PN's capacitance times OUT's slew, as the Up side loses PU's; this
+* brings PN's loss at mid-rail to PU's, so that the production trim's code does not depend on OUT's
+* slew (docs/failures.md F17)
+XCPN OUT VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * level shifter unit A of 2, pfet_01v8_lvt follower (gate d, source s, body s in its own n-well),
 * short (l=0.35) so that most of the drop VGS(M4) - VDS(M4) is made by XRS's I*R: the servo's
 * current then spans 3.5 to 23 uA over the corners (w=60 l=1 alone: 0.27 to 35 uA, and at 0.27 uA

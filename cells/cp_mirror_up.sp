@@ -34,13 +34,14 @@ XM4B d c VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=3 ad=29.0 as=29.0 pd=200.58
 XM2 b c VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=3 ad=29.0 as=29.0 pd=200.58 ps=200.58
 * M1 cascode on M2, gate on VCAS (not a diode: node A gain gm2*gm1*ro1*ro2); l=2 for ro1
 XM1 IIN VCAS b VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* M3 output device (gate = node A): W/L 200 for a low vdsat (the top edge leaves it ~0.19 V at
-* slow_hot), l=1.5 for ro3: within a 50 ns pulse the local loop barely acts, so the output
-* resistance at the edge is M3's own. w=300 l=1.5 against
-* w=100 l=1 (window-lite block deck, slow_hot and sf): Up at VDD - 0.4 V -0.67% and -1.30% of its
-* mid-rail value, against -0.93% and -2.02%. Its drain junction loads PU: Up pulse current -0.3%
-* at tt (ramp x junction), which the trim takes
-XM3 OUT IIN d VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=1.5 ad=87.0 as=87.0 pd=600.58 ps=600.58
+* M3 output device (gate = node A), drawn as 8 fingers of 12.5 um with shared drains (4 drain
+* columns on PU). PU follows OUT while UP steers it there, and a pulse into the loop filter
+* (OUT slews ~0.9 mV/ns) loses PU's capacitance times that slew, most of it M3's drain junction and
+* overlap: w=100 so that the Up side's loss is small and equal to the Down side's at mid-rail
+* (0.119 and 0.116 uA on the 50 ns pulses; w=300 lost 0.19 uA and the trim took 2 LSB for it;
+* docs/failures.md F17). l=1.5 for ro3: within a 50 ns pulse the local loop barely acts, so the
+* output conductance at the top edge is M3's own, and a shorter M3 loses through it what it saves
+XM3 OUT IIN d VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 ad=25.0 as=31.25 pd=104.0 ps=130.0
 * level shifter, nfet_01v8_lvt follower (gate d, source s, body on s: its own isolated p-well in
 * deep n-well), wide (W/L 800) for the most current where the drop is smallest (fast_hot 1.7 uA,
 * w=200 alone gave 1.2); l=0.5, since l=0.15 needs a higher VGS at slow nfet corners (fs)

@@ -44,13 +44,15 @@
 *
 * ---- steering switches ----
 * PMOS main switch, on while UP is high: lvt (pfet_01v8 needs VSG near 1.24 V); w=10 l=0.35 drops 16 mV at 20 uA at OUT = VDD - 0.4 V (slow_hot): the Up output stack's headroom at the top edge
-XMPM OUT gpmain PU VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPM OUT gpmain PU VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=5.0 as=5.0 pd=21.0 ps=21.0
 * PMOS twin to X, on while UP is low: same size as the main switch, so PU sits at the same level in both states
-XMPD X gptwin PU VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* NMOS main switch, on while DN is high: w=1.5 l=0.15 drops 21 mV at 20 uA, OUT = 0.4 V, 1.62 V, tt; small for low injection
-XMNM OUT gnmain PN VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPD X gptwin PU VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=5.0 as=5.0 pd=21.0 ps=21.0
+* NMOS main switch, on while DN is high: lvt w=3 l=0.15 stays in triode up to mid-rail, so PN follows
+* OUT there as PU does and the two sides' slew losses can match at mid-rail (nfet_01v8 w=1.5 saturates
+* near mid-rail and PN lags OUT there; docs/failures.md F17); gate 0.45 um2 for low injection
+XMNM OUT gnmain PN VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=1.5 as=1.5 pd=7.0 ps=7.0
 * NMOS twin to X, on while DN is low: same size as the main switch, so PN sits at the same level in both states
-XMND X gntwin PN VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMND X gntwin PN VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=1.5 as=1.5 pd=7.0 ps=7.0
 *
 * ---- UP driver: gptwin follows UP, gpmain is its complement ----
 * UP path a, stage 1 NMOS: 2.5 x the minimum inverter; input load about 15 fF

@@ -25,7 +25,7 @@ import klayout.db as db
 # starts and ends on its source.
 UP = dict(m24=dict(w=100, l=3, nfr=4),      # M2, M4A, M4B pfet_01v8_lvt (300 um2 each)
           m1=dict(w=40, l=2, nf=4),          # cascode pfet_01v8_lvt
-          m3=dict(w=300, l=1.5, nf=24),      # output pfet_01v8_lvt
+          m3=dict(w=100, l=1.5, nf=8),      # output pfet_01v8_lvt
           ls=dict(w=400, l=0.5, nf=32),      # shifter nfet_01v8_lvt, isolated p-well on s
           rs=dict(w=0.69, l=16),             # XRS res_high_po, node c to the shifter's source s
           rl=dict(w=1, l=2),                 # XRL res_generic_po
@@ -36,9 +36,10 @@ DN = dict(m24=dict(w=40, l=5, nfr=2),       # M2, M4A, M4B nfet_01v8 (200 um2 ea
           ls=dict(w=20, l=0.35, nf=2),       # each of XMLSA, XMLSB pfet_01v8_lvt, n-well on s
           rs=dict(w=0.69, l=25),             # XRS res_high_po
           rl=dict(w=1, l=2),                 # XRL res_generic_po
-          cc=dict(w=57, l=57))               # XCC cap_mim_m3_1, node A to VSS
+          cc=dict(w=57, l=57),               # XCC cap_mim_m3_1, node A to VSS
+          cpn=dict(w=5, l=5))                # XCPN cap_mim_m3_1, PN to VSS (PU's capacitance matched)
 # switch band: name: (kind, w, l, drain/source nets left to right, gate)
-# kind p = pfet_01v8, pl = pfet_01v8_lvt, n = nfet_01v8
+# kind p = pfet_01v8, pl = pfet_01v8_lvt, n = nfet_01v8, nl = nfet_01v8_lvt
 SW_P = [("MPup1", "p", 2.1, 0.15, ["VDD", "upb"], "UP"),
         ("MPupt", "p", 2.1, 0.2, ["UP", "upt"], "VSS"),
         ("MPup2", "p", 1.05, 0.15, ["VDD", "gptwin"], "upb"),
@@ -57,8 +58,8 @@ SW_N = [("MNup1", "n", 1.05, 0.15, ["VSS", "upb"], "UP"),
         ("MNdnt", "n", 1.05, 0.2, ["DN", "dnt"], "VDD"),
         ("MNdn2", "n", 1.05, 0.3, ["VSS", "gnmain"], "dnb"),
         ("MNdn3", "n", 1.05, 0.3, ["VSS", "gntwin"], "dnt"),
-        ("XMNM", "n", 1.5, 0.15, ["pn", "OUT"], "gnmain"),
-        ("XMND", "n", 1.5, 0.15, ["pn", "X"], "gntwin")]
+        ("XMNM", "nl", 3, 0.15, ["pn", "OUT"], "gnmain"),
+        ("XMND", "nl", 3, 0.15, ["pn", "X"], "gntwin")]
 PORTS = "VDD VSS IIN_UP IIN_DN VCASP VCASN IBS_N IBS_P UP DN OUT X".split()
 
 # ---- layers and drawing rules (um) ----
@@ -439,7 +440,7 @@ def build():
         _, kp, wp, lp, sdp, gp = pp
         if pp[0] == "XMPM":
             x += 4.0
-        xn = sn.mos(x, "n", wn, ln, sdn, [gn])[1]
+        xn = sn.mos(x, "n", wn, ln, sdn, [gn], lvt=(kn == "nl"))[1]
         xp = sp.mos(x, "p", wp, lp, sdp, [gp], lvt=(kp == "pl"))[1]
         x = max(xn, xp) + 1.2
     sn_tap = sn.tapcol(x, "psdm", "VSS", wsn)
@@ -518,6 +519,13 @@ def build():
     mim(0.5, VDD_RAIL[0] - 0.6 - cu["l"], cu["w"], cu["l"], VDD_RAIL,
         (-1.5, u3.ys("IIN_UP")))
     mim(0.5, VSS_RAIL[1] + 0.6, cd["w"], cd["l"], VSS_RAIL, (-1.5, d3.ys("IIN_DN")))
+    # PN's matching MIM right of the Down MIM: bottom plate on the VSS rail, top plate reaching a
+    # met3 island on the pn bus of the Down mirror's M3 row
+    cp = d["cpn"]
+    xi, yi = 0.5 + cd["w"] + 2.2, d3.ys("pn")
+    xs_pn = d3.xs[("pn", "s")]
+    assert min(xs_pn) <= xi - 0.4 and xi <= max(xs_pn), "the PN MIM's island must land on the pn bus"
+    mim(xi + 2.0, yi - cp["l"] / 2, cp["w"], cp["l"], VSS_RAIL, (xi, yi))
 
 
 def write(path):
