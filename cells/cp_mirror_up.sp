@@ -23,8 +23,12 @@
 * is 44 deg (loop bench at fs, extracted core): the series resistor narrows the top of the range only.
 * Simulated: drawn in cp_core (layout/cp_core.py) and extracted; in the whole macro, the project
 * benches loop, window, pump, startup, charge, dac at the four sign-off corners and power at tt, and
-* loop and window at the six crossings, on the extracted core; op with cp_bias on the schematic.
-* Not simulated: mismatch of this change (trim, trim_edges).
+* loop and window at the six crossings, on the extracted core, with M3 at w=300; with M3 at w=100
+* (signoff sim, commit d4b7945, extracted core): window (and at tt on a copy with C1 at 200 pF),
+* recovery, charge and loop at the four sign-off corners, pump at tt and slow_hot, startup at
+* slow_cold; op with cp_bias on the schematic.
+* Not simulated with M3 at w=100: mismatch (trim, trim_edges), dac, power, follower, the model
+* bench, the crossings.
 .subckt cp_mirror_up VDD VSS IIN VCAS IBS OUT
 * M4 unit A of 2, sampler: 300 um2 for ~0.6% M2:M4 sigma; 10 uA, vdsat ~0.12 V at VSD ~0.18 V
 XM4A d c VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=3 ad=29.0 as=29.0 pd=200.58 ps=200.58
@@ -54,9 +58,11 @@ XRS c s VDD sky130_fd_pr__res_high_po w=0.69 l=16
 * series poly link from the IBS pin to node c (~0.1 kOhm, ~0.5 mV at 4.9 uA): keeps c an
 * internal net; in series with a current source it has no effect on the loop
 XRL IBS c sky130_fd_pr__res_generic_po w=1 l=2
-* compensation at node A (kit MIM, ~7.3 pF to VDD, with M3's gate ~10 pF on A in all): dominant
+* compensation at node A (kit MIM, ~7.3 pF to VDD, with M3's gate ~8.5 pF on A in all): dominant
 * pole of the local loop, sized for ~60 deg at fast_hot, where the Up shifter carries ~1.7 uA and
 * node c's pole is lowest of the four corners. Loop bench, extracted core: pm_up 74.7 deg at tt
-* (UGF 1.0 MHz), 77.9 slow_cold, 74.1 slow_hot, 63.3 fast_hot
+* (UGF 1.0 MHz), 77.9 slow_cold, 74.1 slow_hot, 63.3 fast_hot with M3 at w=300; 64.1 deg at
+* fast_hot (UGF 0.78 MHz), 75.4 tt, 78.5 slow_cold, 74.9 slow_hot with M3 at w=100 (signoff sim,
+* commit d4b7945)
 XCC IIN VDD sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 .ends cp_mirror_up

@@ -33,13 +33,16 @@
 *   input load 5 to 7 fF; drivers draw about 2.8 uW from VDD at one coincident event per 40 ns.
 *   Nominal corners (ss/ff/sf/fs, -20/27/85 C, 1.62/1.8/1.98 V): net charge within -1.04..+0.51 fC,
 *   edge drops at most 34 mV (ss, 85 C, 1.62 V). Mismatch, extracted layout and real mirrors
-*   on PU/PN were not simulated. Those block figures are from the PMOS pair at w=5 and drivers of
-*   the minimum size.
+*   on PU/PN were not simulated. Those block figures are from the PMOS pair at w=5, the NMOS pair
+*   at nfet_01v8 w=1.5 and drivers of the minimum size.
 * In the whole macro with the PMOS pair at w=10 (schematic, DC with UP held high, OUT at
 * VDD - 0.4 V): PU - OUT 11 mV at tt, 16 mV at slow_hot (33 mV at w=5), which M3 of cp_mirror_up
 * keeps as headroom at the window's top edge. Charge bench, extracted core, drivers at 2.5 x:
 * net charge -0.89 to 0.64 fC (tt), -0.73 to 1.16 (slow_cold), -0.65 to 0.76 (slow_hot), 0.33 to
-* 1.65 (fast_hot); staggered events within -1.3 to 3.7 fC beyond Icp * dt.
+* 1.65 (fast_hot); staggered events within -1.3 to 3.7 fC beyond Icp * dt. With the NMOS pair at
+* nfet_01v8_lvt w=3 (charge bench, extracted core, commit d4b7945): net charge -0.64 to 0.44 fC
+* (tt), -0.58 to 1.59 (slow_cold), -0.27 to 0.58 (slow_hot), 0.70 to 1.59 (fast_hot); staggered
+* events within -2.1 to 3.4 fC; x_peak at most 21.2 mV (fast_hot).
 .subckt cp_switch VDD VSS UP DN PU PN OUT X
 *
 * ---- steering switches ----

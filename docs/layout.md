@@ -28,7 +28,9 @@ renderer and the kit's layer colours (layout/plot.py).
    a row with XRL (res_generic_po 1 x 2), the two shifters (pfet_01v8_lvt, fingers of 10 um) in
    their own n-well on node s with its tap, M1, XRS (res_high_po 0.69 x 25, drawn straight) and M3.
    Its 5 pF MIM (50 x 50 um) lies over these rows, bottom plate (met3) on the VSS rail, top plate
-   (met4, node A = IIN_DN) reaching a met3 island on the IIN_DN bus at the left.
+   (met4, node A = IIN_DN) reaching a met3 island on the IIN_DN bus at the left. Right of it a
+   5 x 5 um MIM (XCPN) from PN to VSS, bottom plate on the VSS rail, top plate reaching a met3
+   island on the M3 row's pn bus: it matches PN's capacitance to PU's (docs/failures.md F17).
 3. Switch band: an NMOS row and a PMOS row, drivers at the left (each stage's NMOS under its PMOS),
    the switch twins at the right next to the PU and PN trunks: XMPM beside XMPD and XMNM beside
    XMND, each pair drawn alike in the same orientation, OUT and X on adjacent bus levels to trunks

@@ -37,7 +37,7 @@ and follower as schematics.
 | id | finding | answered by | state |
 |---|---|---|---|
 | B1 | Each mirror's local loop winds up at a rail | bench `recovery` (benches/recovery.sp, bohem.post recovery; tests/test_recovery.py): each mirror switched onto OUT, OUT held 0.05 V from its rail for 5 us, then back to VDD/2 in 10 ns and at 1 V/us; project rows recovery (peak at most 1.25 x Icp) and recovery_settle (within 2% 1 us after OUT is back inside the window), every corner. Anti-windup in cp_bias (docs/failures.md F14). The whole `signoff run` of CI, commit 96ba645, extracted core: peak at most 1.217 x Icp (slow_cold), settling at most 0.66 us; the first cut burst to 2.9 to 13.2 x Icp on this bench (schematic) | answered |
-| B2 | The Up mirror's top edge has the least headroom | PMOS switch pair at w=10 and M3 at w=300 l=1.5 (F13); the Up shifter in series with a ~7.9 kOhm poly resistor, so the Up servo's current spans 0.14 to 18.9 uA over the four corners and six crossings, not 0.08 to 79 uA (F15). The whole `signoff run` of CI, commit 96ba645, extracted core: window mismatch within -0.59 to +1.25% and flatness at most 0.72% at the four corners; at the six crossings (make crossings, docs/crossings.md) within -0.70 to +1.27% and at most 0.78% | answered at the four corners and at the six crossings |
+| B2 | The Up mirror's top edge has the least headroom | PMOS switch pair at w=10 and M3 at w=300 l=1.5 (F13), M3 at w=100 since F17 (window at slow_hot, extracted core, commit d4b7945: mismatch -1.08 to +0.51%, flatness 0.51%); the Up shifter in series with a ~7.9 kOhm poly resistor, so the Up servo's current spans 0.14 to 18.9 uA over the four corners and six crossings, not 0.08 to 79 uA (F15). The whole `signoff run` of CI, commit 96ba645, extracted core: window mismatch within -0.59 to +1.25% and flatness at most 0.72% at the four corners; at the six crossings (make crossings, docs/crossings.md) within -0.70 to +1.27% and at most 0.78% | answered at the four corners and at the six crossings |
 | B3 | A ring rides on every edge | the follower's edge transient carried onto OUT by its OUT-side input gates, not a mirror loop (F12): the input pairs at a quarter of the gate area; on the drawn core the switch drivers were too weak for the wiring on the switch gates (F16): drivers 2.5 x wider. The whole `signoff run` of CI, commit 96ba645, extracted core: settle_up at most 1.80 ns (slow_cold), net charge at most 1.65 fC, staggered events within -1.28 to 3.65 fC | answered on the extracted core |
 | B4 | Loop margins leave nothing for extraction | Up compensation ~7.3 pF, Down ~6.6 pF, follower Miller caps ~1.5 pF, Up servo ~6 pF. The whole `signoff run` of CI, commit 96ba645, extracted core: pm_up at least 63.1 deg (fast_hot), pm_dn 61.2 (slow_cold), pm_fol 61.5 (fast_hot), pm_srv 76.9 (fast_hot). At the crossing fs pm_up is 44.3 deg (three recorded attempts, F15) | answered at the four locked corners on the extracted core; fs open (signoff/pending) |
 | B5 | A fresh machine needs a third command | the Makefile's sim, test, signoff and layout targets depend on a stamp that runs `pip install -r requirements.txt` for the interpreter in use; run in a clean clone with a fresh venv lacking numpy and an empty HOME: `make test` installed the packages and passed | answered |
@@ -46,3 +46,9 @@ and follower as schematics.
 | L3 | Dummies on the c line fail LVS or sink the loops | layout/cp_core.py: each matched row's dummies have gate, drain and source on their rail, the c bar touches active fingers only (docs/layout.md); LVS matches in `signoff run signoff/cp_core.toml`; the planted layout fault dummy_gate_on_c (dummies' gates on c) is caught by LVS there | answered |
 | L4 | A clamp on A or on d cannot meet the recovery budget | no clamp on d; A and c are held only while a comparator on OUT sees OUT beyond ~0.27 V of a rail, so nothing flows into A or c inside the window (pump bench currents within 3 nA of the cell without anti-windup, four corners). Each side holds c at its replica's c (the Up side through ~2 kOhm, so that c lands at its level when the hold lets go) through the IBS pin and A at an M3 replica's level through current into or out of A; all of it in cp_bias, nothing added inside cp_core. Left: the Up detector enters at about VDD - 0.27 V and lets go at about VDD - 0.20 V, so with OUT parked between the two (outside the window) the holds switch on and off (F14) | answered for the recovery rows; the detector's hysteresis is noted, not mended |
 | L5 | The model's agreement check could not fail on the trim law | the model bench (bohem/modelbench.py) builds Iup(V, 16) and Idn(V) from pulses at five points, 0.4 V to VDD - 0.4 V, and compares at the four points halfway between them (code 16) and at codes 0, 31 and the corner's held code at the outer two of those: no check shares a point or a code with the tables; s is a fraction, the least-squares step over the 32 codes of its own DAC sweep against that sweep's Iup at code 16, and a value above 0.05 (a percent given as a fraction) raises; Qx = Qnet - (Iup - Idn) x overlap, so the coincident event counts the mismatch once (tests/test_model.py). The whole sign-off in .ci/run on a clean clone of commit 49ea87e (model bench, extracted core): err_ua 0.0176 (tt), 0.0145 (slow_cold), 0.0150 (slow_hot), 0.0189 uA (fast_hot), lsb_pct 0.508 to 0.510%; its fault run of dac_msb_units_doubled (bit 4's units drawn w=2): lsb_pct 0.89 to 0.97% and err_ua 1.43 to 1.74 uA at the four corners, trim_lsb failed as the fault asks | answered |
+
+## Third round of the review: the built specification
+
+| id | finding | answered by | state |
+|---|---|---|---|
+| C9 | The window's edge figures, and the production trim's code, came from OUT's slew, not from the currents | Up M3 w=100 l=1.5 (was w=300), the NMOS switch pair nfet_01v8_lvt w=3 (PN follows OUT to mid-rail as PU does), a 5 x 5 um MIM from PN to VSS (docs/failures.md F17). Window bench at tt, extracted core, commit d4b7945, C1 at 20 pF and on a copy at 200 pF: trim code 16 at both (18 against 16 before); pulse losses at mid-rail 0.119 uA each side (0.19 and 0.06 uA before); mismatch -0.95 to +0.43% against -0.28 to -0.11%, flatness 0.44% against 0.05% (-0.33 to +1.19% and 0.67% against 0.07% before) | the code answered; the edges still differ by +0.55% (0.4 V) and -0.67% (VDD - 0.4 V), each switch saturating toward the far rail |
