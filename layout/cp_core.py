@@ -25,7 +25,7 @@ import klayout.db as db
 # starts and ends on its source.
 UP = dict(m24=dict(w=100, l=3, nfr=4),      # M2, M4A, M4B pfet_01v8_lvt (300 um2 each)
           m1=dict(w=40, l=2, nf=4),          # cascode pfet_01v8_lvt
-          m3=dict(w=100, l=1.5, nf=8),      # output pfet_01v8_lvt
+          m3=dict(w=100, l=1.5, nf=8),       # output pfet_01v8_lvt
           ls=dict(w=400, l=0.5, nf=32),      # shifter nfet_01v8_lvt, isolated p-well on s
           rs=dict(w=0.69, l=16),             # XRS res_high_po, node c to the shifter's source s
           rl=dict(w=1, l=2),                 # XRL res_generic_po
