@@ -25,10 +25,9 @@
 * benches loop, window, pump, startup, charge, dac at the four sign-off corners and power at tt, and
 * loop and window at the six crossings, on the extracted core, with M3 at w=300; with M3 at w=100
 * (signoff sim, commit d4b7945, extracted core): window (and at tt on a copy with C1 at 200 pF),
-* recovery, charge and loop at the four sign-off corners, pump at tt and slow_hot, startup at
-* slow_cold; op with cp_bias on the schematic.
-* Not simulated with M3 at w=100: mismatch (trim, trim_edges), dac, power, follower, the model
-* bench, the crossings.
+* recovery, charge and loop at the four sign-off corners, pump at tt and slow_hot, startup and dac
+* at slow_cold, power at tt, follower at fast_hot; op with cp_bias on the schematic.
+* Not simulated with M3 at w=100: mismatch (trim, trim_edges), the model bench, the crossings.
 .subckt cp_mirror_up VDD VSS IIN VCAS IBS OUT
 * M4 unit A of 2, sampler: 300 um2 for ~0.6% M2:M4 sigma; 10 uA, vdsat ~0.12 V at VSD ~0.18 V
 XM4A d c VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=3 ad=29.0 as=29.0 pd=200.58 ps=200.58

@@ -451,4 +451,7 @@ block deck outside the project) and whether it was on the schematic. All of them
   (slow_cold) and 0.61 us; loop pm_up at least 64.1 deg (fast_hot), pm_dn 61.1 deg (slow_cold),
   node_d 0.153 to 0.198 V; charge net -0.64 to 1.59 fC, staggered -2.1 to 3.4 fC, x_peak 21.2 mV;
   pump icp error 0.59% (tt) and 0.66% (slow_hot), settle_up 0.95 ns (slow_hot); startup 5.49 us
-  (slow_cold). Not run with it: trim samples, dac, power, follower, the model bench, the crossings.
+  (slow_cold); power 420 uW (tt); follower_track 5.56 mV (fast_hot); dac at slow_cold LSB 0.510%,
+  DNL 0.001 LSB; core bench (signoff/cp_core.toml) within 0.44% at its three corners, LVS and its
+  layout fault caught, DRC clean, area 17,679 um2. Not run with it: the trim samples, the model
+  bench, the crossings, and the benches above at the corners not named.
