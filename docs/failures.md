@@ -427,14 +427,14 @@ block deck outside the project) and whether it was on the schematic. All of them
 - Cause: during a pulse OUT slews ~0.9 mV/ns and PU (or PN) follows it through its switch; the
   charge for the node's capacitance, and M3's output conductance within the pulse, come out of the
   pulse's current. PU carried the Up M3's 24 fingers (w=300 l=1.5: 75 um2 of drain junction in
-  the extracted core, and the gate overlap of 300 um of width); PN the Down M3 (w=40), and its switch (nfet_01v8
-  w=1.5) saturates near mid-rail, so PN lags OUT there. The trim reads pulses at mid-rail, so it
+  the extracted core, and the gate overlap of 300 um of width); PN the Down M3 (w=40), and its
+  switch (nfet_01v8 w=1.5) saturates near mid-rail, so PN lags OUT there. The trim reads pulses at mid-rail, so it
   set Iup 2 LSB high for lock, where events are 1 ns and PU does not move.
 - Fix: the Up M3 w=100 l=1.5 (8 fingers of 12.5 um, 25 um2 of drain junction on PU), with
   cp_bias's M3 replica at w=25; the NMOS switch pair nfet_01v8_lvt w=3, which stays in triode to
   mid-rail as the PMOS pair does; a 5 x 5 um MIM (cp_mirror_dn XCPN) from PN to VSS, so that PN
-  carries PU's capacitance at mid-rail. A first try matched PN with the Down M3 at w=100 instead:
-  the same window figures, but its larger gate-drain overlap kicked node A on the fast return from
+  carries PU's capacitance at mid-rail. A first try (not committed) matched PN with the Down M3 at
+  w=100 instead: window figures within 0.02% of these, but its larger gate-drain overlap kicked node A on the fast return from
   the rail (recovery bench at slow_cold, dn_fast: peak 1.281 x Icp against the row's 1.25).
 - After (the same two runs, commit d4b7945, extracted core): code 16 at both; losses at mid-rail
   0.119 uA (Up) and 0.119 uA (Down); mismatch -0.95 to +0.43% against -0.28 to -0.11%, flatness
