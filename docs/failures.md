@@ -419,39 +419,40 @@ block deck outside the project) and whether it was on the schematic. All of them
 ## F17. The production trim's code followed OUT's slew (third review, C9)
 
 - Seen: window bench at tt on the extracted core (`signoff sim signoff/bohem.toml window --corner
-  tt`, commit ad36771), as it stands and on a copy with the loop filter's C1 at 200 pF instead of
-  20 pF (benches/loopfilter.sp and bohem/bench.py's C1 changed together, so that OUT slews ten times
-  slower): trim code 18 against 16, mismatch -0.33 to +1.19% against -0.28 to -0.10%, flatness
-  0.67% against 0.07%. Taken at the same code, the 50 ns pulses at C1 = 20 pF lost 0.19 uA (Up)
-  and 0.06 uA (Down) at mid-rail, 0.26 and 0.05 uA at VDD - 0.4 V, 0.07 and 0.13 uA at 0.4 V.
+  tt`, commit ad36771), as it stands and on a copy with the loop filter's C1 at 200 pF instead of 20
+  pF (benches/loopfilter.sp and bohem/bench.py's C1 changed together, so that OUT slews ten times
+  slower): trim code 18 against 16, mismatch -0.33 to +1.19% against -0.28 to -0.10%, flatness 0.67%
+  against 0.07%. Taken at the same code, the 50 ns pulses at C1 = 20 pF lost 0.19 uA (Up) and 0.06
+  uA (Down) at mid-rail, 0.26 and 0.05 uA at VDD - 0.4 V, 0.07 and 0.13 uA at 0.4 V.
 - Cause: during a pulse OUT slews ~0.9 mV/ns and PU (or PN) follows it through its switch; the
   charge for the node's capacitance, and M3's output conductance within the pulse, come out of the
-  pulse's current. PU carried the Up M3's 24 fingers (w=300 l=1.5: 75 um2 of drain junction in
-  the extracted core, and the gate overlap of 300 um of width); PN the Down M3 (w=40), and its
-  switch (nfet_01v8 w=1.5) saturates near mid-rail, so PN lags OUT there. The trim reads pulses at mid-rail, so it
-  set Iup 2 LSB high for lock, where events are 1 ns and PU does not move.
-- Fix: the Up M3 w=100 l=1.5 (8 fingers of 12.5 um, 25 um2 of drain junction on PU), with
-  cp_bias's M3 replica at w=25; the NMOS switch pair nfet_01v8_lvt w=3, which stays in triode to
-  mid-rail as the PMOS pair does; a 5 x 5 um MIM (cp_mirror_dn XCPN) from PN to VSS, so that PN
-  carries PU's capacitance at mid-rail. A first try (not committed) matched PN with the Down M3 at
-  w=100 instead: window figures within 0.02% of these, but its larger gate-drain overlap kicked node A on the fast return from
-  the rail (recovery bench at slow_cold, dn_fast: peak 1.281 x Icp against the row's 1.25).
+  pulse's current. PU carried the Up M3's 24 fingers (w=300 l=1.5: 75 um2 of drain junction in the
+  extracted core, and the gate overlap of 300 um of width); PN the Down M3 (w=40), and its switch
+  (nfet_01v8 w=1.5) saturates near mid-rail, so PN lags OUT there. The trim reads pulses at
+  mid-rail, so it set Iup 2 LSB high for lock, where events are 1 ns and PU does not move.
+- Fix: the Up M3 w=100 l=1.5 (8 fingers of 12.5 um, 25 um2 of drain junction on PU), with cp_bias's
+  M3 replica at w=25; the NMOS switch pair nfet_01v8_lvt w=3, which stays in triode to mid-rail as
+  the PMOS pair does; a 5 x 5 um MIM (cp_mirror_dn XCPN) from PN to VSS, so that PN carries PU's
+  capacitance at mid-rail. A first try (not committed) matched PN with the Down M3 at w=100 instead:
+  window figures within 0.02% of these, but its larger gate-drain overlap kicked node A on the fast
+  return from the rail (recovery bench at slow_cold, dn_fast: peak 1.281 x Icp against the row's
+  1.25).
 - After (the same two runs, commit d4b7945, extracted core): code 16 at both; losses at mid-rail
   0.119 uA (Up) and 0.119 uA (Down); mismatch -0.95 to +0.43% against -0.28 to -0.11%, flatness
   0.44% against 0.05%. Left: the edges. Each switch saturates toward the far rail (the PMOS pair
-  toward 0.4 V, the NMOS pair toward VDD - 0.4 V), so each side loses most at its own edge (Up
-  0.18 uA at 1.4 V, Down 0.17 uA at 0.4 V) and little at the other (0.06 and 0.05 uA): against
-  the 200 pF run the 20 pF mismatch is +0.55% at 0.4 V and -0.67% at 1.4 V (+1.30 and -0.04%
-  before, at a code 2 LSB apart). What PU still carries is M3, the PMOS switch pair and the wiring,
-  and the top edge's headroom at slow_hot holds M3's and the switch's widths; the edges would agree
-  only with much less capacitance on both nodes.
-- The other rows with the change (signoff sim, extracted core, commit d4b7945): window at
-  slow_cold, slow_hot and fast_hot, code 16 at each, mismatch within -1.08 to +0.51% (slow_hot;
-  -0.45 to +1.25% before) and flatness at most 0.61% (slow_cold); recovery at most 1.221 x Icp
-  (slow_cold) and 0.61 us; loop pm_up at least 64.1 deg (fast_hot), pm_dn 61.1 deg (slow_cold),
-  node_d 0.153 to 0.198 V; charge net -0.64 to 1.59 fC, staggered -2.1 to 3.4 fC, x_peak 21.2 mV;
-  pump icp error 0.59% (tt) and 0.66% (slow_hot), settle_up 0.95 ns (slow_hot); startup 5.49 us
-  (slow_cold); power 420 uW (tt); follower_track 5.56 mV (fast_hot); dac at slow_cold LSB 0.510%,
-  DNL 0.001 LSB; core bench (signoff/cp_core.toml) within 0.44% at its three corners, LVS and its
-  layout fault caught, DRC clean, area 17,679 um2. Not run with it: the trim samples, the model
-  bench, the crossings, and the benches above at the corners not named.
+  toward 0.4 V, the NMOS pair toward VDD - 0.4 V), so each side loses most at its own edge (Up 0.18
+  uA at 1.4 V, Down 0.17 uA at 0.4 V) and little at the other (0.06 and 0.05 uA): against the 200 pF
+  run the 20 pF mismatch is +0.55% at 0.4 V and -0.67% at 1.4 V (+1.30 and -0.04% before, at a code
+  2 LSB apart). What PU still carries is M3, the PMOS switch pair and the wiring, and the top edge's
+  headroom at slow_hot holds M3's and the switch's widths; the edges would agree only with much less
+  capacitance on both nodes.
+- The other rows with the change (signoff sim, extracted core, commit d4b7945): window at slow_cold,
+  slow_hot and fast_hot, code 16 at each, mismatch within -1.08 to +0.51% (slow_hot; -0.45 to +1.25%
+  before) and flatness at most 0.61% (slow_cold); recovery at most 1.221 x Icp (slow_cold) and 0.61
+  us; loop pm_up at least 64.1 deg (fast_hot), pm_dn 61.1 deg (slow_cold), node_d 0.153 to 0.198 V;
+  charge net -0.64 to 1.59 fC, staggered -2.1 to 3.4 fC, x_peak 21.2 mV; pump icp error 0.59% (tt)
+  and 0.66% (slow_hot), settle_up 0.95 ns (slow_hot); startup 5.49 us (slow_cold); power 420 uW
+  (tt); follower_track 5.56 mV (fast_hot); dac at slow_cold LSB 0.510%, DNL 0.001 LSB; core bench
+  (signoff/cp_core.toml) within 0.44% at its three corners, LVS and its layout fault caught, DRC
+  clean, area 17,679 um2. Not run with it: the trim samples, the model bench, the crossings, and the
+  benches above at the corners not named.
