@@ -20,11 +20,12 @@
 * IBS x R(XRS). M2 and M4 are long (l=6, W/L 8.3) so that VSG(M4) is 0.60 V even at fs (fast
 * pfet, slow nfet; 0.42 V at w=100 l=3): the drop there, 0.43 V, leaves the follower a usable
 * current (3.1 uA), and node c's pole stays above the loop's unity gain (F15).
-* Simulated: drawn in cp_core (layout/cp_core.py) and extracted; in the whole macro on the extracted
-* core, commit 0739f9a with cp_bias of 4d85ddc: loop, window, recovery, startup at the four
-* sign-off corners, loop and recovery at fs, loop at sf and the passives crossings, pump, charge and
-* power at tt; op with cp_bias on the schematic.
-* Not simulated on these sizes: mismatch (trim, trim_edges), dac, follower, model.
+* Simulated: drawn in cp_core (layout/cp_core.py) and extracted, in the whole macro: the long M2/M4
+* with M3 at w=300 (commit 0739f9a: loop, window, recovery, startup at the four sign-off corners,
+* loop and recovery at fs, loop at sf and the passives crossings, pump, charge and power at tt), M3
+* at w=100 with the short M2/M4 (commit d4b7945, the slew losses: window, recovery, charge, loop at
+* the four corners), and both together in every bench of the sign-off run named in README.md
+* (Results) and the crossings of docs/crossings.md.
 .subckt cp_mirror_up VDD VSS IIN VCAS IBS OUT
 * M4 unit A of 2, sampler: 300 um2 for ~0.6% M2:M4 sigma; W/L 8.3 for VSG 0.71 V at 10 uA (tt), so
 * that the shift to c exceeds the shifter's VGS at fs (see Level shift); gds/Id 1.9/V at VSD 0.17 V
@@ -36,13 +37,14 @@ XM4B d c VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.58 
 XM2 b c VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=100.58 ps=100.58
 * M1 cascode on M2, gate on VCAS (not a diode: node A gain gm2*gm1*ro1*ro2); l=2 for ro1
 XM1 IIN VCAS b VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* M3 output device (gate = node A): W/L 200 for a low vdsat (the top edge leaves it ~0.19 V at
-* slow_hot), l=1.5 for ro3: within a 50 ns pulse the local loop barely acts, so the output
-* resistance at the edge is M3's own. w=300 l=1.5 against
-* w=100 l=1 (window-lite block deck, slow_hot and sf): Up at VDD - 0.4 V -0.67% and -1.30% of its
-* mid-rail value, against -0.93% and -2.02%. Its drain junction loads PU: Up pulse current -0.3%
-* at tt (ramp x junction), which the trim takes
-XM3 OUT IIN d VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=1.5 ad=87.0 as=87.0 pd=600.58 ps=600.58
+* M3 output device (gate = node A), drawn as 8 fingers of 12.5 um with shared drains (4 drain
+* columns on PU). PU follows OUT while UP steers it there, and a pulse into the loop filter
+* (OUT slews ~0.9 mV/ns) loses PU's capacitance times that slew, most of it M3's drain junction and
+* overlap: w=100 so that the Up side's loss is small and equal to the Down side's at mid-rail
+* (0.119 and 0.116 uA on the 50 ns pulses; w=300 lost 0.19 uA and the trim took 2 LSB for it;
+* docs/failures.md F25). l=1.5 for ro3: within a 50 ns pulse the local loop barely acts, so the
+* output conductance at the top edge is M3's own, and a shorter M3 loses through it what it saves
+XM3 OUT IIN d VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1.5 ad=25.0 as=31.25 pd=104.0 ps=130.0
 * level shifter, nfet_01v8_lvt follower (gate d, source s, body on s: its own isolated p-well in
 * deep n-well); W/L 400 (VGS 0.34 V at 1 uA, fs); l=0.5, since l=0.15 needs a higher VGS at slow
 * nfet corners (fs); w=400 drew ~16% more current everywhere (op) for no need now
@@ -56,7 +58,7 @@ XRS c s VDD sky130_fd_pr__res_high_po w=0.69 l=24
 * XMCP2 reads as part of c's level): keeps c an internal net; in series with a current source it
 * has no effect on the loop
 XRL IBS c sky130_fd_pr__res_generic_po w=1 l=2
-* compensation at node A (kit MIM, ~4.6 pF to VDD, with M3's gate ~10 pF on A in all): dominant
+* compensation at node A (kit MIM, ~4.6 pF to VDD, with M3's gate ~6 pF on A in all): dominant
 * pole of the local loop. Loop bench, extracted core, commit 0739f9a: pm_up 64.7 deg at tt (UGF
 * 0.80 MHz), 65.8 slow_cold, 65.8 slow_hot, 60.4 fast_hot, 57.8 fs, 66.0 sf. With ~7.3 pF the
 * l=6 M2 left the loop at 0.41 MHz at fast_hot and the recovery from VDD at 1.68 us there (1.30

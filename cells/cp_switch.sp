@@ -33,24 +33,29 @@
 *   input load 5 to 7 fF; drivers draw about 2.8 uW from VDD at one coincident event per 40 ns.
 *   Nominal corners (ss/ff/sf/fs, -20/27/85 C, 1.62/1.8/1.98 V): net charge within -1.04..+0.51 fC,
 *   edge drops at most 34 mV (ss, 85 C, 1.62 V). Mismatch, extracted layout and real mirrors
-*   on PU/PN were not simulated. Those block figures are from the PMOS pair at w=5 and drivers of
-*   the minimum size.
+*   on PU/PN were not simulated. Those block figures are from the PMOS pair at w=5, the NMOS pair
+*   at nfet_01v8 w=1.5 and drivers of the minimum size.
 * In the whole macro with the PMOS pair at w=10 (schematic, DC with UP held high, OUT at
 * VDD - 0.4 V): PU - OUT 11 mV at tt, 16 mV at slow_hot (33 mV at w=5), which M3 of cp_mirror_up
 * keeps as headroom at the window's top edge. Charge bench, extracted core, drivers at 2.5 x:
 * net charge -0.89 to 0.64 fC (tt), -0.73 to 1.16 (slow_cold), -0.65 to 0.76 (slow_hot), 0.33 to
-* 1.65 (fast_hot); staggered events within -1.3 to 3.7 fC beyond Icp * dt.
+* 1.65 (fast_hot); staggered events within -1.3 to 3.7 fC beyond Icp * dt. With the NMOS pair at
+* nfet_01v8_lvt w=3 (charge bench, extracted core, commit d4b7945): net charge -0.64 to 0.44 fC
+* (tt), -0.58 to 1.59 (slow_cold), -0.27 to 0.58 (slow_hot), 0.70 to 1.59 (fast_hot); staggered
+* events within -2.1 to 3.4 fC; x_peak at most 21.2 mV (fast_hot).
 .subckt cp_switch VDD VSS UP DN PU PN OUT X
 *
 * ---- steering switches ----
 * PMOS main switch, on while UP is high: lvt (pfet_01v8 needs VSG near 1.24 V); w=10 l=0.35 drops 16 mV at 20 uA at OUT = VDD - 0.4 V (slow_hot): the Up output stack's headroom at the top edge
-XMPM OUT gpmain PU VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPM OUT gpmain PU VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=5.0 as=5.0 pd=21.0 ps=21.0
 * PMOS twin to X, on while UP is low: same size as the main switch, so PU sits at the same level in both states
-XMPD X gptwin PU VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* NMOS main switch, on while DN is high: w=1.5 l=0.15 drops 21 mV at 20 uA, OUT = 0.4 V, 1.62 V, tt; small for low injection
-XMNM OUT gnmain PN VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPD X gptwin PU VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=5.0 as=5.0 pd=21.0 ps=21.0
+* NMOS main switch, on while DN is high: lvt w=3 l=0.15 stays in triode up to mid-rail, so PN follows
+* OUT there as PU does and the two sides' slew losses can match at mid-rail (nfet_01v8 w=1.5 saturates
+* near mid-rail and PN lags OUT there; docs/failures.md F25); gate 0.45 um2 for low injection
+XMNM OUT gnmain PN VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=1.5 as=1.5 pd=7.0 ps=7.0
 * NMOS twin to X, on while DN is low: same size as the main switch, so PN sits at the same level in both states
-XMND X gntwin PN VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMND X gntwin PN VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=1.5 as=1.5 pd=7.0 ps=7.0
 *
 * ---- UP driver: gptwin follows UP, gpmain is its complement ----
 * UP path a, stage 1 NMOS: 2.5 x the minimum inverter; input load about 15 fF

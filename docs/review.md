@@ -37,7 +37,7 @@ and follower as schematics.
 | id | finding | answered by | state |
 |---|---|---|---|
 | B1 | Each mirror's local loop winds up at a rail | bench `recovery` (benches/recovery.sp, bohem.post recovery; tests/test_recovery.py): each mirror switched onto OUT, OUT held 0.05 V from its rail for 5 us, then back to VDD/2 in 10 ns and at 1 V/us; project rows recovery (peak at most 1.25 x Icp) and recovery_settle (within 2% 1 us after OUT is back inside the window), every corner. Anti-windup in cp_bias (docs/failures.md F14). The whole `signoff run` of CI, commit 96ba645, extracted core: peak at most 1.217 x Icp (slow_cold), settling at most 0.66 us; the first cut burst to 2.9 to 13.2 x Icp on this bench (schematic) | answered |
-| B2 | The Up mirror's top edge has the least headroom | PMOS switch pair at w=10 and M3 at w=300 l=1.5 (F13); the Up shifter in series with a ~7.9 kOhm poly resistor, so the Up servo's current spans 0.14 to 18.9 uA over the four corners and six crossings, not 0.08 to 79 uA (F15). The whole `signoff run` of CI, commit 96ba645, extracted core: window mismatch within -0.59 to +1.25% and flatness at most 0.72% at the four corners; at the six crossings (make crossings, docs/crossings.md) within -0.70 to +1.27% and at most 0.78% | answered at the four corners and at the six crossings |
+| B2 | The Up mirror's top edge has the least headroom | PMOS switch pair at w=10 and M3 at w=300 l=1.5 (F13), M3 at w=100 since F25 (window at slow_hot, extracted core, commit d4b7945: mismatch -1.08 to +0.51%, flatness 0.51%); the Up shifter in series with a ~7.9 kOhm poly resistor, so the Up servo's current spans 0.14 to 18.9 uA over the four corners and six crossings, not 0.08 to 79 uA (F15). The whole `signoff run` of CI, commit 96ba645, extracted core: window mismatch within -0.59 to +1.25% and flatness at most 0.72% at the four corners; at the six crossings (make crossings, docs/crossings.md) within -0.70 to +1.27% and at most 0.78% | answered at the four corners and at the six crossings |
 | B3 | A ring rides on every edge | the follower's edge transient carried onto OUT by its OUT-side input gates, not a mirror loop (F12): the input pairs at a quarter of the gate area; on the drawn core the switch drivers were too weak for the wiring on the switch gates (F16): drivers 2.5 x wider. The whole `signoff run` of CI, commit 96ba645, extracted core: settle_up at most 1.80 ns (slow_cold), net charge at most 1.65 fC, staggered events within -1.28 to 3.65 fC | answered on the extracted core |
 | B4 | Loop margins leave nothing for extraction | Up compensation ~7.3 pF, Down ~6.6 pF, follower Miller caps ~1.5 pF, Up servo ~6 pF. The whole `signoff run` of CI, commit 96ba645, extracted core: pm_up at least 63.1 deg (fast_hot), pm_dn 61.2 (slow_cold), pm_fol 61.5 (fast_hot), pm_srv 76.9 (fast_hot). At the crossing fs pm_up is 44.3 deg (three recorded attempts, F15) | answered at the four locked corners on the extracted core; fs open (signoff/pending) |
 | B5 | A fresh machine needs a third command | the Makefile's sim, test, signoff and layout targets depend on a stamp that runs `pip install -r requirements.txt` for the interpreter in use; run in a clean clone with a fresh venv lacking numpy and an empty HOME: `make test` installed the packages and passed | answered |
@@ -55,3 +55,4 @@ and follower as schematics.
 | C7 | The Up anti-windup detector's hysteresis runs the wrong way | the Up detector has one level at DC (~VDD - 0.245 V at tt) and a hysteresis that acts in time: XCHU couples its output onto the reference, ~60 mV for ~0.4 us, further in on entering windup, further out on letting go; a level switched by the detector's state in the right sense was tried first and chattered no more, but is a latch, whose fold sent the follower bench's top points to ngspice's transient fallback (docs/failures.md F19). Recovery bench run up_park (OUT moved from VDD - 0.05 V to VDD - 0.23 V and parked): no change of state at the four corners, row recovery_park | answered |
 | C10 | The Up detector sits close above the window's top edge, and its hold disturbs the Down side | bench `detector` (benches/detector.sp) sweeps OUT through both detectors, row det_clear: every level at least 84 mV (slow_hot) outside the 0.367 V from a rail that the window bench's edge pulses reach, 114 to 124 mV over 5 mismatch samples at tt (`signoff sim signoff/bohem.toml detector --corner tt --samples 5`), one change of state each way. The detectors and the holds draw from their own bias lines (vbw, vbd, vpd): with OUT swept down through the Up level at 0.1 V/us and DN high, Idn stays within 20.032 to 20.074 uA (tt), was down to 19.03 uA (-5.2%) with the shared lines (F18) | answered at the four corners (nominal) and 5 samples at tt |
 | C4 | The Up loop's margin is missed at fs | the Up mirror's M2, M4A, M4B and the replica's M2 at w=50 l=6 (same 300 um2), so that VSG(M4) at fs (0.60 V, was 0.42) leaves the shifter 3.1 uA (was 0.14); the shifter at w=200 with XRS and XRRUS at ~11.8 kOhm; the copy XMCP2 a quarter less 1.2% for the M4:M2 ratio; XCC ~4.6 pF; the Up A hold's level XRAU at l=73 for the slower loop's recovery (docs/failures.md F15). Extracted core, `signoff sim`, commit 0739f9a and cp_bias as committed with this line: pm_up 57.8 deg at fs (was 44.0), 66.0 at sf, 60.4 to 65.8 at the four corners; recovery_settle at most 0.91 us at the four corners and 0.78 us at fs (was 1.57). Cost: startup 8.69 us at fast_hot (was 4.69); power 448 uW at tt | answered at fs and sf on the loop bench; make crossings not rerun |
+| C9 | The window's edge figures, and the production trim's code, came from OUT's slew, not from the currents | Up M3 w=100 l=1.5 (was w=300), the NMOS switch pair nfet_01v8_lvt w=3 (PN follows OUT to mid-rail as PU does), a 5 x 5 um MIM from PN to VSS (docs/failures.md F25). Window bench at tt, extracted core, commit d4b7945, C1 at 20 pF and on a copy at 200 pF: trim code 16 at both (18 against 16 before); pulse losses at mid-rail 0.119 uA each side (0.19 and 0.06 uA before); mismatch -0.95 to +0.43% against -0.28 to -0.11%, flatness 0.44% against 0.05% (-0.33 to +1.19% and 0.67% against 0.07% before) | the code answered; the edges still differ by +0.55% (0.4 V) and -0.67% (VDD - 0.4 V), each switch saturating toward the far rail |
