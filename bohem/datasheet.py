@@ -51,7 +51,7 @@ PNG_COLOURS = 96
 MISMATCH_AGREE_PCT = 0.002
 TRIM_KEYS = ("untrimmed_pct", "trimmed_pct", "code", "trimmed_lo_pct", "trimmed_hi_pct",
              "trim_clamped")
-SRC_EXTRACTED = "extracted core (bias, DAC, follower schematic)"
+SRC_EXTRACTED = "extracted core (other blocks schematic)"
 SRC_SCHEMATIC = "schematic"
 
 _POINT = re.compile(r"^# point (\S+) V: Iup (\S+) uA at mean V\(OUT\) (\S+) V, "
@@ -761,7 +761,17 @@ def markdown(d: RunData, plots: list[Plot], out: Path, png_dir: Path, lock_png: 
     a("- Anti-windup in the bias block: while OUT is beyond about 0.27 V of a rail, each mirror's "
       "internal nodes are held near their replicas' levels, which limits the burst of current "
       "when OUT comes back (row recovery); the hold is off inside the window.")
-    a("- No digital logic: the switch drivers are transistors in the switch block.")
+    a("- Power-down (PD): everything off, OUT three-stated (a ~0.1 uA tracker holds the dummy "
+      "node at V(OUT), so that the off output switches leak little), UP and DN ignored, a running "
+      "IREF sunk at its pin; on waking, the bias comes up first and the rest is released once it "
+      "is there (rows pd_idd, pd_leak, pd_wake, pd_kick).")
+    a("- A second current range (RANGE): Icp2 = 80 uA, the trimmed 20 uA pump plus 60 uA "
+      "boosters with their own steering, for fast lock (rows icp_r2 to power_r2).")
+    a("- Output current noise: an estimate from .noise on a static state (UP and DN held high, "
+      "OUT held at VDD/2), not a periodic noise analysis, which ngspice does not have (row "
+      "noise_10k and the noise bench's 100 kHz and 1 MHz figures).")
+    a("- No digital logic beyond the mode gates: the switch drivers are transistors in the "
+      "switch block.")
     a("")
     a("| block | what |")
     a("|---|---|")
@@ -771,7 +781,10 @@ def markdown(d: RunData, plots: list[Plot], out: Path, png_dir: Path, lock_png: 
       "20 uA |")
     a("| cp_mirror_dn | nfet_01v8 enhanced high-swing super-Wilson mirror, K = 2, sinks 20 uA |")
     a("| cp_switch | current steering to OUT or to X, make-before-break local drivers |")
-    a("| cp_follower | two-stage class-AB rail-to-rail follower holding X at V(OUT) |")
+    a("| cp_follower | two-stage class-AB rail-to-rail follower holding X at V(OUT); a tracker "
+      "that holds X in power-down |")
+    a("| cp_mode | PD buffered; UP, DN and RANGE gated by the late power-down line |")
+    a("| cp_boost | the second range's 60 uA Up and Down sources with their own steering |")
     a("| cp_trim | 5-bit offset-binary DAC, 9.2 uA + code x 0.05 uA into the Up reference |")
     a("")
     a("The core, cp_core, is both mirrors and the switches; it is drawn (layout/cp_core.py) with "
@@ -790,6 +803,8 @@ def markdown(d: RunData, plots: list[Plot], out: Path, png_dir: Path, lock_png: 
       "OUT (else onto X) |")
     a("| TRIM0 to TRIM4 | static CMOS inputs | trim code, offset binary, TRIM4 the MSB: code 16 "
       "nominal, 0 = -8%, 31 = +7.5% of Iup; 0 V or VDD, held |")
+    a("| PD | static CMOS input | high: power-down, OUT three-stated, UP and DN ignored |")
+    a("| RANGE | static CMOS input | high: the second range, 80 uA, the trim code kept |")
     a("| OUT | analog output | to the loop filter; figures hold from 0.4 V to VDD - 0.4 V |")
     a("")
     a("## Operating conditions")
@@ -801,7 +816,7 @@ def markdown(d: RunData, plots: list[Plot], out: Path, png_dir: Path, lock_png: 
     a("| OUT window | 0.4 V to VDD - 0.4 V |")
     a("| IREF | 10 uA; on the benches an ideal 10 uA from VDD with 50 MOhm and 0.5 pF across it |")
     a("| UP, DN drive | on the benches 0 V to VDD with 100 ps edges through 500 Ohm |")
-    a("| TRIM drive | static; on the benches through 1 kOhm |")
+    a("| TRIM, PD, RANGE drive | static; on the benches through 1 kOhm |")
     a(f"| load | the benches' third-order loop filter: C1 = {bench.C1 * 1e12:g} pF shunt, "
       f"R2 = {bench.R2 * 1e-3:g} kOhm in series with C2 = {bench.C2 * 1e12:g} pF, "
       f"R3 = {bench.R3 * 1e-3:g} kOhm to C3 = {bench.C3 * 1e12:g} pF |")
@@ -828,7 +843,8 @@ def markdown(d: RunData, plots: list[Plot], out: Path, png_dir: Path, lock_png: 
         a(f"Source: signoff prints every row \"on the schematic\", since the configuration is of "
           f"kind models; but the core (cp_core: both mirrors and the switches) is drawn and every "
           f"transistor bench simulates it as extracted from its layout, with the bias, the trim "
-          f"DAC and the follower as their schematics: \"{SRC_EXTRACTED}\". Rows whose figure is "
+          f"DAC, the follower, the mode gates and the boosters as their schematics: "
+          f"\"{SRC_EXTRACTED}\". Rows whose figure is "
           f"the model's are marked \"model, from block runs of the extracted core\".")
     else:
         a("Source: every transistor bench simulates the schematic of every block.")

@@ -105,7 +105,7 @@ def markdown(results: dict[str, dict], run_name: str) -> str:
         "# Lock-and-ripple record of the behavioural model",
         "",
         f"Source: the model (bohem/model.py), its parameters from the model bench's block runs "
-        f"of the extracted core (bias, DAC and follower schematic) at each locked corner, in "
+        f"of the extracted core (the other blocks schematic) at each locked corner, in "
         f"{run_name}. Not a transistor simulation: the phase detector, "
         f"oscillator and divider are ideal.",
         "",

@@ -109,7 +109,7 @@ def test_datasheet_of_a_synthetic_run(tmp_path):
             if ln.startswith("| ") and " | " in ln}
     # values.csv lists icp as slow_cold 3.0, tt 1.0, fast_hot 0.5
     assert "| 0.5 % (fast_hot) | 1 % | 3 % (slow_cold) | at most 5 % |" in rows["icp"]
-    assert "extracted core (bias, DAC, follower schematic)" in rows["icp"]
+    assert "extracted core (other blocks schematic)" in rows["icp"]
     assert "no figure in this run" in rows["model_agreement"]
     assert "model, from block runs of the extracted core" in rows["model_agreement"]
     assert "| 3 samples at tt | -0.25 % (tt sample 2) | - | 0.1 % (tt sample 1) |" \
