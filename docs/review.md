@@ -56,3 +56,13 @@ and follower as schematics.
 | C10 | The Up detector sits close above the window's top edge, and its hold disturbs the Down side | bench `detector` (benches/detector.sp) sweeps OUT through both detectors, row det_clear: every level at least 84 mV (slow_hot) outside the 0.367 V from a rail that the window bench's edge pulses reach, 114 to 124 mV over 5 mismatch samples at tt (`signoff sim signoff/bohem.toml detector --corner tt --samples 5`), one change of state each way. The detectors and the holds draw from their own bias lines (vbw, vbd, vpd): with OUT swept down through the Up level at 0.1 V/us and DN high, Idn stays within 20.032 to 20.074 uA (tt), was down to 19.03 uA (-5.2%) with the shared lines (F18) | answered at the four corners (nominal) and 5 samples at tt |
 | C4 | The Up loop's margin is missed at fs | the Up mirror's M2, M4A, M4B and the replica's M2 at w=50 l=6 (same 300 um2), so that VSG(M4) at fs (0.60 V, was 0.42) leaves the shifter 3.1 uA (was 0.14); the shifter at w=200 with XRS and XRRUS at ~11.8 kOhm; the copy XMCP2 a quarter less 1.2% for the M4:M2 ratio; XCC ~4.6 pF; the Up A hold's level XRAU at l=73 for the slower loop's recovery (docs/failures.md F15). Extracted core, `signoff sim`, commit 0739f9a and cp_bias as committed with this line: pm_up 57.8 deg at fs (was 44.0), 66.0 at sf, 60.4 to 65.8 at the four corners; recovery_settle at most 0.91 us at the four corners and 0.78 us at fs (was 1.57). Cost: startup 8.69 us at fast_hot (was 4.69); power 448 uW at tt | answered at fs and sf on the loop bench; make crossings not rerun |
 | C9 | The window's edge figures, and the production trim's code, came from OUT's slew, not from the currents | Up M3 w=100 l=1.5 (was w=300), the NMOS switch pair nfet_01v8_lvt w=3 (PN follows OUT to mid-rail as PU does), a 5 x 5 um MIM from PN to VSS (docs/failures.md F25). Window bench at tt, extracted core, commit d4b7945, C1 at 20 pF and on a copy at 200 pF: trim code 16 at both (18 against 16 before); pulse losses at mid-rail 0.119 uA each side (0.19 and 0.06 uA before); mismatch -0.95 to +0.43% against -0.28 to -0.11%, flatness 0.44% against 0.05% (-0.33 to +1.19% and 0.67% against 0.07% before) | the code answered; the edges still differ by +0.55% (0.4 V) and -0.67% (VDD - 0.4 V), each switch saturating toward the far rail |
+| C1 | The README's first command fails on a fresh clone | `make` builds the core's layout before it simulates (the Makefile's sim target depends on layout); run as a new user in a clean clone with a clean venv and an empty HOME (see README, Results: the run named there) | answered |
+| C2 | The main command and CI are slow | each pulse of the window, trim and model benches is its own ngspice process in its own folder, with no `reset` between runs (bohem.bench.run_pulses), BOHEM_WORKERS side by side (the Makefile sets the machine's cores for `make`; a whole `signoff run` gives each run one core); operating points by source stepping, with no transient fallback (C3, F20: Newton iteration still fails, ~3 s an operating point); the timings of `make` against the serial window bench and of .ci/run are in README.md (Results) | answered, with the time of Newton's failure left |
+| C5 | The datasheet names a machine's temporary folder | bohem.datasheet and bohem.lockrecord name the run only; tests/test_datasheet.py checks that the run folder's path is not in the datasheet | answered |
+| C6 | Statements that are no longer true | cp_mirror_dn's and cp_mirror_up's headers say what the last runs simulated; docs/layout.md's "Not done" no longer says that the core is simulated as a schematic; F14 cut to its cause, attempts and fix | answered |
+| C8 | Power goes mostly to helpers | power bench at tt with the modes added (the whole run named in README.md, Results): the locked 500 uW row met; the new branches (the tracker ~0.1 uA, the late power-down line, the anti-windup's own bias lines 7.5 uA, the longer Up shifter's current) named in the cell headers | answered for the limit; no cut below it |
+| M1 | A three-stated OUT leaks through the main switches | a ~0.1 uA tracker in cp_follower (a diamond buffer, self-biased by a string of long pfets) holds X, and through the twins PU and PN, near V(OUT) in power-down; its current counted in pd_idd; bench pdleak, rows pd_leak_tt (100 pA) and pd_leak (1 nA) at every corner (cells/cp_follower.sp, tracker section) | answered |
+| M2 | PD as first planned could not fail, and start-up devices undo it | pd_idd taken with IREF's source running (bench pdleak); a PD line on every node of cp_bias that could wake from leakage (the IREF pin, VCN, VBP, VCP, the shifter lines, the servos' outputs, the copy line, the start-up detector, VCASP, VCASN, each mirror's A and c, both detectors), the follower's output stage and class-AB pair; the rest released on a late line once the P units are up (F22); rows pd_idd_tt, pd_idd, pd_wake, pd_kick at every corner; planted fault pd_classab_pair_left_on caught by pd_idd | answered |
+| M3 | Range 2 costed wrongly | a booster (cells/cp_boost.sp): 60 uA Up and Down sources at the bias units' density, with their own steering, on only in range 2; the 20 uA path and its trim untouched (why: README.md, Block diagram; cp_boost's header); rows icp_r2, mismatch_r2, flatness_r2, pm_r2, pm_fol_r2, x_peak_r2, range_settle, range_kick, power_r2 at every corner (power_r2 at tt); x_peak_r2 missed (F24, signoff/pending) | answered but x_peak_r2 |
+| M4 | A 300 uW power target did not add up | no power row beyond the locked 500 uW; the power bench prints range 1 and range 2 (power_r2) | answered |
+| M5 | Assembling the macro as planned breaks sign-off | not started: cp_ref, cp_follower and cp_top are not drawn yet; the modes' new blocks (cp_mode, cp_boost) are schematics with wire-load estimates, to be drawn with them | open (later work) |
