@@ -6,10 +6,7 @@ Bohem follower bench: X - OUT swept across the whole window in the three steerin
 * DN high (the Up mirror sources 20 uA into X). A dead band between the follower's complementary
 * input pairs (slow and cold) would show as X leaving OUT somewhere inside the window; the loop
 * bench looks at four points only. Prints fol_track_mv, the largest |X - OUT| over the sweep, once
-* per state, and as comments the signed extremes. The sweep runs from the top down: each point
-* starts from its neighbour's solution. Swept upwards, the point at OUT = 1.226 V with UP high at
-* fast_hot needed ngspice's transient fallback (source stepping fails there, also from scratch);
-* downwards none does (signoff/pending, op-convergence).
+* per state, and as comments the signed extremes.
 .include cells/cp_core.sp
 .include cells/cp_top.sp
 .include benches/fixture.sp
@@ -35,7 +32,7 @@ while st < 3
     alterparam dl = 1
   end
   reset
-  dc vfrac 1 0 -0.05
+  dc vfrac 0 1 0.05
   let e = v(xfx.xdut.x) - v(out)
   let emax = vecmax(e) * 1000
   let emin = vecmin(e) * 1000
