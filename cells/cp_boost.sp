@@ -27,6 +27,10 @@
 * is the units' and the diode's 10 uA charges the sources' gates (~15 pF on the Up side) within a
 * microsecond. No cascode: at l=5 the sources' output resistance keeps each current within a few
 * percent over the window, and the headroom stays ~0.37 V at each edge.
+* Simulated: in the whole macro, the benches window_r2, loop_r2, range and power (range 2) at the
+* four sign-off corners in the sign-off run named in README.md (Results), range at the crossings,
+* and every range-1 bench with the boosters off. Range-2 rows missed there: mismatch_r2 at tt and
+* x_peak_r2 (signoff/pending). Not simulated: mismatch in range 2, its layout.
 .subckt cp_boost VDD VSS VBN VCN VBP VCP RG RGB UP DN OUT X
 * Logic pfets at l=0.18, as in cp_mode (leakage at ff/85 C).
 * ---- Up source: 60 uA out of pu2 ----

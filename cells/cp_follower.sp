@@ -41,7 +41,9 @@
 * 1 mV/ns ramp), 25.1 slow_cold, 33.7 slow_hot, 32.8 fast_hot; OUT current within 2% of its average
 * at most 0.69 ns after the edge; from 1 ns after an edge it stays within 0.31% (UP) and 0.40% (DN)
 * of its settled value at tt. Charge bench: peak |X - OUT| at most 21.5 mV (fast_hot).
-* Not simulated: mismatch, noise, start-up of this cell alone, layout.
+* The power-down section and the tracker: benches pdleak and pdwake at the four sign-off corners and
+* the crossings (the sign-off run named in README.md, Results; docs/crossings.md).
+* Not simulated: mismatch, start-up of this cell alone, layout.
 .subckt cp_follower VDD VSS VBN VCN VBP VCP OUT X PD PDB
 * n-pair tail: two VBN units wide (5 uA), no cascode so the tail needs only ~0.15 V for the input-pair overlap
 XMTN tn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58

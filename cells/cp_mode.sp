@@ -23,6 +23,9 @@
 * 15 fF a path, two paths) within ~50 ps.
 * PD is buffered by two inverters (true polarity); PDI and PDBI each drive about 60 gates of PD
 * switches, all static: speed does not matter here, and stage 2 is 4 x the minimum inverter.
+* Simulated: in the whole macro, every bench of signoff/bohem.toml at the four sign-off corners in
+* the sign-off run named in README.md (Results) and the crossings of docs/crossings.md (the last
+* inverter's width: docs/failures.md F23). Not simulated: this cell alone, its layout.
 .subckt cp_mode VDD VSS PD RANGE UP DN PDLB PDI PDBI UPG DNG RGI RGBI
 * ---- PD buffer ----
 * stage 1 nfet: minimum inverter (the pin sees ~3 fF)
