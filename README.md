@@ -62,80 +62,92 @@ on.
 
 ## Results
 
-Figures from the whole `signoff run signoff/bohem.toml` that `.ci/run` made in a clean clone of
-commit 49ea87e (2026-12-25, .ci/run 25 min 17 s on 8 cores; the transistor rows' figures are those
-of the earlier runs of commits 96ba645 and 904306c, the same cells): the worst figure over the locked corners tt, slow_cold (ss, -20 C,
-1.62 V), slow_hot (ss, 85 C, 1.62 V) and fast_hot (ff, 85 C, 1.98 V), and where it falls. Source
-"extracted core": the core (both mirrors and the switch quad, layout/cp_core.py) is simulated as
-Magic extracted it from the layout, with capacitance; cp_bias, cp_trim and cp_follower are their
-schematics with wire-load estimates (signoff prints every row "on the schematic" and notes that
-these three have no layout). Source "model": the behavioural model (bohem/model.py) built by the
-model bench from its own block runs of the same netlist at each corner. The whole run's table is
-build/signoff/bohem/spec/table.md after `make check`; the datasheet, docs/datasheet.md, is
-generated from this run (`make datasheet`), with its curves.
+Figures from the whole `signoff run signoff/bohem.toml` of RUNNAME: the worst figure over the
+locked corners tt, slow_cold (ss, -20 C, 1.62 V), slow_hot (ss, 85 C, 1.62 V) and fast_hot (ff,
+85 C, 1.98 V), and where it falls. Source "extracted core": the core (both mirrors and the switch
+quad, layout/cp_core.py) is simulated as Magic extracted it from the layout, with capacitance;
+cp_bias, cp_trim, cp_follower, cp_mode and cp_boost are their schematics with wire-load estimates
+(signoff prints every row "on the schematic" and notes that these have no layout). Source "model":
+the behavioural model (bohem/model.py) built by the model bench from its own block runs of the
+same netlist at each corner. The noise figure is an estimate from .noise on a static state (UP and
+DN held high, OUT held at VDD/2). The whole run's table is build/signoff/bohem/spec/table.md after
+`make check`; the datasheet, docs/datasheet.md, is generated from this run (`make datasheet`).
 
 | row | limit | worst figure | where | source | state |
 |---|---|---|---|---|---|
-| icp_tt: Iup, Idn at mid-rail against 20 uA | at most 3% | 0.94% | tt | extracted core | met |
-| icp: the same at every corner | at most 5% | 1.03% | slow_hot | extracted core | met |
-| mismatch_window: after trim, 0.4 V to VDD - 0.4 V | -2 to 2% | 1.25% | slow_hot | extracted core | met |
-| flatness: Iup, Idn against their mid-rail value | at most 2% | 0.72% | slow_cold | extracted core | met |
-| trim_samples: 30 samples after the production trim | -1 to 1% | -0.25% | tt, sample 21 | extracted core | met |
-| net_charge: coincident 1 ns UP and DN | -15 to 15 fC | 1.65 fC | fast_hot | extracted core | met |
-| pm_up: Up mirror's local loop | at least 50 deg | 63.1 deg | fast_hot | extracted core | met |
-| pm_dn: Down mirror's local loop | at least 50 deg | 61.2 deg | slow_cold | extracted core | met |
-| pm_fol: dummy-node follower | at least 50 deg | 61.5 deg | fast_hot | extracted core | met |
-| power: supply power, reference included | at most 500 uW | 420 uW | tt | extracted core | met |
-| startup: from the supply ramp | at most 10 us | 5.49 us | slow_cold | extracted core | met |
-| model_agreement: model against transistors, Iup - Idn | at most 0.1 uA | 0.0189 uA | fast_hot | model | met |
-| trim_lsb: trim step from the model | 0.45 to 0.55% | 0.508 to 0.510% | tt, slow_cold | model | met |
-| untrimmed_sigma (stretch) | at most 1.5% | 1.20% | tt, 30 samples | extracted core | met |
-| settle_up (stretch) | at most 3 ns | 1.80 ns | slow_cold | extracted core | met |
+| icp_tt: Iup, Idn at mid-rail against 20 uA | at most 3% | 0.76% | tt | extracted core | met |
+| icp: the same at every corner | at most 5% | 1.41% | fast_hot | extracted core | met |
+| mismatch_window: after trim, 0.4 V to VDD - 0.4 V | -2 to 2% | -1.44% | fast_hot | extracted core | met |
+| flatness: Iup, Idn against their mid-rail value | at most 2% | 0.54% | slow_hot | extracted core | met |
+| trim_samples: 30 samples after the production trim | -1 to 1% | 0.27% | tt, sample 8 | extracted core | met |
+| net_charge: coincident 1 ns UP and DN | -15 to 15 fC | 2.30 fC | fast_hot | extracted core | met |
+| pm_up: Up mirror's local loop | at least 50 deg | 60.6 deg | fast_hot | extracted core | met |
+| pm_dn: Down mirror's local loop | at least 50 deg | 61.3 deg | slow_cold | extracted core | met |
+| pm_fol: dummy-node follower | at least 50 deg | 61.2 deg | fast_hot | extracted core | met |
+| power: supply power, reference included | at most 500 uW | 470 uW | tt | extracted core | met |
+| startup: from the supply ramp | at most 10 us | 5.89 us | slow_hot | extracted core | met |
+| model_agreement: model against transistors, Iup - Idn | at most 0.1 uA | 0.0258 uA | slow_cold | model | met |
+| trim_lsb: trim step from the model | 0.45 to 0.55% | 0.499 to 0.509% | four corners | model | met |
+| untrimmed_sigma (stretch) | at most 1.5% | 1.34% | tt, 30 samples | extracted core | met |
+| settle_up (stretch) | at most 3 ns | 1.43 ns | slow_cold | extracted core | met |
 
 The project's own rows (signoff/bohem.toml), the same run:
 
 | row | limit | worst figure | where | source | state |
 |---|---|---|---|---|---|
-| startup_final: last Iup, Idn after the ramp | at most 5% | 0.94% | slow_hot | extracted core | met |
-| x_peak: peak \|X - OUT\| on events | at most 50 mV | 21.2 mV | fast_hot | extracted core | met |
-| stagger_charge: beyond Icp * dt, 1 and 5 ns | -5 to 5 fC | 3.65 fC | fast_hot | extracted core | met |
-| trim_edges_lo: trimmed samples at 0.4 V | -2 to 2% | 1.32% | tt, sample 26 | extracted core | met |
-| trim_edges_hi: trimmed samples at VDD - 0.4 V | -2 to 2% | -0.71% | tt, sample 21 | extracted core | met |
-| dac_monotonic: Iup rises at every code | 1 | 1 | every corner | extracted core | met |
-| dac_lsb: trim step seen at Iup | 0.45 to 0.55% | 0.510% | slow_cold | extracted core | met |
-| dac_dnl | at most 0.5 LSB | 0.002 LSB | slow_hot | extracted core | met |
+| startup_final: last Iup, Idn after the ramp | at most 5% | 1.33% | fast_hot | extracted core | met |
+| x_peak: peak \|X - OUT\| on events | at most 50 mV | 20.5 mV | fast_hot | extracted core | met |
+| stagger_charge: beyond Icp * dt, 1 and 5 ns | -5 to 5 fC | 3.93 fC | fast_hot | extracted core | met |
+| trim_edges_lo: trimmed samples at 0.4 V | -2 to 2% | 0.87% | tt, sample 8 | extracted core | met |
+| trim_edges_hi: trimmed samples at VDD - 0.4 V | -2 to 2% | -1.09% | tt, sample 28 | extracted core | met |
+| dac_monotonic, dac_lsb, dac_dnl | 1; 0.45 to 0.55%; 0.5 LSB | 1; 0.509%; 0.003 LSB | every corner | extracted core | met |
 | pm_srv: the level-shifter servos | at least 50 deg | 76.9 deg | fast_hot | extracted core | met |
 | node_d: M4's drain from its rail | 0.15 to 0.2 V | 0.198 V (0.153 V at fast_hot) | slow_hot | extracted core | met |
-| follower_track: \|X - OUT\| swept over the window (DC) | at most 20 mV | 5.56 mV | fast_hot | extracted core | met |
-| recovery: peak after OUT returns from a rail, 10 ns and 1 V/us returns | at most 1.25 x Icp | 1.217 | slow_cold | extracted core | met |
-| recovery_settle: within 2% after OUT is back inside the window | at most 1 us | 0.66 us | slow_cold | extracted core | met |
+| follower_track: \|X - OUT\| over the window (DC) | at most 20 mV | not measured at fast_hot (a sweep point needs the transient fallback); 5.56 mV elsewhere | fast_hot | extracted core | pending |
+| recovery: peak after OUT returns from a rail | at most 1.25 x Icp | 1.234 | slow_cold | extracted core | met |
+| recovery_settle: within 2% after OUT is back | at most 1 us | 0.52 us | fast_hot | extracted core | met |
+| recovery_park: detector changes with OUT parked at VDD - 0.23 V | 0 | 0 | every corner | extracted core | met |
+| det_clear: detector levels outside the edge pulses | at least 0 mV | 83.9 mV | slow_hot | extracted core | met |
+| noise_10k: output current noise at 10 kHz (estimate) | at most 10 pA/rtHz | 37.5 pA/rtHz (19.8 to 23.8 at the other corners) | fast_hot | extracted core | pending |
+| pd_idd_tt, pd_idd: VDD current in power-down, IREF running | 500 nA at tt; 2 uA | 120 nA; 1.45 uA | tt; fast_hot | extracted core | met |
+| pd_leak_tt, pd_leak: \|I(OUT)\| in power-down | 100 pA at tt; 1 nA | 2.0 pA; 45.7 pA | tt; fast_hot | extracted core | met |
+| pd_kick: charge into OUT at each PD edge | at most 100 fC | 52.2 fC | slow_hot | extracted core | met |
+| pd_wake: from PD falling to within 1% | at most 10 us | 6.46 us | slow_cold | extracted core | met |
+| icp_r2: range 2, Iup and Idn at mid-rail against 80 uA | at most 5% | 0.65% | fast_hot | extracted core | met |
+| mismatch_r2: range 2, 0.4 V to VDD - 0.4 V, against 80 uA | -5 to 5% | 5.03% | tt, at 0.4 V | extracted core | pending |
+| flatness_r2: range 2, each current against mid-rail | at most 10% | 3.70% | slow_cold | extracted core | met |
+| pm_r2: range 2, each mirror's loop | at least 50 deg | 60.7 deg | fast_hot | extracted core | met |
+| pm_fol_r2: range 2, the follower, 80 uA into X | at least 50 deg | 68.6 deg | fast_hot | extracted core | met |
+| x_peak_r2: range 2, peak \|X - OUT\| | at most 50 mV | 190 mV | fast_hot | extracted core | pending |
+| range_settle: from RANGE falling to within 1% | at most 2 us | 0.69 us | slow_hot | extracted core | met |
+| range_kick: charge into OUT at each RANGE edge | at most 100 fC | 0.07 fC | slow_cold | extracted core | met |
+| power_r2: supply power in range 2 | at most 1000 uW | 623 uW | tt | extracted core | met |
+
+Rows on signoff/pending, each with its reason there: follower_track at fast_hot, noise_10k,
+mismatch_r2, x_peak_r2, and, outside CI, the crossings' pd_kick (ff 85 C 1.62 V and fs),
+follower_track and node_d. The verdict of that run for bohem.toml is SIGNOFF OPEN (everything
+that failed is on signoff/pending), the four planted faults caught (the Down reference slip by
+icp; the trim DAC slip by trim_lsb; the power-down line left off by pd_idd; the layout slip by
+LVS).
 
 The drawn core alone (`signoff run signoff/cp_core.toml`, the same CI run): zero DRC errors in
-Magic and KLayout, LVS match, area 22,623 um2 (144.8 x 156.3 um), row core_icp (Iup and Idn of the
-extracted core fed by bench sources, within 5% of 20 uA) met at its three corners, the planted
-layout fault caught; verdict SIGNOFF PASS.
+Magic and KLayout, LVS match, area CORE_AREA, row core_icp (Iup and Idn of the extracted core fed
+by bench sources, within 5% of 20 uA) met at its three corners, the planted layout fault caught;
+verdict SIGNOFF PASS.
 
-The run's verdict for bohem.toml is SIGNOFF PASS, the three planted faults caught (the Down
-reference slip by icp; the trim DAC slip, bit 4's units drawn twice as wide, by trim_lsb, whose
-figure it moved to 0.89 to 0.97% at the four corners; the layout slip by LVS).
+Time: `make` on a fresh clone (a clean venv, an empty HOME, 8 cores) took 1 min 40 s in all
+(pip, the layout, the pump bench, the window bench with its pulses side by side); the window
+bench alone with one worker (BOHEM_WORKERS=1) took 4 min 18 s in the same clone. CI_TIME
 
-The model's lock-and-ripple record (docs/lock-record.md, `make lock-record` from the same run: an
-ideal phase-frequency detector with a 1 ns reset, a 1 MHz reference, divider 402 to 405, an
-oscillator of 150 MHz/V at the loop filter's C3 node, 12,000 reference periods at each corner):
-lock within 1 kHz 50 us after a 3 MHz step at every corner; static phase offset -84.6 to +30.1 ps
-across V3 = 0.45 V to VDD - 0.45 V (the record and the equation agree within 0.02 ps); OUT ripple
-at most 90.5 uV peak to peak and the reference spur it implies at most -100.4 dBc (fast_hot,
-V3 = 1.53 V). The model's figures come from the extracted core's block runs, not from a transistor
-simulation of the loop.
+The model's lock-and-ripple record is docs/lock-record.md (`make lock-record` from the same run).
 
 ![lock-and-ripple record](docs/lock_record.png)
 
-The crossings (six
-corners besides the locked four, `make crossings`, extracted core) are recorded in
-docs/crossings.md: every locked row holds at each of them but pm_up at fs (44.0 deg against 50;
-three recorded attempts, docs/failures.md F15); of the project rows, recovery_settle misses at fs
-(1.57 us) and node_d at the two passives crossings (0.140 and 0.209 V); all four are on
-signoff/pending.
+The crossings (six corners besides the locked four, `make crossings`, extracted core) are recorded
+in docs/crossings.md: every locked row holds at each of them (pm_up 57.9 deg at fs); of the
+project rows, pd_kick misses at ff 85 C 1.62 V (1575 fC) and fs (553 fC), follower_track is not
+measured at three of them (the operating point of a sweep point), and node_d misses at the two
+passives crossings (0.140 and 0.209 V); all of them are on signoff/pending.
 
 ## On a fresh machine
 

@@ -438,6 +438,12 @@ block deck outside the project) and whether it was on the schematic. All of them
   source), also stops Newton on a reduced deck where a plain current source does not.
 - Fix: none in the circuit; the rule is kept that no bench passes on the fallback (bohem.spice.run
   and bohem.post read the logs). Left: Newton failing costs ~3 s an operating point.
+- Seen again after the modes and the merged core (whole signoff run of commit e986106, follower
+  bench at fast_hot): one point of the DC sweep, OUT at 1.226 V with UP high, fails gmin and source
+  stepping and needs the transient fallback, also solved from scratch; swept downwards, three
+  other points do. The bench fails there, as it must (signoff/pending, op-convergence and
+  follower_track); not analysed yet.
+
 ## F21. The power-down line was shorted to the PD pin by a net name
 
 - Seen: pdleak bench at fast_hot (signoff sim, schematic cells, extracted core), first cut of the
