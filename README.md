@@ -62,7 +62,9 @@ on.
 
 ## Results
 
-Figures from the whole `signoff run signoff/bohem.toml` of RUNNAME: the worst figure over the
+Figures from the whole `signoff run signoff/bohem.toml` that `.ci/run` made in a clean clone of
+commit bcd57da (2026-12-26, an empty HOME, 8 cores; the table is the same to the last digit as a
+whole run of commit e986106, the same cells): the worst figure over the
 locked corners tt, slow_cold (ss, -20 C, 1.62 V), slow_hot (ss, 85 C, 1.62 V) and fast_hot (ff,
 85 C, 1.98 V), and where it falls. Source "extracted core": the core (both mirrors and the switch
 quad, layout/cp_core.py) is simulated as Magic extracted it from the layout, with capacitance;
@@ -131,13 +133,18 @@ icp; the trim DAC slip by trim_lsb; the power-down line left off by pd_idd; the 
 LVS).
 
 The drawn core alone (`signoff run signoff/cp_core.toml`, the same CI run): zero DRC errors in
-Magic and KLayout, LVS match, area CORE_AREA, row core_icp (Iup and Idn of the extracted core fed
+Magic and KLayout, LVS match, area 16,424 um2 (104.8 x 156.8 um), core_icp at most 1.69% (fast_hot), row core_icp (Iup and Idn of the extracted core fed
 by bench sources, within 5% of 20 uA) met at its three corners, the planted layout fault caught;
 verdict SIGNOFF PASS.
 
 Time: `make` on a fresh clone (a clean venv, an empty HOME, 8 cores) took 1 min 40 s in all
 (pip, the layout, the pump bench, the window bench with its pulses side by side); the window
-bench alone with one worker (BOHEM_WORKERS=1) took 4 min 18 s in the same clone. CI_TIME
+bench alone with one worker (BOHEM_WORKERS=1) took 4 min 18 s in the same clone. `.ci/run` on the
+clean clone took 54 min 55 s on 8 cores (make check 3293 s: the spec group 2257 s, the faults
+1017 s, most of them the model bench at four corners for the trim DAC fault), over the 30-minute
+aim; a 2-core machine would need about four times as long, past CI's 120 minutes. The model
+bench, the trim samples and the range-2 benches are the long poles, and cutting them is open
+(signoff/pending, ci-time).
 
 The model's lock-and-ripple record is docs/lock-record.md (`make lock-record` from the same run).
 

@@ -64,19 +64,18 @@ cp_trim), OUT and X at the right edge.
 
 ## Sign-off (signoff/cp_core.toml)
 
-Whole `signoff run signoff/cp_core.toml` at commit ca305e0: SIGNOFF PASS (lock, drc, lvs, pex,
-spec, faults).
+Whole `signoff run signoff/cp_core.toml` in .ci/run on a clean clone of commit bcd57da (the long
+Up M2/M4 of F15 and the slew change of F25 together): SIGNOFF PASS (drc, lvs, pex, spec, faults).
 
 - DRC: zero errors in Magic's full rules and in the kit's KLayout deck (sky130A_mr.drc, front and
   back end, off-grid).
 - LVS: netgen matches the extracted core to cells/cp_core.sp and its three children (the cells
   lost their wire-load estimates once drawn).
-- Area: 136.8 x 156.3 um, 21,373 um2 (cp_core.area_um2, the run above; 144.8 x 156.3 um with the
-  32-finger Up shifter, CI run of commit 96ba645); the Up shifter row (XRL, the 16-finger shifter
-  in its deep n-well, XRS, M1, M3) sets the width.
+- Area: 104.8 x 156.8 um, 16,424 um2 (cp_core.area_um2, the run above; 144.8 x 156.3 um with the
+  32-finger Up shifter and M3 at w=300, CI run of commit 96ba645).
 - Row core_icp (benches/core.sp, the core alone fed by bench sources at each corner's bias point,
-  UP high then DN high, OUT at VDD/2), extracted core, the run above: Iup 20.03 / Idn 20.04 uA at
-  tt, 20.04 / 20.02 uA at slow_cold, 19.80 / 20.09 uA at fast_hot; worst error 0.99% (fast_hot)
+  UP high then DN high, OUT at VDD/2), extracted core, the run above: Iup 20.01 / Idn 20.04 uA at
+  tt, 20.03 / 20.02 uA at slow_cold, 19.66 / 20.09 uA at fast_hot; worst error 1.69% (fast_hot)
   against the row's 5%.
 - Fault dummy_gate_on_c (tests/faults/dummy_gate_on_c.patch): the matched rows' dummies with
   their gates on node c; LVS refuses it (one more nfet_01v8 and one more pfet_01v8_lvt class, and
