@@ -355,16 +355,23 @@ def pd_kick(t: np.ndarray, i: np.ndarray) -> float:
     return measure.integral(t, i, PD_EDGE, t[-1])
 
 
+def settle_to_icp(t: np.ndarray, i: np.ndarray, sign: int, edge: float, final_span: float,
+                  tol: float, what: str) -> tuple[float, float]:
+    """(time from `edge` until the current, taken with `sign` (+1 Iup, -1 Idn), stays within `tol`
+    of its settled value, the mean over the record's last `final_span`; that settled value). A
+    settled current that is not near Icp (a pump that did not wake, the wrong side, range 2 still
+    on) fails, naming `what`."""
+    iout = sign * np.asarray(i, float)
+    final = measure.mean(t, iout, t[-1] - final_span, t[-1])
+    if abs(final / measure.ICP - 1) > REC_FINAL_TOL:
+        raise measure.MeasureError(f"{what}: settled current {final * 1e6:.3g} uA is not near Icp")
+    return measure.settle_time(t, iout, edge, t[-1], tol, final=final), final
+
+
 def pd_wake(t: np.ndarray, i: np.ndarray, sign: int) -> tuple[float, float]:
     """Wake-up after PD falls: (time until the current stays within 1% of its settled value,
-    settled current), the current taken with `sign` (+1 for Iup, -1 for Idn); a settled current
-    that is not near Icp (a pump that did not wake, or the wrong side) fails."""
-    iout = sign * np.asarray(i, float)
-    final = measure.mean(t, iout, t[-1] - PD_FINAL, t[-1])
-    if abs(final / measure.ICP - 1) > REC_FINAL_TOL:
-        raise measure.MeasureError(f"pdwake: settled current {final * 1e6:.3g} uA is not near "
-                                   f"Icp after PD falls")
-    return measure.settle_time(t, iout, PD_EDGE, t[-1], PD_WAKE_TOL, final=final), final
+    settled current)."""
+    return settle_to_icp(t, i, sign, PD_EDGE, PD_FINAL, PD_WAKE_TOL, "pdwake, after PD falls")
 
 
 def pdwake(folder: Path) -> dict[str, list[float]]:
@@ -388,14 +395,9 @@ def range_trace(folder: Path, run: str) -> dict[str, np.ndarray]:
 
 
 def range_settle(t: np.ndarray, i: np.ndarray, sign: int) -> float:
-    """Time from RANGE falling until the current (taken with `sign`: +1 Iup, -1 Idn) stays within
-    1% of its settled value, which must be the range-1 current (near Icp, not Icp2)."""
-    iout = sign * np.asarray(i, float)
-    final = measure.mean(t, iout, t[-1] - RG_FINAL, t[-1])
-    if abs(final / measure.ICP - 1) > REC_FINAL_TOL:
-        raise measure.MeasureError(f"range: settled current {final * 1e6:.3g} uA after RANGE "
-                                   f"falls is not the range-1 current")
-    return measure.settle_time(t, iout, RG_EDGE, t[-1], RG_TOL, final=final)
+    """Time from RANGE falling until the current stays within 1% of its settled value, which must
+    be the range-1 current (near Icp, not Icp2)."""
+    return settle_to_icp(t, i, sign, RG_EDGE, RG_FINAL, RG_TOL, "range, after RANGE falls")[0]
 
 
 def range_figures(folder: Path) -> dict[str, list[float]]:
@@ -436,40 +438,37 @@ def dac(folder: Path) -> dict[str, float]:
     return measure.dac_figures(dac_currents(folder))
 
 
+def _noise_figures(folder: Path) -> dict[str, float]:
+    figs = noise(folder)
+    print(f"phase noise: white-noise form, (2 pi)^2 N^2 i_n^2 d / Icp^2 with i_n at "
+          f"{PN_AT / 1e3:g} kHz, N {PN_N}, d {PN_D:g}, Icp {measure.ICP * 1e6:g} uA; L is "
+          f"S_phi / 2 (flicker gated at d, which folds as d^2 near DC, is not counted)")
+    return figs
+
+
+# each deck's post: its figures from its run folder ('log' only checks the deck's own log)
+POSTS = {
+    "pump": pump,
+    "charge": charge,
+    "power": power,
+    "startup": lambda folder: startup(folder, _vdd()),
+    "dac": dac,
+    "recovery": lambda folder: recovery(folder, _vdd()),
+    "pdwake": pdwake,
+    "range": range_figures,
+    "detector": lambda folder: detector(folder, _vdd()),
+    "noise": _noise_figures,
+    "log": lambda folder: {},
+}
+
+
 def main(argv: list[str]) -> int:
-    if len(argv) != 1 or argv[0] not in ("pump", "charge", "power", "startup", "dac", "recovery",
-                                         "pdwake", "range", "noise", "detector", "log"):
-        print("usage: python3 -m bohem.post pump|charge|power|startup|dac|recovery|pdwake|range|"
-              "noise|detector|log", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in POSTS:
+        print("usage: python3 -m bohem.post " + "|".join(POSTS), file=sys.stderr)
         return 2
     folder = _folder()
     check_log(folder)
-    which = argv[0]
-    if which == "log":
-        return 0            # a deck that prints its own figures: its log checked, nothing more
-    if which == "pump":
-        figs = pump(folder)
-    elif which == "charge":
-        figs = charge(folder)
-    elif which == "power":
-        figs = power(folder)
-    elif which == "dac":
-        figs = dac(folder)
-    elif which == "recovery":
-        figs = recovery(folder, _vdd())
-    elif which == "pdwake":
-        figs = pdwake(folder)
-    elif which == "range":
-        figs = range_figures(folder)
-    elif which == "detector":
-        figs = detector(folder, _vdd())
-    elif which == "noise":
-        figs = noise(folder)
-        print(f"phase noise: white-noise form, (2 pi)^2 N^2 i_n^2 d / Icp^2 with i_n at "
-              f"{PN_AT / 1e3:g} kHz, N {PN_N}, d {PN_D:g}, Icp {measure.ICP * 1e6:g} uA; L is "
-              f"S_phi / 2 (flicker gated at d, which folds as d^2 near DC, is not counted)")
-    else:
-        figs = startup(folder, _vdd())
+    figs = POSTS[argv[0]](folder)
     for name, val in figs.items():
         for x in (val if isinstance(val, list) else [val]):
             print(f"{name} = {x:.6g}")
