@@ -81,7 +81,7 @@ class PulseRun:
 
 def runs_for_point(v: float, code: int, tag: str, rng: int = 1) -> list[PulseRun]:
     """An UP run and a DN run whose averaging intervals are centred on OUT = v, in range rng."""
-    du = interval_shift(measure.ICP2 if rng == 2 else measure.ICP)
+    du = interval_shift(measure.icp_of(rng))
     return [PulseRun(f"{tag}_up", "up", v - du, code, rng),
             PulseRun(f"{tag}_dn", "dn", v + du, code, rng)]
 
@@ -121,7 +121,7 @@ def workers() -> int:
 
 
 def run_pulses(corner: spice.Corner, runs: list[PulseRun], title: str,
-               at_trim_conditions: bool = False) -> dict[str, tuple[float, float]]:
+               at_trim_conditions: bool = False) -> dict[str, tuple[float, float, float]]:
     """Each pulse run as its own ngspice process in its own folder, corner.folder / run.name,
     workers() side by side. Returns {run name: (settled current magnitude, mean V(OUT), peak
     |X - OUT|)}; the first failed run raises once all have ended."""

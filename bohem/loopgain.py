@@ -31,7 +31,7 @@ import math
 import sys
 from dataclasses import dataclass
 
-from . import bench, measure, spice, window
+from . import bench, measure, spice
 
 AC = "ac dec 20 0.01 10g"   # from far below the dominant poles, so T starts near 0 deg
 
@@ -267,7 +267,7 @@ def check_op(c: Case, n: int, g: dict[str, float], vdd: float) -> None:
 
 
 def main(argv: list[str] | None = None) -> int:
-    rng = window.range_arg(sys.argv[1:] if argv is None else argv)
+    rng = spice.range_arg(sys.argv[1:] if argv is None else argv)
     figure = FIGURE_R2 if rng == 2 else FIGURE
     corner = spice.Corner.from_env()
     original = corner.netlist.read_text()

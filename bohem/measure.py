@@ -22,6 +22,13 @@ class MeasureError(RuntimeError):
     """A figure could not be measured."""
 
 
+def icp_of(rng: int) -> float:
+    """The nominal Icp of range rng: ICP in range 1, ICP2 in range 2."""
+    if rng not in (1, 2):
+        raise MeasureError(f"range {rng} does not exist")
+    return ICP2 if rng == 2 else ICP
+
+
 # ---------------------------------------------------------------- reading ngspice output
 
 def read_wrdata(path: str | Path, names: list[str]) -> dict[str, np.ndarray]:

@@ -167,6 +167,15 @@ def run(folder: Path, text: str, name: str) -> str:
     return out
 
 
+def range_arg(argv: list[str]) -> int:
+    """The range a command bench runs in: no argument for range 1, '2' for range 2."""
+    if not argv:
+        return 1
+    if argv == ["2"]:
+        return 2
+    raise SimError(f"arguments {argv}: give none (range 1) or 2 (range 2)")
+
+
 def command(main: Callable[[], int], name: str) -> None:
     """Run a command bench's main: a failed simulation or measurement prints its reason and exits
     1, so that signoff counts the run as failed."""

@@ -29,17 +29,8 @@ def points(vdd: float) -> list[float]:
     return [float(v) for v in np.linspace(0.4, vdd - 0.4, POINTS)]
 
 
-def range_arg(argv: list[str]) -> int:
-    """The range a command bench runs in: no argument for range 1, '2' for range 2."""
-    if not argv:
-        return 1
-    if argv == ["2"]:
-        return 2
-    raise spice.SimError(f"arguments {argv}: give none (range 1) or 2 (range 2)")
-
-
 def main(argv: list[str] | None = None) -> int:
-    rng = range_arg(sys.argv[1:] if argv is None else argv)
+    rng = spice.range_arg(sys.argv[1:] if argv is None else argv)
     corner = spice.Corner.from_env()
     chosen = trim.production_trim(corner, 1.8, True, "wtrim")
     code = chosen["code"]
@@ -57,7 +48,7 @@ def main(argv: list[str] | None = None) -> int:
         xpk += [xu, xd]
         print(f"# point {v:.3f} V: Iup {iu * 1e6:.4f} uA at mean V(OUT) {vu:.4f} V, "
               f"Idn {idd * 1e6:.4f} uA at mean V(OUT) {vd:.4f} V")
-    fig = measure.window_figures(vpts, iup, idn, measure.ICP2 if rng == 2 else measure.ICP)
+    fig = measure.window_figures(vpts, iup, idn, measure.icp_of(rng))
     for m in fig["mismatch_pct"]:
         print(f"mismatch_pct = {m:.5f}")
     print(f"flatness_pct = {fig['flatness_pct']:.5f}")

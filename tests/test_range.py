@@ -76,10 +76,16 @@ def test_range_deck_timing_matches_post():
 
 
 def test_range_argument():
-    assert window.range_arg([]) == 1 and window.range_arg(["2"]) == 2
+    assert spice.range_arg([]) == 1 and spice.range_arg(["2"]) == 2
     for bad in (["3"], ["2", "2"], ["two"]):
         with pytest.raises(spice.SimError):
-            window.range_arg(bad)
+            spice.range_arg(bad)
+
+
+def test_icp_of_each_range():
+    assert measure.icp_of(1) == pytest.approx(20e-6) and measure.icp_of(2) == pytest.approx(80e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.icp_of(3)
 
 
 def test_pulse_runs_in_range_2():
