@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bohem import bench, loopgain, measure, post, spice, window
+from bohem import bench, loopgain, measure, post, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 T = np.linspace(0, post.RG_STOP, int(post.RG_STOP / 2e-9) + 1)      # 2 ns steps
