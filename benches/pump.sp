@@ -7,6 +7,8 @@ Bohem pump bench: Iup and Idn at mid-rail, code 16, from an UP-only and a DN-onl
 * current from 20 ns after the edge to 1 ns before its end and prints the figures.
 * Timing (the same numbers as bohem/bench.py, held equal by tests/test_bench.py):
 *   t_edge = 200 ns (50% of the rising edge at the source), width = 50 ns at 50%, 100 ps edges.
+* The operating point skips gmin stepping, which fails in these states before source stepping
+* finds the point (as in bohem/bench.py).
 .include cells/cp_core.sp
 .include cells/cp_top.sp
 .include benches/fixture.sp
@@ -20,6 +22,7 @@ Vm out lf 0
 Xlf lf 0 loopfilter
 .ic v(lf)={v0} v(xlf.n2)={v0} v(xlf.n3)={v0}
 .save vm#branch v(out) v(xfx.xdut.x)
+.options gminsteps=0
 .control
 set wr_singlescale
 set wr_vecnames

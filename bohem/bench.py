@@ -1,8 +1,9 @@
 """Bohem's pulse benches, written for the command benches (window, trim).
 
-Each pulse run is its own ngspice process in its own folder, run_pulses() runs them side by side:
-one netlist read a run and no reset between runs (a run is one sample: the header's seed draws the
-same mismatch in every process, which the trim's agreement check holds to).
+Each pulse run is its own ngspice process in its own folder; run_pulses() runs them side by side
+(bohem.spice.cores: BOHEM_WORKERS at once, or under a whole sign-off the run's own core and the
+machine's idle ones): one netlist read a run and no reset between runs (a run is one sample: the
+header's seed draws the same mismatch in every process, which the trim's agreement check holds to).
 
 The pulse timing here is also the timing of the plain decks benches/pump.sp and benches/startup.sp,
 which carry the same numbers as .param lines; tests/test_bench.py holds the two equal.
@@ -10,10 +11,17 @@ which carry the same numbers as .param lines; tests/test_bench.py holds the two 
 One pulse run: the circuit starts from its operating point with OUT set by the loop filter's initial
 charge v0, idles (both mirrors steered to X) until T_EDGE, then one UP or one DN pulse of WIDTH
 (at 50%) drives the filter. The current is averaged from T_EDGE + SKIP to T_EDGE + WIDTH - GUARD.
+The idle lead-in also lets the slow loops settle from the operating point, which ngspice finds
+only to its tolerance: a shorter one moves the currents by up to 0.02% of Icp (docs/failures.md
+F26). The pulse runs take time steps up to 1 ns (ngspice's error control keeps them short at
+the edges): the figures move by under 0.01% of Icp against steps of at most 0.1 ns, less than the
+operating point's own tolerance moves them (F26), at a ninth of the time points. The plain pump
+deck keeps 0.1 ns for its settling times. The operating point skips gmin stepping (gminsteps=0): in the pulse states it fails every
+time before source stepping finds the point (F20), and it cost about 10 s of a 28 s run; source
+stepping then finds the same solution (the same waveforms to the last digit, tt).
 """
 from __future__ import annotations
 
-import os
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
@@ -28,7 +36,8 @@ WIDTH = 50e-9        # pulse width at 50%
 SKIP = 20e-9         # settled part starts this long after the edge
 GUARD = 1e-9         # and ends this long before the falling edge
 T_STOP = T_EDGE + WIDTH + 5e-9
-T_MAX = 0.1e-9       # largest time step
+T_MAX = 1e-9         # largest time step of the pulse runs (their currents, V(OUT) and X peaks)
+T_MAX_FINE = 0.1e-9  # the pump deck's, whose settling times need the edge resolved to 0.1 ns
 EDGE = 100e-12       # rise and fall time of UP and DN at the source
 
 # loop filter (benches/loopfilter.sp)
@@ -97,6 +106,7 @@ def pulse_body(run: PulseRun) -> str:
              "Xlf lf 0 loopfilter",
              ".ic v(lf)={v0} v(xlf.n2)={v0} v(xlf.n3)={v0}",
              ".save vm#branch v(out) v(xfx.xdut.x)",
+             ".options gminsteps=0",
              ".control",
              "set wr_singlescale",
              "set wr_vecnames",
@@ -106,24 +116,10 @@ def pulse_body(run: PulseRun) -> str:
     return "\n".join(lines)
 
 
-def workers() -> int:
-    """How many ngspice processes run_pulses runs side by side: BOHEM_WORKERS, which the Makefile
-    sets to the machine's cores for `make` (one bench at one corner); else 1, since a whole
-    `signoff run` already gives each of its runs a core of its own."""
-    raw = os.environ.get("BOHEM_WORKERS", "1")
-    try:
-        n = int(raw)
-    except ValueError:
-        raise ValueError(f"BOHEM_WORKERS={raw!r} is not a count") from None
-    if n < 1:
-        raise ValueError(f"BOHEM_WORKERS={n}: at least one worker")
-    return n
-
-
 def run_pulses(corner: spice.Corner, runs: list[PulseRun], title: str,
                at_trim_conditions: bool = False) -> dict[str, tuple[float, float, float]]:
     """Each pulse run as its own ngspice process in its own folder, corner.folder / run.name,
-    workers() side by side. Returns {run name: (settled current magnitude, mean V(OUT), peak
+    side by side (side_by_side). Returns {run name: (settled current magnitude, mean V(OUT), peak
     |X - OUT|)}; the first failed run raises once all have ended."""
     names = [r.name for r in runs]
     if not runs or len(set(names)) != len(names):
@@ -137,9 +133,16 @@ def run_pulses(corner: spice.Corner, runs: list[PulseRun], title: str,
         spice.run(folder, text, "run")
         return pulse_result(folder, run)
 
-    with ThreadPoolExecutor(min(workers(), len(runs))) as pool:
-        futures = [pool.submit(one, r) for r in runs]
-    return {name: f.result() for name, f in zip(names, futures)}
+    return dict(zip(names, side_by_side([lambda r=r: one(r) for r in runs])))
+
+
+def side_by_side(jobs: list) -> list:
+    """Each job (a function that runs ngspice through bohem.spice.run) in its own thread; as many
+    run at once as bohem.spice.cores() lets ngspice processes start. Returns their results in
+    order; the first failed job raises once all have ended."""
+    with ThreadPoolExecutor(max(1, min(spice.cores().width(), len(jobs)))) as pool:
+        futures = [pool.submit(job) for job in jobs]
+    return [f.result() for f in futures]
 
 
 def x_peak(t: np.ndarray, x: np.ndarray, v: np.ndarray) -> float:

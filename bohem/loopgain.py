@@ -276,6 +276,7 @@ def main(argv: list[str] | None = None) -> int:
     gains = {}
     node_d = []
     servo_out = {}
+    plan = []
     for loop, cut in cuts(original).items():
         todo = [c for c in cases(corner.vdd, rng) if c.loop == loop]
         if not todo:
@@ -285,9 +286,13 @@ def main(argv: list[str] | None = None) -> int:
         if cut.drain is None:
             probes = 0
         path.write_text(text)
-        out = spice.run(corner.folder, spice.deck(corner, body(loop, todo, cut, probes, rng),
-                                                  f"bohem loop {loop}", netlist=path),
-                        f"loop_{loop}")
+        deck = spice.deck(corner, body(loop, todo, cut, probes, rng), f"bohem loop {loop}",
+                          netlist=path)
+        plan.append((todo, deck, f"loop_{loop}"))
+    # one ngspice process a cut loop, side by side (bohem.bench.side_by_side)
+    outs = bench.side_by_side([lambda d=d, n=n: spice.run(corner.folder, d, n)
+                               for _, d, n in plan])
+    for (todo, _, _), out in zip(plan, outs):
         g = measure.parse_figures(out)
         for n, c in enumerate(todo):
             check_op(c, n, g, corner.vdd)

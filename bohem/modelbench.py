@@ -4,7 +4,7 @@ It builds the behavioural model (bohem.model) from block runs of this run's netl
 (the extracted core included), checks it against transistor runs that it did not use, and runs a
 short lock-and-ripple record. Nothing is shared with the other benches or kept between runs.
 
-Block runs, in order:
+Block runs: first step 1, then steps 2, 3 and 4 side by side (bohem.bench.side_by_side):
   1. the production trim (bohem.trim) at 27 C and 1.8 V of this corner's process: the held code;
   2. the trim DAC's sweep (the netlist of benches/dac.sp: UP held high, OUT held at VDD/2, an
      operating point at each code 0 to 31): s, the least-squares step per code over the 32
@@ -91,17 +91,17 @@ def main() -> int:
     vdd = corner.vdd
     bench.spiceinit(corner.folder)
     held = trim.production_trim(corner, 1.8, True, "mtrim")["code"]
-    idac = dac_sweep(corner)
-    s = model.trim_step(idac)
     tpts = table_points(vdd)
     plan = [(f"t{k}", v, measure.CODE_MID) for k, v in enumerate(tpts)]
     plan += [(f"k{k}", v, code) for k, (v, code) in enumerate(check_plan(vdd, held))]
-    res = pulses(corner, plan)
+    # the DAC sweep, the charge runs and the pulses are independent runs: side by side
+    idac, qnet, res = bench.side_by_side([lambda: dac_sweep(corner), lambda: charges(corner),
+                                          lambda: pulses(corner, plan)])
+    s = model.trim_step(idac)
     tab = [res[f"t{k}"] for k in range(len(tpts))]
     vq = [0.4, vdd / 2, vdd - 0.4]
     pump = model.PumpModel(np.array(tpts), np.array([r[2] for r in tab]),
-                           np.array([r[3] for r in tab]), s, np.array(vq),
-                           np.array(charges(corner)))
+                           np.array([r[3] for r in tab]), s, np.array(vq), np.array(qnet))
     checks = [model.Check(v, code, iu, idd) for tag, (v, code, iu, idd) in res.items()
               if tag.startswith("k")]
     err, worst = model.agreement(pump, checks)

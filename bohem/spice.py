@@ -8,8 +8,13 @@ output missing raises SimError, and the command exits non-zero.
 """
 from __future__ import annotations
 
+import contextlib
+import fcntl
 import os
 import re
+import tempfile
+import threading
+import time
 import tomllib
 import subprocess
 import sys
@@ -141,19 +146,113 @@ def op_fallback(log: str) -> str | None:
     return m.group(0).strip() if m else None
 
 
+def workers() -> int | None:
+    """How many ngspice processes a command bench runs side by side: BOHEM_WORKERS when it is set
+    (the Makefile sets it to the machine's cores for `make`, one bench at one corner); None when it
+    is not (a whole `signoff run`): then the run's own core, and more only while the machine has
+    idle ones (Cores)."""
+    raw = os.environ.get("BOHEM_WORKERS")
+    if raw is None:
+        return None
+    try:
+        n = int(raw)
+    except ValueError:
+        raise ValueError(f"BOHEM_WORKERS={raw!r} is not a count") from None
+    if n < 1:
+        raise ValueError(f"BOHEM_WORKERS={n}: at least one worker")
+    return n
+
+
+def busy_cores() -> int:
+    """The ngspice processes running on this machine now (each keeps one core busy: one thread a
+    run)."""
+    n = 0
+    for p in Path("/proc").iterdir():
+        if p.name.isdigit():
+            with contextlib.suppress(OSError):
+                if (p / "comm").read_text().strip() == "ngspice":
+                    n += 1
+    return n
+
+
+class Cores:
+    """The cores a command bench's ngspice processes start on. With a fixed count (BOHEM_WORKERS)
+    that many run at once. Without one, a whole `signoff run` has given this bench one core: one
+    process runs on it, and a further one starts only while fewer ngspice processes run on the
+    machine than it has cores, checked and started under a lock file that every bench of the
+    machine shares, so two benches never take the same idle core. A run's result never depends on
+    where or when it ran: each is its own process on the same netlist and seed."""
+
+    LOCK = Path(tempfile.gettempdir()) / "bohem-cores.lock"
+    POLL_S = 0.5
+
+    def __init__(self, fixed: int | None, ncpu: int | None = None,
+                 busy: Callable[[], int] = busy_cores):
+        self.fixed = fixed
+        self.ncpu = ncpu or os.cpu_count() or 1
+        self.busy = busy
+        self.own = threading.Semaphore(fixed or 1)
+
+    def width(self) -> int:
+        """How many processes may run at once at most."""
+        return self.fixed or self.ncpu
+
+    def start(self, launch: Callable[[], subprocess.Popen]):
+        """launch() on a core; returns (process, release), release() to call once it has ended."""
+        if self.fixed:
+            self.own.acquire()
+            return self._launched(launch, self.own.release)
+        while True:
+            if self.own.acquire(blocking=False):
+                return self._launched(launch, self.own.release)
+            with open(self.LOCK, "a") as lock:
+                fcntl.flock(lock, fcntl.LOCK_EX)
+                if self.busy() < self.ncpu:
+                    # started while the lock is held: the next bench's count includes it
+                    return launch(), (lambda: None)
+            time.sleep(self.POLL_S)
+
+    @staticmethod
+    def _launched(launch, release):
+        try:
+            return launch(), release
+        except BaseException:
+            release()
+            raise
+
+
+_CORES: Cores | None = None
+_CORES_LOCK = threading.Lock()
+
+
+def cores() -> Cores:
+    """This process's Cores, made on first use from BOHEM_WORKERS."""
+    global _CORES
+    with _CORES_LOCK:
+        if _CORES is None:
+            _CORES = Cores(workers())
+        return _CORES
+
+
 def run(folder: Path, text: str, name: str) -> str:
-    """Run one deck as folder/name.sp, in that folder; return its output. Raises SimError on a
-    non-zero exit, a time-out, an error line or an operating point that needed the transient
-    fallback."""
+    """Run one deck as folder/name.sp, in that folder, on a core of cores(); return its output.
+    Raises SimError on a non-zero exit, a time-out, an error line or an operating point that
+    needed the transient fallback."""
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(text)
+    proc, release = cores().start(lambda: subprocess.Popen(
+        ["ngspice", "-b", path.name], cwd=folder, text=True, stdin=subprocess.DEVNULL,
+        stdout=subprocess.PIPE, stderr=subprocess.PIPE))
     try:
-        proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, text=True,
-                              capture_output=True, timeout=TIMEOUT_S)
+        stdout, stderr = proc.communicate(timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
+        proc.kill()
+        proc.communicate()
         raise SimError(f"{name}: ngspice timed out after {TIMEOUT_S} s") from None
-    out = proc.stdout + proc.stderr
+    finally:
+        release()
+    out = stdout + stderr
     (folder / f"{name}.log").write_text(out)
     if proc.returncode != 0:
         raise SimError(f"{name}: ngspice exited {proc.returncode}; see {name}.log")

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bohem import bench, measure, post
+from bohem import bench, measure, post, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -21,7 +21,7 @@ def test_pump_deck_timing_matches_bench():
     t_src = bench.T_EDGE - bench.EDGE / 2
     assert f"{t_src * 1e9:.2f}n" in text                       # 199.95n
     assert f"wup={(bench.WIDTH - bench.EDGE) * 1e9:.1f}n" in text   # 49.9n flat top
-    assert f"tran 0.05n {bench.T_STOP * 1e9:.0f}n 0 {bench.T_MAX * 1e9:.1f}n" in text
+    assert f"tran 0.05n {bench.T_STOP * 1e9:.0f}n 0 {bench.T_MAX_FINE * 1e9:.1f}n" in text
 
 
 def test_charge_and_power_deck_timing_matches_post():
@@ -176,13 +176,85 @@ def test_pulse_body_is_one_run_without_reset():
 
 def test_workers_from_the_environment(monkeypatch):
     monkeypatch.delenv("BOHEM_WORKERS", raising=False)
-    assert bench.workers() == 1
+    assert spice.workers() is None
     monkeypatch.setenv("BOHEM_WORKERS", "6")
-    assert bench.workers() == 6
+    assert spice.workers() == 6
     for bad in ("0", "-2", "four", ""):
         monkeypatch.setenv("BOHEM_WORKERS", bad)
         with pytest.raises(ValueError):
-            bench.workers()
+            spice.workers()
+
+
+class _Proc:
+    """Stands in for a started ngspice process."""
+
+
+def _start_all(cores, n):
+    """Starts n processes through cores from n threads; returns how many ran at most at once."""
+    import threading
+    import time
+    state = {"now": 0, "most": 0}
+    guard = threading.Lock()
+
+    def job():
+        def launch():
+            with guard:
+                state["now"] += 1
+                state["most"] = max(state["most"], state["now"])
+            return _Proc()
+        _, release = cores.start(launch)
+        time.sleep(0.05)
+        with guard:
+            state["now"] -= 1
+        release()
+
+    threads = [threading.Thread(target=job) for _ in range(n)]
+    for t in threads:
+        t.start()
+    for t in threads:
+        t.join(10)
+    return state["most"]
+
+
+def test_cores_fixed_count_runs_that_many():
+    assert _start_all(spice.Cores(3, ncpu=8, busy=lambda: 0), 9) == 3
+
+
+def test_cores_without_idle_cores_run_one(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice.Cores, "LOCK", tmp_path / "lock")
+    monkeypatch.setattr(spice.Cores, "POLL_S", 0.01)
+    # a machine whose eight cores all run ngspice: only the run's own core is used
+    assert _start_all(spice.Cores(None, ncpu=8, busy=lambda: 8), 4) == 1
+
+
+def test_cores_take_idle_cores_as_counted(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice.Cores, "LOCK", tmp_path / "lock")
+    monkeypatch.setattr(spice.Cores, "POLL_S", 0.01)
+    running = {"n": 5}          # five ngspice processes of other runs
+    import threading
+    guard = threading.Lock()
+
+    class Counting(spice.Cores):
+        def start(self, launch):
+            def counted():
+                with guard:
+                    running["n"] += 1
+                return launch()
+            proc, release = super().start(counted)
+
+            def done():
+                with guard:
+                    running["n"] -= 1
+                release()
+            return proc, done
+
+    most = _start_all(Counting(None, ncpu=8, busy=lambda: running["n"]), 6)
+    # the own core, then extra ones only while fewer than 8 run: 5 + own + 2 idle = 8
+    assert most == 3
+
+
+def test_busy_cores_counts_processes():
+    assert spice.busy_cores() >= 0
 
 
 def test_run_pulses_needs_distinct_names(tmp_path):
