@@ -22,6 +22,9 @@ Xfx vdd out pump_fixture vnom={vdd} tup=1 tdn=1 per=1 ul={ul} dl={dl} b4=1 rg={r
 + trg=1u
 Vs out 0 {vdd/2}
 .save vs#branch
+* gmin stepping fails at each of these operating points before source stepping finds them
+* (docs/failures.md F20): skipped, the same solution
+.options gminsteps=0
 .control
 set wr_singlescale
 set wr_vecnames

@@ -6,7 +6,9 @@ Bohem start-up bench: VDD ramp, then UP and DN pulses until each stays within 2%
 * every pulse stays within 2% of the last one (for Up and for Down), and prints settle_us, the later
 * of the two, from VDD's 90% point. It also prints final_err_pct, the larger of |Iup/20 uA - 1| and
 * |Idn/20 uA - 1| on the last pulses, and fails unless OUT is inside the window there.
-* Timing (the same numbers as bohem/post.py, held equal by tests/test_bench.py).
+* Timing (the same numbers as bohem/post.py, held equal by tests/test_bench.py). Time steps of at
+* most 2 ns (ngspice's error control shortens them at the edges): settle_us the same and
+* final_err_pct within 0.003% of steps of at most 0.5 ns, at a third of the time (tt; F26).
 .include cells/cp_core.sp
 .include cells/cp_top.sp
 .include benches/fixture.sp
@@ -21,7 +23,7 @@ Xlf lf 0 loopfilter
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 12.8u 0 0.5n
+tran 0.1n 12.8u 0 2n
 wrdata startup.dat vm#branch v(out)
 .endc
 .end

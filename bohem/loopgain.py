@@ -216,6 +216,9 @@ def body(loop: str, todo: list[Case], cut: Cut, probes: int, rng: int = 1) -> st
              "Xlf lf 0 loopfilter",
              "Lhold out hold 1",
              "Vhold hold 0 {vpt}",
+             # gmin stepping fails at every loop-bench point before source stepping finds it
+             # (docs/failures.md F20), at ~3 s an operating point: skipped
+             ".options gminsteps=0",
              ".control",
              "set wr_singlescale",
              "set wr_vecnames"]
@@ -286,10 +289,11 @@ def main(argv: list[str] | None = None) -> int:
         if cut.drain is None:
             probes = 0
         path.write_text(text)
-        deck = spice.deck(corner, body(loop, todo, cut, probes, rng), f"bohem loop {loop}",
-                          netlist=path)
-        plan.append((todo, deck, f"loop_{loop}"))
-    # one ngspice process a cut loop, side by side (bohem.bench.side_by_side)
+        for c in todo:
+            deck = spice.deck(corner, body(loop, [c], cut, probes, rng),
+                              f"bohem loop {loop}: {c.tag}", netlist=path)
+            plan.append(([c], deck, f"loop_{c.tag}"))
+    # one ngspice process a case, side by side (bohem.bench.side_by_side)
     outs = bench.side_by_side([lambda d=d, n=n: spice.run(corner.folder, d, n)
                                for _, d, n in plan])
     for (todo, _, _), out in zip(plan, outs):

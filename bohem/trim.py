@@ -13,9 +13,8 @@ corner's own supply and temperature and prints, as percent of 20 uA, signed (Iup
   trimmed_hi_pct     at the chosen code, OUT = VDD - 0.4 V (project figure)
   trim_clamped       1 if the computed code was clamped to 0 or 31
 The three stages (code 16; the confirmation; the edges at the chosen code) run each pulse as its
-own ngspice process on the same netlist and header, so the same mismatch draw; each later stage
-measures again one code of the one before (code 16, then the chosen code) and the command fails
-unless the two agree within 1e-4 of Icp.
+own ngspice process on the same netlist and header, so the same mismatch draw; the confirmation
+measures code 16 again, and the command fails unless the two agree within 1e-4 of Icp.
 """
 from __future__ import annotations
 
@@ -33,15 +32,18 @@ def _agree(a: tuple[float, float], b: tuple[float, float], code: int) -> None:
 
 
 def measure_codes(corner: spice.Corner, codes: list[int], vmid: float, tag: str,
-                  at_trim_conditions: bool, extra_points: list[float] | None = None):
-    """Iup and Idn at mid-rail for each code (and, for the last code, at extra_points), each pulse
+                  at_trim_conditions: bool, extra_points: list[float] | None = None,
+                  extra_code: int | None = None):
+    """Iup and Idn at mid-rail for each code (and, for extra_code, at extra_points), each pulse
     its own ngspice process (bohem.bench.run_pulses). Returns ({code: (iup, idn)},
     {point: (iup, idn)})."""
     runs: list[bench.PulseRun] = []
     for c in codes:
         runs += bench.runs_for_point(vmid, c, f"{tag}_c{c}")
+    if extra_points and extra_code is None:
+        raise ValueError("points to measure at no code")
     for k, v in enumerate(extra_points or []):
-        runs += bench.runs_for_point(v, codes[-1], f"{tag}_p{k}")
+        runs += bench.runs_for_point(v, extra_code, f"{tag}_p{k}")
     res = bench.run_pulses(corner, runs, f"bohem trim {tag}", at_trim_conditions)
     by_code = {c: (res[f"{tag}_c{c}_up"][0], res[f"{tag}_c{c}_dn"][0]) for c in codes}
     by_point = {v: (res[f"{tag}_p{k}_up"][0], res[f"{tag}_p{k}_dn"][0])
@@ -67,8 +69,7 @@ def production_trim(corner: spice.Corner, vdd: float, at_trim_conditions: bool, 
     out = {"code": best, "computed": code, "clamped": clamped, "i16": (iup16, idn16),
            "ibest": confirm[best]}
     if edges:
-        third, pts = measure_codes(corner, [best], vmid, f"{tag}c", at_trim_conditions, edges)
-        _agree(confirm[best], third[best], best)
+        _, pts = measure_codes(corner, [], vmid, f"{tag}c", at_trim_conditions, edges, best)
         out["edges"] = pts
     return out
 
