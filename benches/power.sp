@@ -16,6 +16,9 @@ Vm out lf 0
 Xlf lf 0 loopfilter
 .ic v(lf)={v0} v(xlf.n2)={v0} v(xlf.n3)={v0}
 .save vdd#branch v(vdd)
+* gmin stepping fails at each of these operating points before source stepping finds them
+* (docs/failures.md F20): skipped, the same solution
+.options gminsteps=0
 .control
 set wr_singlescale
 set wr_vecnames

@@ -543,3 +543,38 @@ block deck outside the project) and whether it was on the schematic. All of them
   (signoff/cp_core.toml) within 0.44% at its three corners, LVS and its layout fault caught, DRC
   clean, area 17,679 um2. Not run with it: the trim samples, the model bench, the crossings, and the
   benches above at the corners not named.
+
+## F26. CI took 55 minutes, most of it in failed gmin stepping and fine time steps (reviews C2, D4, D10)
+
+- Seen: .ci/run on a clean clone of bcd57da took 54 min 55 s on 8 cores. One window pulse run at tt
+  (extracted core, ngspice alone): 28 s, of which about 10 s in dynamic and true gmin stepping that
+  fail before source stepping finds the point, and 2,600 time points, 2,000 of them in the 200 ns
+  idle lead-in at steps of at most 0.1 ns. `signoff sim` at tt, one bench at a time beside other
+  simulations (BOHEM_WORKERS=1): loop 1,037 s (26 cases in five processes, three operating points
+  a case, each about 6 s), charge 448 s, startup 404 s, window_r2 399 s, recovery 210 s.
+- Cause: gmin stepping fails at every operating point of the pulse, loop, charge, range and power
+  benches (their logs: "True gmin stepping failed", then "Source stepping completed"), and the
+  pulse runs' 0.1 ns step limit was set for the pump deck's settling times, not for the averaged
+  currents.
+- Fix:
+  - gminsteps=0 in those decks: source stepping finds the same solution (a window pulse at tt: the
+    same waveform to the last digit). The recovery deck keeps gmin stepping, which finds its rail
+    states, and the follower's DC sweep, whose points need it (F20).
+  - The pulse runs take steps up to 1 ns (ngspice's error control shortens them at the edges): the
+    window bench at tt read every current within 0.0004 uA of the 0.1 ns run, mismatch within
+    0.0013% of Icp, flatness 0.43919% against 0.43987%, code 17 at both. The start-up deck takes
+    up to 2 ns (was 0.5): settle_us 5.09 us at both, final_err_pct 0.6788% against 0.6758%. The
+    pump deck keeps 0.1 ns (its settling times); the charge deck keeps 0.1 ns, since at 0.5 ns its
+    net charge moved by up to 0.16 fC (tt).
+  - The idle lead-in stays at 200 ns. At 50 ns the 1.275 V point's Iup read 3.6 nA (0.018%) higher
+    and flatness 0.457% against 0.440% (window bench, tt): ngspice finds the operating point only
+    to its tolerance, and the slow loops settle from it for microseconds (Iup after 50, 100, 200
+    and 400 ns of idle: 19.92346, 19.92200, 19.91990, 19.91807 uA). With reltol=1e-5 the 50 and
+    200 ns runs agree within 0.01 nA, but take longer than the 200 ns run at the default tolerance.
+  - Each command bench runs its ngspice processes side by side (bohem.spice.Cores): its own core,
+    and more while the machine has cores with no ngspice process on them; the loop bench one
+    process a case, the model bench its DAC sweep, charge runs and pulses together.
+  - The trim's edge stage no longer measures the chosen code again; the confirmation stage still
+    measures code 16 again and fails unless it agrees with the first stage.
+  - Loop bench at tt after the change (three workers): every phase margin within 0.01 deg and
+    every unity-gain frequency within 0.1% of the serial run, node d the same.
