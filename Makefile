@@ -7,7 +7,7 @@ PYTHON ?= python3
 KPYTHON = $(or $(PYTHON_EXE),$(shell for p in python3 python; do $$p -c 'import klayout.db' 2>/dev/null && command -v $$p && break; done))
 
 .PHONY: all sim test check signoff deps lock clean pair-run crossings layout layout-png \
-	datasheet lock-record
+	datasheet lock-record run-times
 
 all: sim
 
@@ -93,6 +93,10 @@ datasheet: $(DEPS)
 	@test -n "$$DATASHEET_RUN_NAME" || { echo "make datasheet: RUN_NAME is not set" >&2; exit 1; }
 	$(PYTHON) -m bohem.datasheet $(RUN) --run "$$DATASHEET_RUN_NAME" --out $(DATASHEET) \
 	    --png-dir $(PNG_DIR) --lock-png $(LOCK_PNG) --lock-md $(LOCK_MD) --layout-png $(LAYOUT_PNG)
+
+# where a whole sign-off run's time went, one line a bench (from the run folder RUN's logs)
+run-times:
+	$(PYTHON) -m bohem.runtimes $(RUN)
 
 lock:
 	signoff lock
