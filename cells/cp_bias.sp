@@ -551,7 +551,8 @@ XMCDS IBS_P gcd VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 * threshold device, off to leakage (pA; the pfets at l=0.5, since at l=0.15 a pfet_01v8 w=0.42
 * leaks ~1 nA at ff/85 C/1.98 V, device run) in normal operation, on a node's rail side, and none sits
 * in a matched pair's path. nfets pull to VSS with their gate on PD, pfets to VDD on PDB.
-* Wake-up runs in two steps. PD releases the bias generator alone (the IREF pin, VCN, VBP, VCP);
+* Wake-up runs in two steps. PD releases the bias generator alone (the IREF pin, VCN, VBP, VCP),
+* with VCN pulled up until PDL falls (XMPVCA/XMPVCB) so that the pin does not overshoot;
 * everything it feeds stays held on the late line PDL until the P units have charged the release
 * capacitor. Released together, the follower, half biased for microseconds (VBN up, VBP still at
 * VDD), drove X to a rail, and the off PMOS main switch, its source at VDD, leaked ~1 uA into
@@ -561,6 +562,17 @@ XMCDS IBS_P gcd VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 XMPDI IREF PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * N-unit cascode gate to VSS
 XMPDVCN VCN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* VCN pulled up while the bias wakes (PD low, PDL still high): two nfets in series from VDD, gates
+* on PDL and PDB, take VCN to about VDD - VT at once, so that the IREF diode's cascode conducts as
+* soon as IREF flows and the pin rises only to its VBN level. Left to XMSU, whose VGS is the pin's
+* own rise, VCN lagged, and IREF's 10 uA took the pin and VBN to 1.2 V for ~0.8 us (ff/85 C/1.62 V):
+* every N unit ran at several times its current against the holds on PDL, the follower's class-AB
+* hold and the Up node-A hold gave way, and X, PU and PN went to VDD before PDL fell (pdwake bench:
+* 1575 fC into OUT). The stack also starts the bias after the supply ramp (PDL is high until the
+* release capacitor charges). Off to leakage in normal operation (PDL low) and in PD (PDB low);
+* VCN's diode XMNCN takes it back to its level once PDL falls
+XMPVCA vcw PDL VDD VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPVCB VCN PDB vcw VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * P-unit gate and cascode gate to VDD: every P unit off
 XMPDVBP VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPDVCP VCP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

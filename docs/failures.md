@@ -543,3 +543,33 @@ block deck outside the project) and whether it was on the schematic. All of them
   (signoff/cp_core.toml) within 0.44% at its three corners, LVS and its layout fault caught, DRC
   clean, area 17,679 um2. Not run with it: the trim samples, the model bench, the crossings, and the
   benches above at the corners not named.
+
+## F26. Waking from power-down put 0.55 to 1.6 pC into OUT at two crossings (fourth review, D2)
+
+- Seen: pdwake bench at ff 85 C 1.62 V and at fs (`signoff sim crossings/crossings.toml pdwake`,
+  schematic cells, extracted core, commit 61d8843): pd_kick 1574.5 fC and 553 fC at PD falling (row
+  100 fC; 0.5 to 52 fC at the four sign-off corners). A copy of the deck with the inner nets saved
+  (ff 85 C 1.62 V): after PD fell, IREF's 10 uA charged the pin and VBN to 1.2 V for ~0.8 us, while
+  VCN, pulled up only by the start-up device XMSU from the pin's own rise, lagged (0.4 V at 1 us
+  after PD). Every N unit then ran at several times its current against the holds on PDL: the
+  follower's class-AB sink XMS1 pulled vbp2 from VDD to 0.55 V through its w=2 hold, XMB1 opened
+  from gp to gn, gp fell to 1.05 V and XMPO took X to VDD; the trim DAC pulled the Up node A to
+  1.2 V through its w=0.42 hold. PU followed X through the twin, PN rose to 1.33 V, and the off main
+  switches passed ~3 uA into OUT for ~0.5 us, all before PDL fell.
+- Cause: the bias woke with an overshoot, not in order: PDL holds only against currents at their
+  settled level, and the IREF diode's cascode gate VCN had no drive of its own until the P units
+  were up. At 1.62 V the pfet holds' VSG is least; at fs (not traced node by node) the pfet holds
+  are slow and the nfet sinks fast.
+- Fix: VCN pulled up while the bias wakes: two nfets in series from VDD to VCN (w=1 l=0.15), gates
+  on PDL and PDB, on only with PD low and PDL high (also after the supply ramp), off to leakage in
+  normal operation and in PD. The IREF diode's cascode conducts as soon as IREF flows, and the pin
+  and VBN rise to their level and no further (0.58 V at ff 85 C 1.62 V). After (pdwake, schematic
+  cells, extracted core, working tree with this change alone): pd_kick 0.99 to 1.48 fC and pd_wake
+  2.71 to 5.80 us at ff 85 C 1.62 V; 4.33 to 7.90 fC and 2.86 to 6.03 us at fs; at the four corners
+  pd_kick 1.39 to 7.97 fC (tt), 0.56 to 13.95 (slow_cold), 1.47 to 6.49 (slow_hot), 0.55 to 0.82
+  (fast_hot), pd_wake 2.62 to 6.62 us; at the other crossings pd_kick at most 8.29 fC (sf), 14.02
+  (ss -20 C 1.62 V passives low), 0.86 (ff 85 C 1.98 V passives high), 15.43 (ss -20 C 1.98 V),
+  pd_wake at most 6.78 us. pdleak: pd_idd 116.3 to 119.6 nA at tt, 51.0 to 64.2 (slow_cold), 82.2 to
+  82.9 (slow_hot), 1250 to 1448 nA (fast_hot); pd_leak at most 2.0 pA at tt and 45.7 pA (fast_hot),
+  as before. startup 5.09 us and final error 0.69% at tt, 5.49 us and 0.54% at slow_cold; pump at
+  tt icp error 0.759%, mismatch -0.290%.
