@@ -13,9 +13,13 @@ Bohem follower bench: X - OUT swept across the whole window in the three steerin
 .param ul=0 dl=0
 Vdd vdd 0 {vdd}
 Xfx vdd out pump_fixture vnom={vdd} tup=1 tdn=1 ul={ul} dl={dl} per=1 b4=1
-* OUT = 0.4 V + frac * (VDD - 0.8 V), frac swept from 0 to 1
+* OUT = 0.4 V + frac * (VDD - 0.8 V), frac swept from 0 to 1, made of an independent source and a
+* linear controlled one, so that ngspice's source stepping scales OUT with VDD. A B source is not
+* scaled there (only in a transient's operating point): it held OUT at 0.4 V and more while VDD was
+* stepped up from 0, above VDD for much of the way
 Vfrac frac 0 0
-Bhold out 0 V = 0.4 + v(frac) * ({vdd} - 0.8)
+Vlo lo 0 0.4
+Ehold out lo frac 0 {vdd - 0.8}
 .control
 let st = 0
 while st < 3

@@ -66,3 +66,36 @@ def test_post_log_mode_checks_the_log_alone(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(_folder(tmp_path, "transient")))
     with pytest.raises(measure.MeasureError, match="transient fallback"):
         post.main(["log"])
+
+
+
+def _sources_on_out(text: str) -> list[list[str]]:
+    """The V, E and B elements of a deck's top level with OUT as one of their two nodes, split into
+    fields (comments, dot lines, continuations and control text left out)."""
+    rows, control = [], False
+    for line in text.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".control"):
+            control = True
+        if low.startswith(".endc"):
+            control = False
+            continue
+        if control or not low or low[0] in "*.+":
+            continue
+        fields = low.split()
+        if fields[0][0] in "veb" and "out" in fields[1:3]:
+            rows.append(fields)
+    return rows
+
+
+def test_follower_bench_holds_out_with_sources_that_source_stepping_scales():
+    # ngspice's source stepping scales independent sources (and with them linear controlled ones),
+    # a B source only in a transient's operating point: a B source holding OUT kept it above VDD
+    # while VDD was stepped up, and points of the sweep fell to the transient fallback (F27)
+    text = (Path(__file__).resolve().parents[1] / "benches" / "follower.sp").read_text()
+    held = _sources_on_out(text)
+    assert held and not [r for r in held if r[0].startswith("b")], held
+    # the guard sees a B source on OUT when there is one
+    bad = text.replace("Ehold out lo frac 0 {vdd - 0.8}", "Bhold out lo V = v(frac) * ({vdd} - 0.8)")
+    assert bad != text
+    assert [r for r in _sources_on_out(bad) if r[0] == "bhold"]

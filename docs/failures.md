@@ -442,7 +442,7 @@ block deck outside the project) and whether it was on the schematic. All of them
   bench at fast_hot): one point of the DC sweep, OUT at 1.226 V with UP high, fails gmin and source
   stepping and needs the transient fallback, also solved from scratch; swept downwards, three
   other points do. The bench fails there, as it must (signoff/pending, op-convergence and
-  follower_track); not analysed yet.
+  follower_track); analysed in F27 (the bench's OUT source, which source stepping did not scale).
 
 ## F21. The power-down line was shorted to the PD pin by a net name
 
@@ -573,3 +573,42 @@ block deck outside the project) and whether it was on the schematic. All of them
   82.9 (slow_hot), 1250 to 1448 nA (fast_hot); pd_leak at most 2.0 pA at tt and 45.7 pA (fast_hot),
   as before. startup 5.09 us and final error 0.69% at tt, 5.49 us and 0.54% at slow_cold; pump at
   tt icp error 0.759%, mismatch -0.290%.
+
+## F27. The follower bench fell to the transient fallback at fast_hot and three crossings (C3)
+
+- Seen: follower bench (`signoff sim signoff/bohem.toml follower --corner fast_hot`, and the
+  crossings ff 85 C 1.62 V, fs, ff 85 C 1.98 V passives high; schematic cells, extracted core): a
+  point of the DC sweep needs ngspice's transient fallback, and the post fails the run. A copy of
+  the deck at fast_hot (cells of commit 61d8843): idle, OUT at 1.226 and 1.285 V ("source stepping
+  failed", then "Transient op started"); UP high passes at all 21 points (the whole run of commit
+  e986106 met it there instead, F20); DN high was stopped after five points. The same points pass
+  when the sweep starts at 0.65 V, and an op from scratch at 1.226 V (idle with OUT by the B source,
+  UP high with OUT by a V source) passes by source stepping: only the sweep from 0.4 V meets it.
+  Against the source-stepping solution from scratch, the fallback's differs by up to 90 mV at the
+  tracker's bias string and followers (ts1 to ts20, tg1, tg2), the off hold amplifiers' tails and
+  the off trim bits' cascode sources, nodes that carry nA or leakage only.
+- Bisection on copies (fast_hot, idle, a sweep at 0, 0.35 and 0.7 of the window, which meets the
+  fallback at its third point): without the tracker (cp_follower), all three points pass; with its
+  bias string replaced by an ideal 40 nA source, the third point still falls back; without its
+  output pair (XMTQ3, XMTQ4) alone, it passes, by gmin stepping.
+- Attempt 1: the tracker's output pair cut once the macro is awake (its gates clamped, tg1 to VSS
+  and tg2 to VDD, by two w=0.42 l=0.5 switches on the late power-down line), so that X has one
+  driver in normal operation: 1.226 and 1.285 V passed, but the whole bench at fast_hot then fell
+  back at OUT = 1.521 V, idle. Not kept.
+- Cause: the bench. OUT was held by a B source, V = 0.4 + v(frac) * (VDD - 0.8). ngspice's source
+  stepping scales the independent sources (VDD, Vfrac) but a B source's own expression only in a
+  transient's operating point, so while VDD was stepped up from 0, OUT started at 0.4 V and stayed
+  above VDD until VDD had reached 0.35 (OUT at 1.226 V) to 0.47 (1.521 V) of its value: a path
+  through forward-biased junctions on OUT and, near the top, the Up detector's windup side (not
+  traced node by node), that the macro never meets, and which gmin and source stepping then lost at
+  whichever point the numbers fell worst (the tracker's weak-inversion pull on X against the
+  follower was one).
+- Fix: OUT made of an independent source and a linear controlled one, Vlo (0.4 V) and Ehold (VDD -
+  0.8 V times V(frac)): the same 21 points in the three states, the same log check (a fallback
+  still fails the run), and source stepping now scales OUT with VDD. The circuit is unchanged.
+  A test (tests/test_oplog.py) fails the bench if a B source holds OUT again.
+- After (follower bench, `signoff sim`, schematic cells, extracted core, cells of commit df053a5
+  and this bench): no point needs the fallback, and the log check passes; follower_track 3.50 to
+  5.55 mV at fast_hot, 3.51 to 6.67 mV at ff 85 C 1.62 V, 2.01 to 3.93 mV at fs, 3.51 to 5.55 mV
+  at ff 85 C 1.98 V passives high (row 20 mV). Not re-run with the bench: tt, slow_cold, slow_hot
+  (which passed with the B source) and the other crossings.
