@@ -564,7 +564,7 @@ block deck outside the project) and whether it was on the schematic. All of them
   on PDL and PDB, on only with PD low and PDL high (also after the supply ramp), off to leakage in
   normal operation and in PD. The IREF diode's cascode conducts as soon as IREF flows, and the pin
   and VBN rise to their level and no further (0.58 V at ff 85 C 1.62 V). After (pdwake, schematic
-  cells, extracted core, working tree with this change alone): pd_kick 0.99 to 1.48 fC and pd_wake
+  cells, extracted core, cells of commit df053a5): pd_kick 0.99 to 1.48 fC and pd_wake
   2.71 to 5.80 us at ff 85 C 1.62 V; 4.33 to 7.90 fC and 2.86 to 6.03 us at fs; at the four corners
   pd_kick 1.39 to 7.97 fC (tt), 0.56 to 13.95 (slow_cold), 1.47 to 6.49 (slow_hot), 0.55 to 0.82
   (fast_hot), pd_wake 2.62 to 6.62 us; at the other crossings pd_kick at most 8.29 fC (sf), 14.02
@@ -572,7 +572,9 @@ block deck outside the project) and whether it was on the schematic. All of them
   pd_wake at most 6.78 us. pdleak: pd_idd 116.3 to 119.6 nA at tt, 51.0 to 64.2 (slow_cold), 82.2 to
   82.9 (slow_hot), 1250 to 1448 nA (fast_hot); pd_leak at most 2.0 pA at tt and 45.7 pA (fast_hot),
   as before. startup 5.09 us and final error 0.69% at tt, 5.49 us and 0.54% at slow_cold; pump at
-  tt icp error 0.759%, mismatch -0.290%.
+  tt icp error 0.759%, mismatch -0.290%; charge net -0.41 to 0.31 fC, staggered -2.11 to 1.67 fC,
+  x_peak 14.59 mV at tt, and 0.12 to 2.30 fC, -1.26 to 3.93 fC, 20.53 mV at fast_hot. Not re-run:
+  pump at the other corners, loop, window, recovery, power, the model and trim benches.
 
 ## F27. The follower bench fell to the transient fallback at fast_hot and three crossings (C3)
 
