@@ -8,7 +8,7 @@ Bohem start-up bench: VDD ramp, then UP and DN pulses until each stays within 2%
 * |Idn/20 uA - 1| on the last pulses, and fails unless OUT is inside the window there.
 * Timing (the same numbers as bohem/post.py, held equal by tests/test_bench.py). Time steps of at
 * most 2 ns (ngspice's error control shortens them at the edges): settle_us the same and
-* final_err_pct within 0.003% of steps of at most 0.5 ns, at a third of the time (tt; F26).
+* final_err_pct within 0.003% of steps of at most 0.5 ns, at a third of the time (tt; F28).
 .include cells/cp_core.sp
 .include cells/cp_top.sp
 .include benches/fixture.sp

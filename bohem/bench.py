@@ -13,9 +13,9 @@ charge v0, idles (both mirrors steered to X) until T_EDGE, then one UP or one DN
 (at 50%) drives the filter. The current is averaged from T_EDGE + SKIP to T_EDGE + WIDTH - GUARD.
 The idle lead-in also lets the slow loops settle from the operating point, which ngspice finds
 only to its tolerance: a shorter one moves the currents by up to 0.02% of Icp (docs/failures.md
-F26). The pulse runs take time steps up to 1 ns (ngspice's error control keeps them short at
+F28). The pulse runs take time steps up to 1 ns (ngspice's error control keeps them short at
 the edges): the figures move by under 0.01% of Icp against steps of at most 0.1 ns, less than the
-operating point's own tolerance moves them (F26), at a ninth of the time points. The plain pump
+operating point's own tolerance moves them (F28), at a ninth of the time points. The plain pump
 deck keeps 0.1 ns for its settling times. The operating point skips gmin stepping (gminsteps=0): in the pulse states it fails every
 time before source stepping finds the point (F20), and it cost about 10 s of a 28 s run; source
 stepping then finds the same solution (the same waveforms to the last digit, tt).
