@@ -47,7 +47,8 @@
 * a poly-resistor target (2.5 uA x ~69 kOhm, l=145: 0.1726 V from the rail at tt, 0.1892 at
 * slow_cold, 0.1997 at slow_hot, 0.1549 at fast_hot, the resistor's corner and temperature; a
 * resistor target cannot span less, so the row node_d (0.15 to 0.2 V) is held with ~2 mV a side)
-* and sets the shifter current of the replica and, mirrored, of the mirror's IBS. Shifter lines at l=2.
+* and sets the shifter current of the replica and, mirrored, of the mirror's IBS. Down shifter lines
+* at l=2; the Up shifter line's diode and sinks at l=8, for their flicker noise (see XMNB).
 * Down shifter (cp_mirror_dn XMLSA/XMLSB, replica XMRDLS): short pfet_01v8_lvt (l=0.35) in series
 * with a ~12.3 kOhm poly resistor. The series I*R makes most of the shifter's drop, so the servo's
 * current spans 3.5 to 23 uA over the corners (a shifter alone would need 0.27 to 35 uA) and node c
@@ -94,9 +95,16 @@
 * d target itself, Iup and Idn the same to the printed nA and mismatch within 0.0003% (pump, four
 * corners), and mismatch within 0.001% at the nine window points (tt).
 * Simulated: this schematic with the extracted core, every bench of signoff/bohem.toml at the four
-* sign-off corners; loop and window also at the six crossings (crossings/crossings.toml).
-* Noise: the noise bench (docs/failures.md F17); this cell gives about a third of the output noise
-* power at 10 kHz (tt). Not simulated: this cell's layout.
+* sign-off corners; loop and window also at the six crossings (crossings/crossings.toml); all of it
+* before the Up shifter line's l=8. With it: noise at the four corners, recovery and pump at
+* fast_hot, startup at slow_hot, power, pump and loop at tt (signoff sim, extracted core).
+* Noise (the noise bench; design failures, F17): the Up replica's current reaches OUT through VCASP
+* and the Up M2's output conductance (M2 and M4 run in triode, gds near gm at fast_hot), and the Up
+* shifter line's sinks through XRS and M4's gds; the sinks are long (l=8) for it. The copy path
+* (XMCP2, XMNCD, XRCF, XMNR), the NMOS feed of the Down reference and the sinks are what this cell
+* gives at 10 kHz. The copy diode and the replica feed keep the N unit's geometry: in windup
+* XMNR's gate goes to vbw, and a copy chain of another geometry left the replica off its level
+* there (Up recovery at fast_hot settling in ~2 us). Not simulated: this cell's layout.
 .subckt cp_bias VDD VSS IREF VBN VCN VBP VCP IIN_DN VCASN VCASP IBS_N IBS_P IIN_UP OUT PD PDB PDL
 + PDLB
 * IREF diode unit 1 of 4 (N unit bottom, 50 um2; 4 units = 200 um2 for 0.6% ratio sigma)
@@ -162,8 +170,10 @@ XMPBA pb0 vbsp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12
 XMPBB pb0 vbsp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * IBS_P cascode
 XMPBC IBS_P VCP pb0 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* IBS_N sink: 2 x the line diode (N-unit density W/L=2 at l=2, short for a fast line), gate vbsn
-XMNB nb0 vbsn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* IBS_N sink: 2 x the line diode's W (W/L=4), gate vbsn. l=8: its current noise moves node d
+* against c by its x XRS and so M4's current; at l=2 it and its replica twin gave 9% each of the
+* output noise power at 10 kHz (tt), at l=8 (16x the area, same W/L) 3%
+XMNB nb0 vbsn VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * IBS_N cascode
 XMNBC IBS_N VCN nb0 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Down replica feed: 2 P units wide, 5 uA (half of cp_mirror_dn's M2 current, for power)
@@ -197,8 +207,8 @@ XMRU2 rud ruc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=6 ad=14.5 as=14.5 pd=10
 XMRULS VDD rud rus rus sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 ad=58.0 as=58.0 pd=400.58 ps=400.58
 * Up replica shifter resistor: same as cp_mirror_up XRS (~11.8 kOhm, body VDD as drawn there)
 XRRUS ruc rus VDD sky130_fd_pr__res_high_po w=0.69 l=24
-* Up replica shifter current: twin of XMNB, 2 x the vbsn diode current
-XMNRS nrs0 vbsn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Up replica shifter current: twin of XMNB (l=8 for the same reason: through the servo it moves VCASP)
+XMNRS nrs0 vbsn VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * its cascode
 XMNRSC ruc VCN nrs0 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * ---- Up replica current copy: the replica runs at the Up mirror's own current ----
@@ -265,8 +275,10 @@ XCSU suo VDD sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 XMSRVN vbsn suo VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * shifter line diode cascode (wide-swing: bottom gate tied to this drain, vbsn)
 XMNSDC vbsn VCN nsd0 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* shifter line diode (w=4 l=2, N-unit density); XMNRS and XMNB (w=8 l=2 each) sink 2 x its current
-XMNSD nsd0 vbsn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* shifter line diode (W/L 1.8 at l=8); XMNRS and XMNB (W/L 4 each) sink ~2.2 x its current: w=14.4
+* keeps its current under what the l=2 diode drew at every sign-off corner (op), so the long line
+* costs no supply current
+XMNSD nsd0 vbsn VSS VSS sky130_fd_pr__nfet_01v8 w=14.4 l=8 ad=4.176 as=4.176 pd=29.38 ps=29.38
 * ---- Down servo: holds the Down replica's sampling node rdd at 2.5 uA x RTN ----
 * Down target resistor, high-res poly, ~69 kOhm at tt (l=145): tgtn ~ 0.173 V
 XRTN tgtn VSS VSS sky130_fd_pr__res_high_po w=0.69 l=145

@@ -16,7 +16,8 @@
 * Simulated: drawn in cp_core (layout/cp_core.py) and extracted; in the whole macro, every bench of
 * signoff/bohem.toml at the four sign-off corners (the trim bench with 30 mismatch samples at tt)
 * in the sign-off run named in README.md (Results), and loop and window at the six crossings.
-* Not simulated: noise.
+* Noise (the noise bench; design failures, F17): M2 and M4 give about a fifth of the output noise
+* power at 10 kHz at tt, flicker and thermal; at W/L 8 their gm is what node d's ~0.17 V allows.
 .subckt cp_mirror_dn VDD VSS IIN VCAS IBS OUT
 * M4 unit A of 2, sampler: 200 um2 for ~0.6% M2:M4 sigma; 10 uA, vdsat ~0.10 V at VDS ~0.17 V
 XM4A d c VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58

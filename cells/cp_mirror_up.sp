@@ -20,6 +20,10 @@
 * IBS x R(XRS). M2 and M4 are long (l=6, W/L 8.3) so that VSG(M4) is 0.60 V even at fs (fast
 * pfet, slow nfet; 0.42 V at w=100 l=3): the drop there, 0.43 V, leaves the follower a usable
 * current (3.1 uA), and node c's pole stays above the loop's unity gain (F15).
+* At W/L 8.3 and d ~0.17 V from VDD, M2 and M4 run in triode (one w=12.5 finger at 2.5 uA, op:
+* VSD 0.173 V against vdsat 0.211 V at tt, 0.156 against 0.270 V at fast_hot, gds near gm there):
+* the ratio and Iup follow M2's VSD, so VCASP's accuracy and its noise reach OUT (a current into
+* VCASP reaches OUT 1.0 times at tt, 2.5 times at fast_hot; design failures, F17).
 * Simulated: drawn in cp_core (layout/cp_core.py) and extracted, in the whole macro: the long M2/M4
 * with M3 at w=300 (commit 0739f9a: loop, window, recovery, startup at the four sign-off corners,
 * loop and recovery at fs, loop at sf and the passives crossings, pump, charge and power at tt), M3
