@@ -319,24 +319,97 @@ block deck outside the project) and whether it was on the schematic. All of them
   3.65 fC and net charge -0.89 to 1.65 fC over tt, slow_hot and fast_hot; pump bench at tt
   settle_dn 0.98 ns (was 1.74). signoff run signoff/cp_core.toml: DRC and LVS still clean.
 
-## F17. The output current noise at 10 kHz is nearly twice the noise_10k row
+## F17. The output current noise at 10 kHz is two to four times the noise_10k row
 
-- Seen: noise bench (benches/noise.sp, UP and DN high, OUT held at VDD/2 through a noiseless
-  10 kOhm; `signoff sim signoff/bohem.toml noise` at each corner, extracted core, commit 3f50fda):
-  noise_10k_pa 18.2 (tt), 18.8 (slow_cold), 17.5 (slow_hot), 19.2 (fast_hot) against 10 pA/rtHz;
-  at 100 kHz 12.0 to 13.8, at 1 MHz 18.6 to 20.9 pA/rtHz (the loops' peaking). Phase-noise
-  estimate, white form from the 100 kHz density: L -88.2 to -89.4 dBc/Hz.
-- Cause: the whole reference chain, not one device. .noise with per-device contributions at
-  10 kHz (tt, a copy of the deck outside the project): 68% MOS flicker, 31% MOS thermal; by block
-  the core 38% (the Down mirror's M2/M4 units, nfet w=10 l=5, about 3% each), cp_bias 34% (the
-  NMOS feed and P units of the Down reference), the trim DAC 28% (its four main units); the poly
-  resistors make noise in .noise (the copy path's ~100 kOhm XRCF 1.7 pA/rtHz, the shifters'
-  resistors 0.1 to 0.2), under 1% together. With bias and DAC noiseless the core alone would
-  still give ~11 pA/rtHz.
-- Fix: none yet. The flicker current noise of a unit at a fixed current falls about as 1/L, its
-  thermal noise with gm: the cure is longer, lower-gm units through the whole chain, the core's
-  matched rows (drawn) included, or degenerated sources; each re-runs the matching, headroom and
-  loop rows. Row noise_10k is on signoff/pending; no attempt recorded yet.
+- Seen: noise bench (benches/noise.sp, UP and DN high, OUT held at VDD/2 through a noiseless 10
+  kOhm; `signoff sim signoff/bohem.toml noise` at each corner, extracted core, commit 3f50fda):
+  noise_10k_pa 18.2 (tt), 18.8 (slow_cold), 17.5 (slow_hot), 19.2 (fast_hot) against 10 pA/rtHz; at
+  100 kHz 12.0 to 13.8, at 1 MHz 18.6 to 20.9 pA/rtHz (the loops' peaking). On the merged design
+  (the same bench, extracted core, commit 61d8843): 23.8 (tt), 19.8 (slow_cold), 21.0 (slow_hot),
+  37.5 (fast_hot) at 10 kHz; 15.8, 12.3, 14.8 and 27.4 at 100 kHz, the white floor at fast_hot twice
+  what it was.
+- Cause: .noise with a contribution summary at 10 and 100 kHz (a copy of the noise deck, extracted
+  core, commit 61d8843), by share of the output noise power at 10 kHz, tt / fast_hot: the Up copy
+  path and replica feed (XMCP2, XMNCD, XRCF, XMNR) 27 / 63% (the copy diode XMNCD alone 15 / 34%,
+  XRCF's thermal noise 8 / 18%; 68% of the power at 100 kHz at fast_hot), the Up shifter line's
+  sinks (XMNB, XMNRS) 18 / 16%, the Down mirror's M2/M4 21 / 8%, the NMOS feed of the Down reference
+  14 / 5%, the trim DAC's base 13 / 5%. The IREF diode's noise is common to Iup and Idn and cancels
+  at OUT (1% or less of the power). The copy path matters because the replica's current sets VCASP
+  and VCASP sets the Up M2's VSD: the Up M2 and M4 (l=6, W/L 8.3, F15) run in triode at every corner
+  (one w=12.5 finger at 2.5 uA, op: VSD 0.173 V against vdsat 0.211 V, gds 5.3 uS against gm 17.2 uS
+  at tt; 0.156 against 0.270 V, gds 9.4 against gm 12.5 uS at fast_hot), so that Iup follows M2's
+  VSD. A current injected into VCASP reaches OUT 1.00 times at tt and 2.54 times at fast_hot (ac at
+  10 kHz, same copy), and the copy diode's noise reaches the replica four times over (it copies
+  I(M2)/4). The Up shifter's sinks act through the same M4 conductance: their current times XRS
+  moves node d against c. That is the fast_hot floor: the long Up M2/M4 that the merge brought sit
+  in triode, with gds near gm there. It follows from their W/L and node d's 0.15 to 0.2 V, not from
+  a device biased against its cell's intent.
+- Fix (cp_bias, partial): the Up shifter line's diode and sinks at l=8 (XMNSD w=14.4, XMNB and XMNRS
+  w=32, the sinks' W/L kept; the diode's current stays under what the l=2 one drew at the four
+  corners, op). After (`signoff sim signoff/bohem.toml noise`, extracted core, the commit that made
+  it): 21.8 (tt), 19.1 (slow_cold), 19.7 (slow_hot), 34.9 (fast_hot) pA/rtHz at 10 kHz; 15.4, 12.1,
+  14.5, 26.9 at 100 kHz; 20.4, 20.1, 21.9, 22.6 at 1 MHz (was 19.8, 19.0, 21.4, 22.1). Rows re-run
+  with it (signoff sim, extracted core): recovery at fast_hot met (peak 1.17 x Icp, settling 0.53
+  us), startup at slow_hot 5.49 us (was 5.89), power at tt 469.7 uW (was 469.9), pump at tt mismatch
+  -0.35% (was -0.29%) and at fast_hot -1.19% (was -1.17%), loop at tt met (pm_up 66.5 to 68.1 deg,
+  pm_srv 69.0 to 81.2: the Up servo lost ~12 deg to the longer line's gate capacitance, node_d 0.172
+  V); not re-run: window, dac, loop, startup and recovery at the other corners, the crossings. The
+  sinks were ~18% of the power at tt, so the noise falls little.
+- Attempt 1: the copy chain at lower gm, XMNCD and XMNSX w=10 l=20 (W/L 0.5) and XMNR w=40 l=20,
+  XMCP2 w=12.41 (the replica's current within 0.2% of what it was, op, four corners), the copy
+  path's 4 pF MIM dropped (XMNR's gate, ~4.5 pF, with XRCF's ~100 kOhm keeps the pole near 0.35
+  MHz), with the fix: 19.1 (tt), 18.7 (slow_cold), 18.1 (slow_hot), 24.2 (fast_hot) pA/rtHz at 10
+  kHz, 13.9, 12.0, 13.7, 21.2 at 100 kHz (signoff sim, extracted core). Power 469.7 uW (was 469.9),
+  pump at tt as before, startup 4.29 us (tt) and 6.29 us (slow_hot, was 5.89), loop at tt met (pm_up
+  68.8 to 70.5 deg, pm_srv 70.0 to 81.2). Its first form, XRCF ~50 kOhm with the MIM kept, read
+  18.9, 18.7, 18.0, 23.4 but started ~1 us later at tt (6.29 us against 5.09): the copy's I(M2)/4
+  slews vcpf, then carrying XMNR's gate beside the MIM, to a higher level. The recovery bench at
+  fast_hot failed: peak 2.29 x Icp, settling 3.10 us (rows 1.25 x Icp and 1 us; 1.23 and 0.52
+  before): in windup XMNR's gate goes to vbw, VBN's level from an l=5 N-unit diode, which at W/L 0.5
+  gives the replica a fraction of I(M2). Dropped.
+- Attempt 2: the copy chain at l=10 with the N unit's W/L (XMNCD and XMNSX w=20, XMNR w=80),
+  otherwise as attempt 1: 20.4 (tt), 18.8 (slow_cold), 18.9 (slow_hot), 30.1 (fast_hot) pA/rtHz
+  (signoff sim, extracted core); recovery at fast_hot peaked at 1.17 x Icp but settled in 2.14 us.
+  vbw's l=5 diode still does not give the l=10 chain its own level, so after windup vcpf walks back
+  through XRCF and the copy loop. Scratch copies of the recovery deck at fast_hot: the original copy
+  chain with the l=8 shifter line settles within 0.53 us, the l=10 chain with the l=2 line in 2.06
+  us. Dropped; a long copy chain needs the windup level made by a diode of its own geometry (vbw's
+  diode, with the hold tails that share it re-checked, or a line of its own within the power
+  budget).
+- Attempt 3: the matched N chain longer, IREF diode, NMOS feed and the trim DAC's base at w=20 l=10
+  (same W/L, 4x the area; scratch copy of the deck, extracted core, with attempt 1's first form):
+  18.3 (tt), 16.3 (slow_cold), 17.1 (slow_hot), 26.1 (fast_hot) pA/rtHz against 18.9, 18.7, 18.0,
+  23.3. The longer diode sets VBN lower: every w=10 l=5 N unit still on it carries less, the Up d
+  target's sink among them (~10% at fast_hot: Up d's target 0.139 V from VDD, out of row node_d), M2
+  sits deeper in triode and the copy path's gain rises. Dropped.
+- Attempt 4: the Down mirror's M2/M4 at w=80 l=10 (4x the area, same W/L) on the schematic core,
+  with attempt 1's first form (scratch copies): 17.2 (tt), 16.5 (slow_cold), 16.4 (slow_hot), 22.3
+  (fast_hot) against 18.9, 18.7, 18.0, 23.4 on the schematic core without it. Their flicker falls;
+  their thermal noise (gm fixed by node d's ~0.17 V of headroom) stays, 7% of the power at tt. Not
+  kept: not enough alone, and the core is drawn (it needs layout/cp_core.py's Down matched row at
+  l=10 with twice each finger's width, ~4x its gate area; node c's capacitance 4x, so pm_dn,
+  recovery and the window to re-run).
+- Attempt 5: the matched N chain on a gate line of its own, VBR: IREF diode, NMOS feed, the DAC's
+  base and its sub-reference feed at w=10 l=20 (W/L 0.5), every other N unit left on VBN, now a
+  one-unit diode fed by a P unit (VBN within 1 mV of its level, op at tt). With attempt 1's first
+  form, extracted core: 15.3 pA/rtHz at tt; with attempt 4 too, schematic core: 13.1 (tt), 11.6
+  (slow_cold), 12.6 (slow_hot), 19.4 (fast_hot). Not kept: the new diode costs 2.5 uA (~4.5 uW at
+  tt, and the power bench may not rise), and cp_trim and cp_top gain a port.
+- Attempt 6: the Up M2/M4, the replica's M2 and the copy at twice their width (W/L 16.7, closer to
+  saturation; schematic core, with attempt 1's first form): 17.9 (tt), 18.7 (fast_hot) pA/rtHz; the
+  copy path's part at fast_hot falls from 14.7 to 6.8 pA/rtHz and the 100 kHz floor from 20.3 to
+  14.6. Not kept: a core change (layout/cp_core.py's Up matched row at 8 fingers of 12.5 um a device
+  instead of 4), and a wider M4's lower VSG leaves the Up shifter less drop at fs (F15); pm_up at fs
+  and sf not run.
+- Attempts 4, 5 and 6 with attempt 1's first form (scratch copies, schematic core, no other row
+  run): 11.6 (tt), 11.4 (slow_cold), 11.7 (slow_hot), 13.7 (fast_hot) pA/rtHz, 63% of it thermal at
+  tt, the Down M2/M4 39% of the power.
+- Left: row noise_10k on signoff/pending. Under 10 pA/rtHz at every corner needs the thermal noise
+  down as well as the flicker: the Down M2/M4 and the Down reference's feed and P units at a lower
+  gm for their current (source degeneration, or more VDS than node d's ~0.17 V gives M2/M4), the
+  matched chain on a line of its own within the power budget, a long copy chain with a windup level
+  of its own geometry, and the Up M2/M4 out of triode (a lower-VSG M4 with a shifter that still
+  works at fs); each re-runs the matching, headroom and loop rows, and two of them the drawn core.
 
 ## F18. A detector changing state kicked the shared bias lines (review C10)
 
