@@ -7,12 +7,18 @@ pulse starts bench.interval_shift() below it, the DN pulse as far above). Prints
   mismatch_pct        signed (Iup - Idn) / 20 uA at each point, one line a point
   flatness_pct        the larger of |Iup(V)/Iup(mid) - 1| and |Idn(V)/Idn(mid) - 1|
   window_code         the code the trim chose
-and, as lines that are not figures, each point's currents with its intervals' mean V(OUT). Each
-pulse runs as its own ngspice process in its own folder (bohem.bench.run_pulses), BOHEM_WORKERS of
-them side by side. With the argument 2 (python3 -m bohem.window 2) the pulses run in range 2
-(RANGE high) with the range-1 code held, mismatch_pct is in percent of Icp2 = 80 uA, and it also
-prints icp_err_pct (Iup and Idn at the middle point against 80 uA) and x_peak_mv (peak |X - OUT|
-over every pulse: the idle side's 80 uA steps into X).
+and, as lines that are not figures, where each pulse's settled part lies (its time after the edge)
+and each point's currents with its intervals' mean V(OUT). Each pulse runs as its own ngspice
+process in its own folder (bohem.bench.run_pulses), BOHEM_WORKERS of them side by side.
+
+With the argument 2 (python3 -m bohem.window 2) the pulses run in range 2 (RANGE high) with the
+range-1 code held, mismatch_pct is in percent of Icp2 = 80 uA, and it also prints icp_err_pct (Iup
+and Idn at the middle point against 80 uA) and x_peak_mv. The current rows take pulses of range 1's
+charge (bench.WIDTH_R2, a quarter of range 1's width at four times the current), so that OUT moves
+no further than in range 1. x_peak_mv is the peak |X - OUT| over every pulse of the run, the idle
+side's 80 uA stepping into X, and it takes four pulses of the full 50 ns at 80 uA as well
+(x_peak_runs), each starting where OUT stays inside the window: fast lock is when the phase
+detector's pulses are long, and X's lag grows through a pulse.
 """
 from __future__ import annotations
 
@@ -25,8 +31,36 @@ from . import bench, measure, spice, trim
 POINTS = 9
 
 
+EDGE_V = 0.4        # the window's edges lie this far from the rails
+
+
 def points(vdd: float) -> list[float]:
-    return [float(v) for v in np.linspace(0.4, vdd - 0.4, POINTS)]
+    return [float(v) for v in np.linspace(EDGE_V, vdd - EDGE_V, POINTS)]
+
+
+def x_peak_runs(vdd: float, code: int) -> list[bench.PulseRun]:
+    """Range 2's long pulses for x_peak_mv: 50 ns at 80 uA, UP starting at the window's lower
+    edge and at its middle, DN at its upper edge and at its middle. OUT moves ~0.19 V in such a
+    pulse, so each stays inside the window, UP rising through the lower half and DN falling through
+    the upper half. X's lag is largest at the end of a pulse; these four cover the window's two
+    ends, where one of the follower's input pairs runs out of headroom and the idle mirror on X is
+    nearest its compliance (UP from the lower edge: the Down mirror with X below OUT), and the
+    middle, from which a pulse reaches the farthest into the window that its side's pulses can
+    (the output device that carries the idle 80 uA then has the least headroom)."""
+    lo, mid, hi = EDGE_V, vdd / 2, vdd - EDGE_V
+    return [bench.PulseRun("x_up_lo", "up", lo, code, 2),
+            bench.PulseRun("x_up_mid", "up", mid, code, 2),
+            bench.PulseRun("x_dn_hi", "dn", hi, code, 2),
+            bench.PulseRun("x_dn_mid", "dn", mid, code, 2)]
+
+
+def check_inside(name: str, span: tuple[float, float], vdd: float, tol: float = 0.01) -> None:
+    """An X run's OUT must stay inside the window (to within tol): else it reads X outside the
+    row's conditions."""
+    lo, hi = span
+    if lo < EDGE_V - tol or hi > vdd - EDGE_V + tol:
+        raise measure.MeasureError(f"{name}: OUT runs from {lo:.3f} to {hi:.3f} V, outside the "
+                                   f"window {EDGE_V} to {vdd - EDGE_V:.2f} V")
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -38,7 +72,11 @@ def main(argv: list[str] | None = None) -> int:
     vpts = points(corner.vdd)
     for k, v in enumerate(vpts):
         runs += bench.runs_for_point(v, code, f"w{k}", rng)
-    res = bench.run_pulses(corner, runs, "bohem window")
+    xruns = x_peak_runs(corner.vdd, code) if rng == 2 else []
+    res = bench.run_pulses(corner, runs + xruns, "bohem window")
+    w = runs[0]
+    print(f"# settled part: {w.skip * 1e9:.3g} to {(w.width - bench.GUARD) * 1e9:.3g} ns after the "
+          f"edge of each current row's {w.width * 1e9:.3g} ns pulse")
     iup, idn, xpk = [], [], []
     for k, v in enumerate(vpts):
         iu, vu, xu = res[runs[2 * k].name]
@@ -46,8 +84,11 @@ def main(argv: list[str] | None = None) -> int:
         iup.append(iu)
         idn.append(idd)
         xpk += [xu, xd]
-        print(f"# point {v:.3f} V: Iup {iu * 1e6:.4f} uA at mean V(OUT) {vu:.4f} V, "
-              f"Idn {idd * 1e6:.4f} uA at mean V(OUT) {vd:.4f} V")
+        su = bench.spans(corner.folder / runs[2 * k].name, runs[2 * k])["settled"]
+        sd = bench.spans(corner.folder / runs[2 * k + 1].name, runs[2 * k + 1])["settled"]
+        print(f"# point {v:.3f} V: Iup {iu * 1e6:.4f} uA at mean V(OUT) {vu:.4f} V "
+              f"(settled part {su[0]:.4f} to {su[1]:.4f} V), Idn {idd * 1e6:.4f} uA at mean "
+              f"V(OUT) {vd:.4f} V (settled part {sd[0]:.4f} to {sd[1]:.4f} V)")
     fig = measure.window_figures(vpts, iup, idn, measure.icp_of(rng))
     for m in fig["mismatch_pct"]:
         print(f"mismatch_pct = {m:.5f}")
@@ -56,6 +97,12 @@ def main(argv: list[str] | None = None) -> int:
     if rng == 2:
         mid = len(vpts) // 2
         icp = measure.pump_figures(iup[mid], idn[mid], measure.ICP2)
+        for r in xruns:
+            span = bench.spans(corner.folder / r.name, r)["pulse"]
+            check_inside(r.name, span, corner.vdd)
+            xpk.append(res[r.name][2])
+            print(f"# X run {r.name}: {r.width * 1e9:.3g} ns, OUT {span[0]:.4f} to {span[1]:.4f} V, "
+                  f"peak |X - OUT| {1e3 * res[r.name][2]:.2f} mV")
         print(f"icp_err_pct = {icp['icp_err_pct']:.5f}")
         print(f"x_peak_mv = {1e3 * max(xpk):.4f}")
     return 0

@@ -12,6 +12,8 @@
 *             power-down and while the bias wakes; the follower's output stage is then held off
 *             and the tracker below holds X near V(OUT) (the tracker also runs in normal
 *             operation, where the follower overrides it)
+*   RG, RGB   in, cp_mode's gated range line (RANGE and the macro awake) and its complement: RG
+*             high switches in the range-2 branches at the end of this file (low in power-down)
 *
 * Topology: complementary input pairs (nfet_01v8_lvt and pfet_01v8_lvt in weak inversion, 5 uA tails
 * without cascodes, so that the pairs overlap across the window at ss/-20 C), a folded-cascode summing
@@ -44,7 +46,7 @@
 * The power-down section and the tracker: benches pdleak and pdwake at the four sign-off corners and
 * the crossings (the sign-off run named in README.md, Results; docs/crossings.md).
 * Not simulated: mismatch, start-up of this cell alone, layout.
-.subckt cp_follower VDD VSS VBN VCN VBP VCP OUT X PD PDB
+.subckt cp_follower VDD VSS VBN VCN VBP VCP OUT X PD PDB RG RGB
 * n-pair tail: two VBN units wide (5 uA), no cascode so the tail needs only ~0.15 V for the input-pair overlap
 XMTN tn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * n pair, inverting input (gate on X): lvt, 2.5 uA in weak inversion for the overlap budget; W/L 20 at l=0.5, small gate (OUT coupling)
@@ -175,6 +177,37 @@ XMTQ2 VDD OUT tg2 tg2 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.5
 XMTQ3 VDD tg1 X X sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * output pfet: X = tg2 + VSG
 XMTQ4 VSS tg2 X X sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- range 2 (RG high, RGB low): a faster follower for OUT's 80 uA slope ----
+* In range 2 OUT moves ~3.7 mV/ns through a pulse and the idle side's 80 uA steps into X. With range
+* 1's 5 uA tails the pairs slew on the Miller capacitors (~1.7 mV/ns) and X lagged 154 to 190 mV
+* (docs/failures.md F24). Here each tail is six times range 1's, each summing branch four times and
+* the output stage's rest current three times, while the Miller capacitors stay: the pairs' gm and
+* slew rise six times, and the cascodes' and the output stage's gm lift the poles above the higher
+* crossover (loop bench in range 2, follower with UP alone at fast_hot: 52.5 deg at 17.8 MHz, against
+* 48.4 deg with the branches and rest current doubled only). Every branch here is cut by its own
+* switch while RG is low (range 1, power-down, waking: cp_mode's gated range line) and is fed from VBN
+* or VBP, which power-down takes to the rails as well. The switches sit on the tails' common nodes and
+* on both legs of each folded pair alike: no matched pair gains a device its twin lacks.
+* n tail +25 uA (ten VBN units), switched on its drain
+XMRTN tn2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 ad=29 as=29 pd=200.58 ps=200.58
+XMRTNS tn RG tn2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* p tail +25 uA (ten VBP units), switched on its drain
+XMRTP tp2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=150 l=5 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XMRTPS tp RGB tp2 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* top folding sources +42.5 uA each (seventeen VBP units): the n pair's 12.5 more a side and 30 more in
+* each summing branch (40 uA: the cascodes' gm and their pole rise with it)
+XMR5 ta5 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=255 l=5 ad=73.95 as=73.95 pd=510.58 ps=510.58
+XMR5S ta RGB ta5 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the same on the output side, as XMR5
+XMR6 tb6 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=255 l=5 ad=73.95 as=73.95 pd=510.58 ps=510.58
+XMR6S tb RGB tb6 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* class-AB bias stacks +5 uA each (two units): the replicas at three times their current set the
+* output stage's rest current at about three times range 1's, at the floating pair's four-times branch
+XMRS1 s1b VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMRS1S vbp2 RG s1b VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* n-side stack's source, as XMRS1
+XMRS2 s2b VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMRS2S vbn2 RGB s2b VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * wire-load estimates (schematic only, removed once drawn)
 Cw_tb tb VSS 10f
 Cw_bb bb VSS 10f

@@ -12,6 +12,7 @@
 *   UPG, DNG  outputs, UP and DN gated by PDLB (low in power-down and while the macro wakes), to
 *             cp_core's UP and DN and cp_boost's
 *   RGI, RGBI outputs, RANGE and PDLB (range 2, the macro awake), and its complement, to cp_boost
+*             and cp_follower
 * Currents: static CMOS, no static current but leakage. Every pfet here is at l=0.18: off at
 * ff/85 C/1.98 V a pfet_01v8 leaks ~40 nA per um of width at l=0.15 and ~0.15 nA at l=0.18 (device
 * run), and in power-down half of them are off.

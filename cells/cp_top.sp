@@ -24,7 +24,7 @@ XCORE VDD VSS iin_up iin_dn vcasp vcasn ibs_n ibs_p upg dng OUT x cp_core
 * the second range's booster: 60 uA more each way in range 2, steered as the core's
 XBOOST VDD VSS vbn vcn vbp vcp rgi rgbi upg dng OUT x cp_boost
 * dummy-node follower: holds x at V(OUT) (in power-down its tracker does)
-XFOL VDD VSS vbn vcn vbp vcp OUT x pdl pdlb cp_follower
+XFOL VDD VSS vbn vcn vbp vcp OUT x pdl pdlb rgi rgbi cp_follower
 * wire-load estimates (schematic only): bias nets run across the macro
 Cw_vbn vbn VSS 30f
 Cw_vcn vcn VSS 30f
