@@ -211,3 +211,83 @@ def test_post_dac_file(tmp_path):
     (tmp_path / "dac.txt").unlink()
     with pytest.raises(measure.MeasureError):
         post.dac(tmp_path)
+
+
+def test_settled_part_of_each_width():
+    assert bench.skip_of(bench.WIDTH) == bench.SKIP                 # range 1 unchanged: 20 ns
+    assert bench.WIDTH_R2 == pytest.approx(12.5e-9)                 # 50 ns x 20 uA / 80 uA
+    assert bench.skip_of(bench.WIDTH_R2) == pytest.approx(5e-9)     # a quarter of range 1's skip
+    assert bench.width_of(1) == bench.WIDTH and bench.width_of(2) == bench.WIDTH_R2
+    for bad in (25e-9, 0.0):
+        with pytest.raises(ValueError):
+            bench.skip_of(bad)
+    with pytest.raises(ValueError):
+        bench.width_of(3)
+    with pytest.raises(ValueError):
+        bench.PulseRun("x", "up", 0.9, 16, 2, 30e-9).params()
+
+
+def test_interval_shift_of_the_short_pulse():
+    # range 1's charge at four times the current: the filter's C1 takes most of it early, so the
+    # short pulse's mean rise over 5 to 11.5 ns is near (not equal to) range 1's over 20 to 49 ns
+    du2 = bench.interval_shift(80e-6, bench.WIDTH_R2)
+    t_mid = 0.5 * (5e-9 + 11.5e-9)
+    assert 80e-6 * t_mid / 225e-12 < du2 < 80e-6 * t_mid / 20e-12
+    assert du2 == pytest.approx(0.0325, abs=0.001)
+    assert bench.interval_shift(40e-6, bench.WIDTH_R2) == pytest.approx(du2 / 2, rel=1e-9)
+    # a 50 ns pulse at 80 uA moves OUT about 0.185 V by its end (architecture: 184 mV)
+    t, v = bench.filter_rise(80e-6, bench.WIDTH)
+    assert v[-1] == pytest.approx(0.184, abs=0.003) and t[-1] == pytest.approx(bench.WIDTH)
+    with pytest.raises(ValueError):
+        bench.filter_rise(80e-6, -1e-9)
+
+
+def test_pulse_body_of_the_short_pulse():
+    r = bench.PulseRun("w0_up", "up", 0.4, 16, 2, bench.WIDTH_R2)
+    body = bench.pulse_body(r)
+    params = dict(kv.split("=") for kv in body.splitlines()[0].split()[1:])
+    assert float(params["wflat"]) == pytest.approx(bench.WIDTH_R2 - bench.EDGE)
+    assert float(params["rg"]) == 1.0
+    assert f"tran 0.05n {bench.T_EDGE + bench.WIDTH_R2 + bench.TAIL:.6g} " in body
+    # range 1's run keeps the pump deck's flat top and stop
+    p1 = bench.PulseRun("p", "up", 0.9, 16).params()
+    assert p1["wflat"] == pytest.approx(49.9e-9)
+    assert bench.PulseRun("p", "up", 0.9, 16).t_stop == bench.T_STOP
+
+
+def test_pulse_result_of_the_short_pulse(tmp_path):
+    w = bench.WIDTH_R2
+    r = bench.PulseRun("s_dn", "dn", 0.93, 16, 2, w)
+    t = np.linspace(0, r.t_stop, 8001)
+    # a current that is 2% high for the first 4 ns after the edge, then settled at 79 uA: the
+    # settled part (5 to 11.5 ns) must read the settled value, not the early one
+    on = (t >= bench.T_EDGE) & (t < bench.T_EDGE + w)
+    early = (t >= bench.T_EDGE) & (t < bench.T_EDGE + 4e-9)
+    i = -np.where(on, 79e-6, 0.0) - np.where(early, 1.58e-6, 0.0)
+    v = 0.93 - np.clip(t - bench.T_EDGE, 0, None) * 4e6              # falls 4 mV/ns
+    (tmp_path / "s_dn").mkdir()
+    _write(tmp_path / "s_dn" / "s_dn.dat", t, i, v, v + 0.02)
+    iset, vmean, xpk = bench.pulse_result(tmp_path / "s_dn", r)
+    assert iset == pytest.approx(79e-6, rel=1e-3)
+    assert vmean == pytest.approx(0.93 - 4e6 * 0.5 * (5e-9 + 11.5e-9), abs=2e-4)
+    assert xpk == pytest.approx(0.02, rel=1e-6)
+    sp = bench.spans(tmp_path / "s_dn", r)
+    assert sp["settled"] == pytest.approx((0.93 - 0.046, 0.93 - 0.020), abs=2e-4)
+    assert sp["pulse"][0] == pytest.approx(0.93 - 0.05, abs=2e-4)
+    # an Up run reading this file flows the wrong way
+    with pytest.raises(measure.MeasureError):
+        bench.pulse_result(tmp_path / "s_dn", bench.PulseRun("s_dn", "up", 0.93, 16, 2, w))
+    # a missing file fails
+    with pytest.raises(measure.MeasureError):
+        bench.spans(tmp_path, r)
+
+
+def test_out_span_known_and_bad():
+    t = np.linspace(0, 1e-6, 1001)
+    v = np.where(t < 0.5e-6, 0.3, 0.7)
+    assert bench.out_span(t, v, 0.4e-6, 0.6e-6) == (0.3, 0.7)
+    assert bench.out_span(t, v[::-1], 0.4e-6, 0.6e-6) == (0.3, 0.7)      # either order
+    with pytest.raises(measure.MeasureError):
+        bench.out_span(t, v, 0.6e-6, 0.4e-6)
+    with pytest.raises(measure.MeasureError):
+        bench.out_span(t, v, 2e-6, 3e-6)

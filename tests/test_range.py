@@ -91,9 +91,15 @@ def test_icp_of_each_range():
 def test_pulse_runs_in_range_2():
     up, dn = bench.runs_for_point(0.9, 16, "p", rng=2)
     assert up.params()["rg"] == 1.0 and bench.PulseRun("q", "up", 0.9, 16).params()["rg"] == 0.0
-    # the interval is centred with the range-2 current: four times the range-1 shift
-    assert 0.9 - up.v0 == pytest.approx(4 * bench.interval_shift(), rel=1e-9)
-    assert dn.v0 - 0.9 == pytest.approx(4 * bench.interval_shift(), rel=1e-9)
+    # the current rows' pulse carries range 1's charge: a quarter of the width at 80 uA
+    assert up.width == dn.width == pytest.approx(bench.WIDTH / 4)
+    # the interval is centred with the range-2 current over the short pulse's settled part
+    du = bench.interval_shift(80e-6, bench.WIDTH / 4)
+    assert 0.9 - up.v0 == pytest.approx(du, rel=1e-9)
+    assert dn.v0 - 0.9 == pytest.approx(du, rel=1e-9)
+    # range 1 keeps its 50 ns pulse and its shift
+    r1 = bench.runs_for_point(0.9, 16, "p")[0]
+    assert r1.width == bench.WIDTH and 0.9 - r1.v0 == pytest.approx(bench.interval_shift())
     with pytest.raises(ValueError):
         bench.PulseRun("q", "up", 0.9, 16, 3).params()
 
@@ -113,3 +119,28 @@ def test_loop_cases_in_range_2():
     assert all((c.ul, c.dl) in ((1, 0), (0, 1)) for c in c2)
     assert len([c for c in c2 if c.loop == "fol"]) == 6
     assert {c.loop for c in loopgain.cases(1.8)} >= {"srv_up", "srv_dn"}
+
+
+def test_x_peak_runs_stay_inside_the_window():
+    from bohem import window
+    for vdd in (1.62, 1.8, 1.98):
+        runs = window.x_peak_runs(vdd, 17)
+        assert [r.kind for r in runs] == ["up", "up", "dn", "dn"]
+        assert all(r.width == bench.WIDTH and r.rng == 2 and r.code == 17 for r in runs)
+        _, rise = bench.filter_rise(80e-6, bench.WIDTH)
+        for r in runs:
+            end = r.v0 + rise[-1] if r.kind == "up" else r.v0 - rise[-1]
+            assert 0.4 <= min(r.v0, end) and max(r.v0, end) <= vdd - 0.4
+            # UP from the lower half, DN from the upper half
+            assert (r.v0 <= vdd / 2) if r.kind == "up" else (r.v0 >= vdd / 2)
+        assert min(r.v0 for r in runs) == pytest.approx(0.4)
+        assert max(r.v0 for r in runs) == pytest.approx(vdd - 0.4)
+        assert len({r.name for r in runs}) == 4
+
+
+def test_x_run_outside_the_window_fails():
+    from bohem import window
+    window.check_inside("x", (0.395, 0.59), 1.8)                 # within 10 mV: accepted
+    for span in ((0.38, 0.59), (1.2, 1.42), (0.38, 1.42)):        # below, above, both
+        with pytest.raises(measure.MeasureError):
+            window.check_inside("x", span, 1.8)
