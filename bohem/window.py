@@ -15,10 +15,11 @@ With the argument 2 (python3 -m bohem.window 2) the pulses run in range 2 (RANGE
 range-1 code held, mismatch_pct is in percent of Icp2 = 80 uA, and it also prints icp_err_pct (Iup
 and Idn at the middle point against 80 uA) and x_peak_mv. The current rows take pulses of range 1's
 charge (bench.WIDTH_R2, a quarter of range 1's width at four times the current), so that OUT moves
-no further than in range 1. x_peak_mv is the peak |X - OUT| over every pulse of the run, the idle
-side's 80 uA stepping into X, and it takes four pulses of the full 50 ns at 80 uA as well
-(x_peak_runs), each starting where OUT stays inside the window: fast lock is when the phase
-detector's pulses are long, and X's lag grows through a pulse.
+no further than in range 1. x_peak_mv is the peak |X - OUT| over four pulses of the full 50 ns at
+80 uA (x_peak_runs), the idle side's 80 uA stepping into X, each starting where OUT stays inside the
+window: fast lock is when the phase detector's pulses are long, and X's lag grows through a pulse.
+The current rows' short pulses do not count toward it: the edge points' pulses start outside the
+window, to centre their settled part on the point.
 """
 from __future__ import annotations
 
@@ -77,13 +78,12 @@ def main(argv: list[str] | None = None) -> int:
     w = runs[0]
     print(f"# settled part: {w.skip * 1e9:.3g} to {(w.width - bench.GUARD) * 1e9:.3g} ns after the "
           f"edge of each current row's {w.width * 1e9:.3g} ns pulse")
-    iup, idn, xpk = [], [], []
+    iup, idn = [], []
     for k, v in enumerate(vpts):
-        iu, vu, xu = res[runs[2 * k].name]
-        idd, vd, xd = res[runs[2 * k + 1].name]
+        iu, vu, _ = res[runs[2 * k].name]
+        idd, vd, _ = res[runs[2 * k + 1].name]
         iup.append(iu)
         idn.append(idd)
-        xpk += [xu, xd]
         su = bench.spans(corner.folder / runs[2 * k].name, runs[2 * k])["settled"]
         sd = bench.spans(corner.folder / runs[2 * k + 1].name, runs[2 * k + 1])["settled"]
         print(f"# point {v:.3f} V: Iup {iu * 1e6:.4f} uA at mean V(OUT) {vu:.4f} V "
@@ -97,6 +97,7 @@ def main(argv: list[str] | None = None) -> int:
     if rng == 2:
         mid = len(vpts) // 2
         icp = measure.pump_figures(iup[mid], idn[mid], measure.ICP2)
+        xpk = []
         for r in xruns:
             span = bench.spans(corner.folder / r.name, r)["pulse"]
             check_inside(r.name, span, corner.vdd)
