@@ -180,26 +180,26 @@ XMTQ4 VSS tg2 X X sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 * ---- range 2 (RG high, RGB low): a faster follower for OUT's 80 uA slope ----
 * In range 2 OUT moves ~3.7 mV/ns through a pulse and the idle side's 80 uA steps into X. With range
 * 1's 5 uA tails the pairs slew on the Miller capacitors (~1.7 mV/ns) and X lagged 154 to 190 mV
-* (docs/failures.md F24). Here each tail is six times range 1's, each summing branch four times and
+* (docs/failures.md F24). Here each tail is four times range 1's, each summing branch four times and
 * the output stage's rest current three times, while the Miller capacitors stay: the pairs' gm and
-* slew rise six times, and the cascodes' and the output stage's gm lift the poles above the higher
-* crossover (loop bench in range 2, follower with UP alone at fast_hot: 52.5 deg at 17.8 MHz, against
-* 48.4 deg with the branches and rest current doubled only). Every branch here is cut by its own
+* slew rise about four times, and the cascodes' and the output stage's gm lift the poles above the
+* higher crossover. Six-times tails gave 49.4 deg at fast_hot (loop bench in range 2, DN alone at
+* VDD - 0.4 V; row pm_fol_r2, 50 deg). Every branch here is cut by its own
 * switch while RG is low (range 1, power-down, waking: cp_mode's gated range line) and is fed from VBN
 * or VBP, which power-down takes to the rails as well. The switches sit on the tails' common nodes and
 * on both legs of each folded pair alike: no matched pair gains a device its twin lacks.
-* n tail +25 uA (ten VBN units), switched on its drain
-XMRTN tn2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=5 ad=29 as=29 pd=200.58 ps=200.58
+* n tail +15 uA (six VBN units), switched on its drain
+XMRTN tn2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMRTNS tn RG tn2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* p tail +25 uA (ten VBP units), switched on its drain
-XMRTP tp2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=150 l=5 ad=43.5 as=43.5 pd=300.58 ps=300.58
+* p tail +15 uA (six VBP units), switched on its drain
+XMRTP tp2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=5 ad=26.1 as=26.1 pd=180.58 ps=180.58
 XMRTPS tp RGB tp2 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* top folding sources +42.5 uA each (seventeen VBP units): the n pair's 12.5 more a side and 30 more in
+* top folding sources +37.5 uA each (fifteen VBP units): the n pair's 7.5 more a side and 30 more in
 * each summing branch (40 uA: the cascodes' gm and their pole rise with it)
-XMR5 ta5 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=255 l=5 ad=73.95 as=73.95 pd=510.58 ps=510.58
+XMR5 ta5 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=225 l=5 ad=65.25 as=65.25 pd=450.58 ps=450.58
 XMR5S ta RGB ta5 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * the same on the output side, as XMR5
-XMR6 tb6 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=255 l=5 ad=73.95 as=73.95 pd=510.58 ps=510.58
+XMR6 tb6 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=225 l=5 ad=65.25 as=65.25 pd=450.58 ps=450.58
 XMR6S tb RGB tb6 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * class-AB bias stacks +5 uA each (two units): the replicas at three times their current set the
 * output stage's rest current at about three times range 1's, at the floating pair's four-times branch
