@@ -500,9 +500,37 @@ block deck outside the project) and whether it was on the schematic. All of them
   switched in on their drains: 97.7 mV at slow_hot, but the follower's loop fell to 42.8 deg at
   fast_hot with UP alone (loop bench in range 2, pm_fol_r2, row 50 deg): the input pairs' gm rose
   four times with the cascode and output poles where they were. Dropped.
-- Left: x_peak_r2 on signoff/pending. The cure is a faster follower in range 2, slew and
-  bandwidth together (a larger output-stage current and Miller capacitors scaled with the tails),
-  with its margin re-run at every corner.
+- Attempt 3: a faster follower in range 2, switched in by cp_mode's gated range line (low in
+  power-down): larger tails, summing branches four times range 1's (40 uA, for the cascodes' pole),
+  the class-AB replicas three times (output stage ~75 uA at rest), the Miller capacitors kept (scaled
+  with the tails they give back range 1's crossover, and the lag is OUT's slope over the crossover).
+  Window bench in range 2 with its 50 ns X runs (signoff sim, extracted core), tails six times range
+  1's (commits a4adcbc and a4f69ef): x_peak_mv 51.8 mV at tt, 60.0 at slow_hot, 67.1 at fast_hot,
+  each from the UP run starting at 0.4 V (the other three starts 28.0 to 45.3 mV); but pm_fol_r2
+  49.4 deg at fast_hot (loop_r2, DN alone at VDD - 0.4 V; 50.8 with UP alone at mid-rail). With the
+  tails four times range 1's (commit 37070ec, kept): pm_fol_r2 57.3 deg at fast_hot (UGF 8.6 to 15.9
+  MHz); x_peak_mv 70.0 mV at slow_cold (window bench in range 2; UP from 0.4 V; DN from VDD - 0.4 V
+  53.5, from mid-rail 35.7 and 36.2), and X 71.7 mV at fast_hot in the UP run from 0.4 V (the
+  window's pulse body run alone, working tree at 37070ec). Sizes tried on the way (single 50 ns pulses at 80 uA with the project's
+  pulse body, and the loop bench's follower cases in range 2, working tree): tails four times with
+  branches and rest current doubled, 66 mV (slow_hot, UP from 0.4 V) and 56.0 deg (fast_hot); tails
+  six times with branches and rest doubled, 57.2 mV (slow_hot), 83.9 mV (fast_hot) and 48.4 deg
+  (fast_hot, UP alone at mid-rail); C_X doubled in range 2: 59.2 mV against 57.2 (worse: X droops
+  slower but the loop answers slower); a capacitive kick from UP and DN into the output gates (~38
+  fF each): X first overshoots by up to +56 mV, then lags as before (72 to 80 mV at fast_hot), the
+  loop taking the kick back within 2 ns.
+- Cause left: at the window's edges one input pair carries the loop (near 0.4 V the n pair is
+  off), so the crossover there is about half the mid-window one (fast_hot, UP alone: 8.6 MHz at
+  0.4 V against 15.2 MHz at mid-rail), and the idle side's 80 uA step into X recovers with that
+  slower time constant (peak 15 to 20 ns after the edge; the lag at the pulse's end is ~20 mV). The
+  mid-window crossover is held down by the phase margin there (six-times tails: 19.5 MHz, 50.8 deg).
+- Also seen with attempt 3 (signoff sim range, extracted core, commit 37070ec): range_settle 1.23 us
+  (tt), 1.12 (slow_cold), 1.40 (slow_hot), 1.60 (fast_hot) against 0.69 us at most before (row
+  2 us): the range-2 branches are cut as RANGE falls; not analysed yet (the gates of their sources
+  on VBN and VBP are the first suspect).
+- Left: x_peak_r2 on signoff/pending. Next (attempt 4): a constant-gm input stage in range 2 (the
+  range-2 tail current steered to the pair that works, so that the edges get the mid-window
+  crossover without raising it in the middle).
 ## F25. The production trim's code followed OUT's slew (third review, C9)
 
 - Seen: window bench at tt on the extracted core (`signoff sim signoff/bohem.toml window --corner

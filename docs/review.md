@@ -66,3 +66,10 @@ and follower as schematics.
 | M3 | Range 2 costed wrongly | a booster (cells/cp_boost.sp): 60 uA Up and Down sources at the bias units' density, with their own steering, on only in range 2; the 20 uA path and its trim untouched (why: README.md, Block diagram; cp_boost's header); rows icp_r2, mismatch_r2, flatness_r2, pm_r2, pm_fol_r2, x_peak_r2, range_settle, range_kick, power_r2 at every corner (power_r2 at tt); x_peak_r2 missed (F24, signoff/pending) | answered but x_peak_r2 |
 | M4 | A 300 uW power target did not add up | no power row beyond the locked 500 uW; the power bench prints range 1 and range 2 (power_r2) | answered |
 | M5 | Assembling the macro as planned breaks sign-off | not started: cp_ref, cp_follower and cp_top are not drawn yet; the modes' new blocks (cp_mode, cp_boost) are schematics with wire-load estimates, to be drawn with them | open (later work) |
+
+## Fourth round: review of the modes as built
+
+| id | finding | answered by | state |
+|---|---|---|---|
+| D1 | The range-2 window bench measured outside the window | the range-2 current rows (icp_r2, mismatch_r2, flatness_r2) take pulses of range 1's charge, 12.5 ns at 80 uA, each averaged over its settled part, 5 to 11.5 ns after the edge (a quarter of range 1's 20 ns: from 5 ns the current stays within 0.34% of its settled value, window bench in range 2 at slow_hot), each interval centred on its point; the bench prints the settled part's time and its span of V(OUT) (within 13 mV of the point); bohem/bench.py WIDTH_R2, SKIP_R2, tests/test_bench.py, tests/test_range.py. Window bench in range 2 (extracted core, limits unchanged): mismatch -3.36 to +4.34% at tt (was +5.03%), -2.71 to +4.29% at slow_hot, -4.40 to +3.80% at fast_hot, -2.41 to +4.26% at slow_cold; flatness at most 3.07%; icp error at most 0.64% | answered |
+| D9 | Quarter-width pulses would let x_peak_r2 pass with the follower unchanged | x_peak_r2 keeps four 50 ns pulses at 80 uA inside the window: UP from 0.4 V and from mid-rail, DN from VDD - 0.4 V and from mid-rail (bohem/window.py x_peak_runs; the run fails if OUT leaves the window); the short pulses do not count toward it. A faster follower in range 2 (failure note F24, attempt 3): 70.0 mV at slow_cold and 71.7 mV at fast_hot against 154 to 190, pm_fol_r2 57.3 deg at fast_hot | open: x_peak_r2 missed (signoff/pending) |
