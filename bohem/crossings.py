@@ -60,6 +60,12 @@ def parse_rows(text: str, skip: set[str]) -> list[tuple[str, str]]:
     return out
 
 
+def from_root(text: str, root: Path = ROOT) -> str:
+    """signoff's words with every path inside the project given from the project's root, so that
+    the record names no machine's folder."""
+    return text.replace(str(root) + "/", "").replace(str(root), ".")
+
+
 def run_bench(bench: str, corners: list[str], skip: set[str]) -> dict[str, list[tuple[str, str]]]:
     """One bench at each crossing in turn; a sim that exits non-zero, times out or prints no row
     is recorded as a failure with its last lines."""
@@ -68,7 +74,7 @@ def run_bench(bench: str, corners: list[str], skip: set[str]) -> dict[str, list[
         try:
             proc = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner],
                                   cwd=ROOT, text=True, capture_output=True, timeout=TIMEOUT_S)
-            text = proc.stdout + proc.stderr
+            text = from_root(proc.stdout + proc.stderr)
             rows = parse_rows(text, skip)
             if proc.returncode != 0 or not rows:
                 tail = " / ".join(ln.strip() for ln in text.strip().splitlines()[-3:])

@@ -59,3 +59,15 @@ def test_timeout_is_a_failure(monkeypatch):
     monkeypatch.setattr(subprocess, "run", run)
     res = crossings.run_bench("loop", ["fs"], set())
     assert res["fs"][0][1].startswith("failed: timed out")
+
+
+def test_record_names_paths_from_the_project_root(monkeypatch):
+    where = str(crossings.ROOT)
+    said = (f"follower ff_hot_low: bohem.post: no operating point; see {where}/build/signoff/"
+            "crossings.sim.follower/spec/follower/ff_hot_low/run.log\n")
+    monkeypatch.setattr(subprocess, "run", _fake(said, 1))
+    res = crossings.run_bench("follower", ["ff_hot_low"], set())
+    text = res["ff_hot_low"][0][1]
+    assert where not in text
+    assert "see build/signoff/crossings.sim.follower/spec/follower/ff_hot_low/run.log" in text
+    assert crossings.from_root(f"in {where}", crossings.ROOT) == "in ."
