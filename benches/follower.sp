@@ -20,9 +20,6 @@ Xfx vdd out pump_fixture vnom={vdd} tup=1 tdn=1 ul={ul} dl={dl} per=1 b4=1
 Vfrac frac 0 0
 Vlo lo 0 0.4
 Ehold out lo frac 0 {vdd - 0.8}
-* gmin stepping fails at nearly every point of the sweep before source stepping finds it
-* (docs/failures.md F20, F28): skipped
-.options gminsteps=0
 .control
 let st = 0
 while st < 3

@@ -54,8 +54,10 @@ TRIM_KEYS = ("untrimmed_pct", "trimmed_pct", "code", "trimmed_lo_pct", "trimmed_
 SRC_EXTRACTED = "extracted core (other blocks schematic)"
 SRC_SCHEMATIC = "schematic"
 
-_POINT = re.compile(r"^# point (\S+) V: Iup (\S+) uA at mean V\(OUT\) (\S+) V, "
-                    r"Idn (\S+) uA at mean V\(OUT\) (\S+) V$")
+# each mean V(OUT) may be followed by the span of V(OUT) over the pulse's settled part
+_SPAN = r"(?: \(settled part \S+ to \S+ V\))?"
+_POINT = re.compile(r"^# point (\S+) V: Iup (\S+) uA at mean V\(OUT\) (\S+) V" + _SPAN + ", "
+                    r"Idn (\S+) uA at mean V\(OUT\) (\S+) V" + _SPAN + "$")
 
 
 class DatasheetError(RuntimeError):

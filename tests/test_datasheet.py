@@ -38,8 +38,11 @@ def make_run(root: Path) -> Path:
         lines, mism = [], []
         for k, v in enumerate(window.points(vdd)):
             iu, idn = 20.1 - 0.02 * k, 19.9 + 0.02 * k
-            lines.append(f"# point {v:.3f} V: Iup {iu:.4f} uA at mean V(OUT) {v:.4f} V, "
-                         f"Idn {idn:.4f} uA at mean V(OUT) {v + 0.001:.4f} V")
+            # as the window bench prints it: each mean with its settled part's span of V(OUT)
+            lines.append(f"# point {v:.3f} V: Iup {iu:.4f} uA at mean V(OUT) {v:.4f} V "
+                         f"(settled part {v - 0.013:.4f} to {v + 0.012:.4f} V), "
+                         f"Idn {idn:.4f} uA at mean V(OUT) {v + 0.001:.4f} V "
+                         f"(settled part {v + 0.013:.4f} to {v - 0.012:.4f} V)")
             mism.append(f"mismatch_pct = {100 * (iu - idn) / 20:.5f}")
         text = "\n".join(lines + mism + ["flatness_pct = 0.5", "window_code = 17"]) + "\n"
         (_folder(run, "window", corner) / "command.log").write_text(text)
@@ -180,3 +183,14 @@ def test_garbled_logs_limits_and_missing_pictures_fail(tmp_path):
         datasheet.build(run, "test run", tmp_path / "o" / "d.md", tmp_path / "o", CONFIG,
                         tmp_path / "none.png", tmp_path / "none.md", tmp_path / "none.png")
     assert not (tmp_path / "out").exists() and not (tmp_path / "o").exists()
+
+
+def test_window_point_line_with_a_garbled_span_fails(tmp_path):
+    run = make_run(tmp_path)
+    log = run / "spec" / "window" / "tt" / "command.log"
+    if not log.exists():
+        log = next((run / "spec" / "window").glob("*/command.log"))
+    text = log.read_text().replace("(settled part", "(settled prt", 1)
+    log.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match="unparsed point line"):
+        datasheet.read_window(run, {"name": log.parent.name})

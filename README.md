@@ -23,6 +23,7 @@ range of 80 uA (RANGE) for fast lock.
  UP, DN --> cp_mode (gated by PD) ------ upg, dng -----------------------------> cp_switch --> OUT -> loop filter
  PD ------> cp_mode -- pdi --> cp_bias -- pdl (late PD) --> cp_follower, cp_mode, all holds
  RANGE ---> cp_mode -- rgi --> cp_boost (60 uA Up and Down, own steering to OUT or X) ----------> OUT, X
+                              '-> cp_follower (range-2 branches: faster, for the 80 uA steps into X)
                     cp_follower holds X, the dummy branches' node (5 pF MIM), at V(OUT)
  cp_bias also reads OUT (anti-windup detectors) and IIN_UP (node A of the Up mirror; IIN_DN is its own)
  core (drawn, layout/cp_core.py) = cp_mirror_up + cp_mirror_dn + cp_switch = cp_core;  macro = cp_top
@@ -34,7 +35,7 @@ range of 80 uA (RANGE) for fast lock.
 | cp_mirror_up | cells/cp_mirror_up.sp | pfet_01v8_lvt enhanced high-swing super-Wilson mirror, K = 2, sources 20 uA |
 | cp_mirror_dn | cells/cp_mirror_dn.sp | nfet_01v8 enhanced high-swing super-Wilson mirror, K = 2, sinks 20 uA |
 | cp_switch | cells/cp_switch.sp | current steering to OUT or to X, with make-before-break local drivers |
-| cp_follower | cells/cp_follower.sp | two-stage class-AB rail-to-rail follower holding X at V(OUT), 5 pF MIM on X; a ~0.1 uA tracker (diamond buffer) that holds X near V(OUT) in power-down |
+| cp_follower | cells/cp_follower.sp | two-stage class-AB rail-to-rail follower holding X at V(OUT), 5 pF MIM on X; in range 2 its tails, summing branches and output rest current switched up, for the 80 uA steps into X; a ~0.1 uA tracker (diamond buffer) that holds X near V(OUT) in power-down |
 | cp_trim | cells/cp_trim.sp | 5-bit offset-binary DAC, 9.2 uA + code x 0.05 uA, bits switched in true polarity |
 | cp_mode | cells/cp_mode.sp | PD buffered; UP and DN gated by the late power-down line; RANGE gated by it for cp_boost |
 | cp_boost | cells/cp_boost.sp | the second range: 60 uA Up and Down sources at the bias units' density, with their own steering, on only in range 2 |
@@ -63,10 +64,13 @@ on.
 ## Results
 
 Figures from the whole `signoff run signoff/bohem.toml` that `.ci/run` made in a clean clone of
-commit bcd57da (2026-12-26, an empty HOME, 8 cores; the table is the same to the last digit as a
-whole run of commit e986106, the same cells): the worst figure over the
+commit 1171e58 (2026-12-26, an empty HOME, 8 cores; `make crossings` ran beside it on the same
+machine, so its time below is not the design's): the worst figure over the
 locked corners tt, slow_cold (ss, -20 C, 1.62 V), slow_hot (ss, 85 C, 1.62 V) and fast_hot (ff,
-85 C, 1.98 V), and where it falls. Source "extracted core": the core (both mirrors and the switch
+85 C, 1.98 V), and where it falls. The cells of that commit are the cells of this README's commit;
+the follower deck there skipped gmin stepping, which it no longer does (docs/failures.md F28:
+every point of its sweep was found by source stepping at the four corners, the same solution).
+Source "extracted core": the core (both mirrors and the switch
 quad, layout/cp_core.py) is simulated as Magic extracted it from the layout, with capacitance;
 cp_bias, cp_trim, cp_follower, cp_mode and cp_boost are their schematics with wire-load estimates
 (signoff prints every row "on the schematic" and notes that these have no layout). Source "model":
@@ -77,84 +81,89 @@ DN held high, OUT held at VDD/2). The whole run's table is build/signoff/bohem/s
 
 | row | limit | worst figure | where | source | state |
 |---|---|---|---|---|---|
-| icp_tt: Iup, Idn at mid-rail against 20 uA | at most 3% | 0.76% | tt | extracted core | met |
-| icp: the same at every corner | at most 5% | 1.41% | fast_hot | extracted core | met |
-| mismatch_window: after trim, 0.4 V to VDD - 0.4 V | -2 to 2% | -1.44% | fast_hot | extracted core | met |
+| icp_tt: Iup, Idn at mid-rail against 20 uA | at most 3% | 0.81% | tt | extracted core | met |
+| icp: the same at every corner | at most 5% | 1.43% | fast_hot | extracted core | met |
+| mismatch_window: after trim, 0.4 V to VDD - 0.4 V | -2 to 2% | -1.50% | fast_hot | extracted core | met |
 | flatness: Iup, Idn against their mid-rail value | at most 2% | 0.54% | slow_hot | extracted core | met |
-| trim_samples: 30 samples after the production trim | -1 to 1% | 0.27% | tt, sample 8 | extracted core | met |
+| trim_samples: 30 samples after the production trim | -1 to 1% | 0.24% | tt, sample 25 | extracted core | met |
 | net_charge: coincident 1 ns UP and DN | -15 to 15 fC | 2.30 fC | fast_hot | extracted core | met |
-| pm_up: Up mirror's local loop | at least 50 deg | 60.6 deg | fast_hot | extracted core | met |
+| pm_up: Up mirror's local loop | at least 50 deg | 61.8 deg | fast_hot | extracted core | met |
 | pm_dn: Down mirror's local loop | at least 50 deg | 61.3 deg | slow_cold | extracted core | met |
 | pm_fol: dummy-node follower | at least 50 deg | 61.2 deg | fast_hot | extracted core | met |
 | power: supply power, reference included | at most 500 uW | 470 uW | tt | extracted core | met |
-| startup: from the supply ramp | at most 10 us | 5.89 us | slow_hot | extracted core | met |
-| model_agreement: model against transistors, Iup - Idn | at most 0.1 uA | 0.0258 uA | slow_cold | model | met |
+| startup: from the supply ramp | at most 10 us | 6.29 us | slow_cold | extracted core | met |
+| model_agreement: model against transistors, Iup - Idn | at most 0.1 uA | 0.0260 uA | slow_cold | model | met |
 | trim_lsb: trim step from the model | 0.45 to 0.55% | 0.499 to 0.509% | four corners | model | met |
-| untrimmed_sigma (stretch) | at most 1.5% | 1.34% | tt, 30 samples | extracted core | met |
+| untrimmed_sigma (stretch) | at most 1.5% | 1.39% | tt, 30 samples | extracted core | met |
 | settle_up (stretch) | at most 3 ns | 1.43 ns | slow_cold | extracted core | met |
 
 The project's own rows (signoff/bohem.toml), the same run:
 
 | row | limit | worst figure | where | source | state |
 |---|---|---|---|---|---|
-| startup_final: last Iup, Idn after the ramp | at most 5% | 1.33% | fast_hot | extracted core | met |
+| startup_final: last Iup, Idn after the ramp | at most 5% | 1.36% | fast_hot | extracted core | met |
 | x_peak: peak \|X - OUT\| on events | at most 50 mV | 20.5 mV | fast_hot | extracted core | met |
-| stagger_charge: beyond Icp * dt, 1 and 5 ns | -5 to 5 fC | 3.93 fC | fast_hot | extracted core | met |
-| trim_edges_lo: trimmed samples at 0.4 V | -2 to 2% | 0.87% | tt, sample 8 | extracted core | met |
-| trim_edges_hi: trimmed samples at VDD - 0.4 V | -2 to 2% | -1.09% | tt, sample 28 | extracted core | met |
-| dac_monotonic, dac_lsb, dac_dnl | 1; 0.45 to 0.55%; 0.5 LSB | 1; 0.509%; 0.003 LSB | every corner | extracted core | met |
-| pm_srv: the level-shifter servos | at least 50 deg | 76.9 deg | fast_hot | extracted core | met |
+| stagger_charge: beyond Icp * dt, 1 and 5 ns | -5 to 5 fC | 3.92 fC | fast_hot | extracted core | met |
+| trim_edges_lo: trimmed samples at 0.4 V | -2 to 2% | 0.82% | tt, sample 18 | extracted core | met |
+| trim_edges_hi: trimmed samples at VDD - 0.4 V | -2 to 2% | -1.02% | tt, sample 6 | extracted core | met |
+| dac_monotonic, dac_lsb, dac_dnl | 1; 0.45 to 0.55%; 0.5 LSB | 1; 0.509%; 0.004 LSB | every corner | extracted core | met |
+| pm_srv: the level-shifter servos | at least 50 deg | 64.2 deg | slow_cold | extracted core | met |
 | node_d: M4's drain from its rail | 0.15 to 0.2 V | 0.198 V (0.153 V at fast_hot) | slow_hot | extracted core | met |
-| follower_track: \|X - OUT\| over the window (DC) | at most 20 mV | not measured at fast_hot (a sweep point needs the transient fallback); 5.56 mV elsewhere | fast_hot | extracted core | pending |
-| recovery: peak after OUT returns from a rail | at most 1.25 x Icp | 1.234 | slow_cold | extracted core | met |
-| recovery_settle: within 2% after OUT is back | at most 1 us | 0.52 us | fast_hot | extracted core | met |
+| follower_track: \|X - OUT\| over the window (DC) | at most 20 mV | 5.52 mV | fast_hot | extracted core | met |
+| recovery: peak after OUT returns from a rail | at most 1.25 x Icp | 1.232 | slow_cold | extracted core | met |
+| recovery_settle: within 2% after OUT is back | at most 1 us | 0.55 us | fast_hot | extracted core | met |
 | recovery_park: detector changes with OUT parked at VDD - 0.23 V | 0 | 0 | every corner | extracted core | met |
 | det_clear: detector levels outside the edge pulses | at least 0 mV | 83.9 mV | slow_hot | extracted core | met |
-| noise_10k: output current noise at 10 kHz (estimate) | at most 10 pA/rtHz | 37.5 pA/rtHz (19.8 to 23.8 at the other corners) | fast_hot | extracted core | pending |
-| pd_idd_tt, pd_idd: VDD current in power-down, IREF running | 500 nA at tt; 2 uA | 120 nA; 1.45 uA | tt; fast_hot | extracted core | met |
+| noise_10k: output current noise at 10 kHz (estimate) | at most 10 pA/rtHz | 34.9 pA/rtHz (19.1 to 21.8 at the other corners) | fast_hot | extracted core | pending |
+| pd_idd_tt, pd_idd: VDD current in power-down, IREF running | 500 nA at tt; 2 uA | 120 nA; 1.46 uA | tt; fast_hot | extracted core | met |
 | pd_leak_tt, pd_leak: \|I(OUT)\| in power-down | 100 pA at tt; 1 nA | 2.0 pA; 45.7 pA | tt; fast_hot | extracted core | met |
-| pd_kick: charge into OUT at each PD edge | at most 100 fC | 52.2 fC | slow_hot | extracted core | met |
-| pd_wake: from PD falling to within 1% | at most 10 us | 6.46 us | slow_cold | extracted core | met |
-| icp_r2: range 2, Iup and Idn at mid-rail against 80 uA | at most 5% | 0.65% | fast_hot | extracted core | met |
-| mismatch_r2: range 2, 0.4 V to VDD - 0.4 V, against 80 uA | -5 to 5% | 5.03% | tt, at 0.4 V | extracted core | pending |
-| flatness_r2: range 2, each current against mid-rail | at most 10% | 3.70% | slow_cold | extracted core | met |
-| pm_r2: range 2, each mirror's loop | at least 50 deg | 60.7 deg | fast_hot | extracted core | met |
-| pm_fol_r2: range 2, the follower, 80 uA into X | at least 50 deg | 68.6 deg | fast_hot | extracted core | met |
-| x_peak_r2: range 2, peak \|X - OUT\| | at most 50 mV | 190 mV | fast_hot | extracted core | pending |
-| range_settle: from RANGE falling to within 1% | at most 2 us | 0.69 us | slow_hot | extracted core | met |
-| range_kick: charge into OUT at each RANGE edge | at most 100 fC | 0.07 fC | slow_cold | extracted core | met |
-| power_r2: supply power in range 2 | at most 1000 uW | 623 uW | tt | extracted core | met |
+| pd_kick: charge into OUT at each PD edge | at most 100 fC | 7.0 fC | tt | extracted core | met |
+| pd_wake: from PD falling to within 1% | at most 10 us | 7.12 us | slow_cold | extracted core | met |
+| icp_r2: range 2, Iup and Idn at mid-rail against 80 uA | at most 5% | 0.71% | fast_hot | extracted core | met |
+| mismatch_r2: range 2, 0.4 V to VDD - 0.4 V, against 80 uA (12.5 ns pulses) | -5 to 5% | -4.38% | fast_hot | extracted core | met |
+| flatness_r2: range 2, each current against mid-rail | at most 10% | 3.07% | slow_cold | extracted core | met |
+| pm_r2: range 2, each mirror's loop | at least 50 deg | 61.2 deg | slow_cold | extracted core | met |
+| pm_fol_r2: range 2, the follower, 80 uA into X | at least 50 deg | 57.3 deg | fast_hot | extracted core | met |
+| x_peak_r2: range 2, peak \|X - OUT\| over four 50 ns pulses | at most 50 mV | 70.1 mV | slow_hot | extracted core | pending |
+| range_settle: from RANGE falling to within 1% | at most 2 us | 1.71 us | fast_hot | extracted core | met |
+| range_kick: charge into OUT at each RANGE edge | at most 100 fC | 3.7 fC | fast_hot | extracted core | met |
+| power_r2: supply power in range 2 | at most 1000 uW | 853 uW | tt | extracted core | met |
 
-Rows on signoff/pending, each with its reason there: follower_track at fast_hot, noise_10k,
-mismatch_r2, x_peak_r2, and, outside CI, the crossings' pd_kick (ff 85 C 1.62 V and fs),
-follower_track and node_d. The verdict of that run for bohem.toml is SIGNOFF OPEN (everything
-that failed is on signoff/pending), the four planted faults caught (the Down reference slip by
-icp; the trim DAC slip by trim_lsb; the power-down line left off by pd_idd; the layout slip by
-LVS).
+Rows on signoff/pending, each with its reason there: noise_10k (six recorded attempts,
+docs/failures.md F17) and x_peak_r2 (three, F24), and, outside CI, node_d at the two passives
+crossings, and CI's time. The verdict of that
+run for bohem.toml is SIGNOFF OPEN (everything that failed is on signoff/pending; 42 of its 44
+spec items passed), the four planted faults caught (the Down reference slip by icp; the trim DAC
+slip by trim_lsb; the power-down line left off by pd_idd; the layout slip by LVS). range_settle
+came from 0.69 to 1.71 us with the range-2 follower (its faster branches switch out as RANGE
+falls); not analysed yet.
 
 The drawn core alone (`signoff run signoff/cp_core.toml`, the same CI run): zero DRC errors in
 Magic and KLayout, LVS match, area 16,424 um2 (104.8 x 156.8 um), core_icp at most 1.69% (fast_hot), row core_icp (Iup and Idn of the extracted core fed
 by bench sources, within 5% of 20 uA) met at its three corners, the planted layout fault caught;
 verdict SIGNOFF PASS.
 
-Time: `make` on a fresh clone (a clean venv, an empty HOME, 8 cores) took 1 min 40 s in all
-(pip, the layout, the pump bench, the window bench with its pulses side by side); the window
-bench alone with one worker (BOHEM_WORKERS=1) took 4 min 18 s in the same clone. `.ci/run` on the
-clean clone took 54 min 55 s on 8 cores (make check 3293 s: the spec group 2257 s, the faults
-1017 s, most of them the model bench at four corners for the trim DAC fault), over the 30-minute
-aim; a 2-core machine would need about four times as long, past CI's 120 minutes. The model
-bench, the trim samples and the range-2 benches are the long poles, and cutting them is open
-(signoff/pending, ci-time).
+Time: that `.ci/run` took 4,252 s in all (make check 4,248 s: the spec group 3,658 s, the faults
+526 s) with `make crossings` running beside it on the same 8 cores for its first hour; the
+previous landing's clean clone took 54 min 55 s (spec group 2,257 s, faults 1,017 s). What was cut
+(docs/failures.md F28): gmin stepping where it fails at every operating point, longer time steps
+where the figures stay within 0.01%, the loop bench one process a case, and each command bench's
+processes side by side on the cores the rest of the run leaves idle. `make run-times RUN=...`
+prints a run folder's time, one line a bench.
 
 The model's lock-and-ripple record is docs/lock-record.md (`make lock-record` from the same run).
 
 ![lock-and-ripple record](docs/lock_record.png)
 
-The crossings (six corners besides the locked four, `make crossings`, extracted core) are recorded
-in docs/crossings.md: every locked row holds at each of them (pm_up 57.9 deg at fs); of the
-project rows, pd_kick misses at ff 85 C 1.62 V (1575 fC) and fs (553 fC), follower_track is not
-measured at three of them (the operating point of a sweep point), and node_d misses at the two
-passives crossings (0.140 and 0.209 V); all of them are on signoff/pending.
+The crossings (six corners besides the locked four, `make crossings` on commit c7aa68e, the cells
+of this commit, extracted core) are recorded in docs/crossings.md: every locked row holds at each
+of them (pm_up 59.4 deg at fs), and so do pd_kick (the wake-up burst mended, F26) and
+follower_track at ff 85 C 1.62 V, fs and ff 85 C 1.98 V passives high (the bench's OUT source
+mended, F27). node_d misses at the two passives crossings (0.140 and 0.209 V, three recorded
+attempts, F5). In that run the follower deck skipped gmin stepping, and one point of its sweep at
+ss -20 C 1.98 V needed the transient fallback; with gmin stepping kept (it fails, but source
+stepping then finds every point) the follower bench there reads follower_track 0.236 mV (`signoff
+sim crossings/crossings.toml follower --corner ss_cold_high`, F28).
 
 ## On a fresh machine
 

@@ -731,9 +731,14 @@ block deck outside the project) and whether it was on the schematic. All of them
 - Fix:
   - gminsteps=0 in those decks: source stepping finds the same solution (a window pulse at tt: the
     same waveform to the last digit). The recovery deck keeps gmin stepping, which finds its rail
-    states. The follower's DC sweep (63 points, gmin stepping failing at 62 of them at fast_hot
-    and at all 63 at tt) skips it too, once its OUT source was mended (F27): at fast_hot every
-    point by source stepping, 130 s, the same fol_track_mv to the microvolt.
+    states. The follower's DC sweep keeps it too: skipping it there (63 points, gmin stepping failing
+    at 62 of them at fast_hot and at all 63 at tt) gave the same fol_track_mv to the microvolt at
+    fast_hot in 130 s, and every point by source stepping at the four corners in a whole run, but
+    at the crossing ss -20 C 1.98 V source stepping then failed at one point and the transient
+    fallback ran (make crossings on commit c7aa68e, docs/crossings.md). With the failed gmin
+    stepping before it, source stepping finds all 63 points there (`signoff sim
+    crossings/crossings.toml follower --corner ss_cold_high` after the change back: follower_track
+    0.236 mV, 14 min 45 s), so the deck keeps it.
   - The pulse runs take steps up to 1 ns (ngspice's error control shortens them at the edges): the
     window bench at tt read every current within 0.0004 uA of the 0.1 ns run, mismatch within
     0.0013% of Icp, flatness 0.43919% against 0.43987%, code 17 at both. The start-up deck takes

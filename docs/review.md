@@ -51,13 +51,13 @@ and follower as schematics.
 
 | id | finding | answered by | state |
 |---|---|---|---|
-| C3 | The macro's operating point needs ngspice's transient fallback | a bench fails when its log shows the fallback ("source stepping failed", "Transient op started"): bohem.spice.run for the command benches, bohem.post for every plain deck (the follower deck through `bohem.post log`); tests/test_oplog.py on small log cases and on a deck forced into the fallback. Op of the macro in ten states (UP and DN low, each, both high; OUT at VDD/2, 0.4 V, VDD - 0.4 V, 0.05 V from a rail) at the four corners: found by source stepping (gmin stepping at the Up rail), never by the fallback; the fallback's solution matches at every node that carries current (docs/failures.md F20). Bench `noise` (benches/noise.sp) runs .noise at the four corners: 17.5 to 19.2 pA/rtHz at 10 kHz, row noise_10k (10 pA/rtHz) missed (F17, signoff/pending) | answered for the fallback and the noise bench; Newton iteration still fails (a Newton cycle of the kit's lvt pfet cascode pairs, F20); noise_10k pending |
+| C3 | The macro's operating point needs ngspice's transient fallback | a bench fails when its log shows the fallback ("source stepping failed", "Transient op started"): bohem.spice.run for the command benches, bohem.post for every plain deck (the follower deck through `bohem.post log`); tests/test_oplog.py on small log cases and on a deck forced into the fallback. Op of the macro in ten states (UP and DN low, each, both high; OUT at VDD/2, 0.4 V, VDD - 0.4 V, 0.05 V from a rail) at the four corners: found by source stepping (gmin stepping at the Up rail), never by the fallback; the fallback's solution matches at every node that carries current (docs/failures.md F20). Bench `noise` (benches/noise.sp) runs .noise at the four corners: 17.5 to 19.2 pA/rtHz at 10 kHz, row noise_10k (10 pA/rtHz) missed (F17, signoff/pending) | answered: the follower sweep's fallback at fast_hot and three crossings came from the bench's OUT source, a B source that source stepping does not scale (F27): with an independent and a linear controlled source every bench passes its log check at the four corners (the whole sign-off of .ci/run on a clean clone of 1171e58) and the crossings (make crossings, docs/crossings.md; the follower at ss -20 C 1.98 V re-run, F28); Newton iteration still fails (F20); noise_10k pending (F17, six attempts) |
 | C7 | The Up anti-windup detector's hysteresis runs the wrong way | the Up detector has one level at DC (~VDD - 0.245 V at tt) and a hysteresis that acts in time: XCHU couples its output onto the reference, ~60 mV for ~0.4 us, further in on entering windup, further out on letting go; a level switched by the detector's state in the right sense was tried first and chattered no more, but is a latch, whose fold sent the follower bench's top points to ngspice's transient fallback (docs/failures.md F19). Recovery bench run up_park (OUT moved from VDD - 0.05 V to VDD - 0.23 V and parked): no change of state at the four corners, row recovery_park | answered |
 | C10 | The Up detector sits close above the window's top edge, and its hold disturbs the Down side | bench `detector` (benches/detector.sp) sweeps OUT through both detectors, row det_clear: every level at least 84 mV (slow_hot) outside the 0.367 V from a rail that the window bench's edge pulses reach, 114 to 124 mV over 5 mismatch samples at tt (`signoff sim signoff/bohem.toml detector --corner tt --samples 5`), one change of state each way. The detectors and the holds draw from their own bias lines (vbw, vbd, vpd): with OUT swept down through the Up level at 0.1 V/us and DN high, Idn stays within 20.032 to 20.074 uA (tt), was down to 19.03 uA (-5.2%) with the shared lines (F18) | answered at the four corners (nominal) and 5 samples at tt |
 | C4 | The Up loop's margin is missed at fs | the Up mirror's M2, M4A, M4B and the replica's M2 at w=50 l=6 (same 300 um2), so that VSG(M4) at fs (0.60 V, was 0.42) leaves the shifter 3.1 uA (was 0.14); the shifter at w=200 with XRS and XRRUS at ~11.8 kOhm; the copy XMCP2 a quarter less 1.2% for the M4:M2 ratio; XCC ~4.6 pF; the Up A hold's level XRAU at l=73 for the slower loop's recovery (docs/failures.md F15). Extracted core, `signoff sim`, commit 0739f9a and cp_bias as committed with this line: pm_up 57.8 deg at fs (was 44.0), 66.0 at sf, 60.4 to 65.8 at the four corners; recovery_settle at most 0.91 us at the four corners and 0.78 us at fs (was 1.57). Cost: startup 8.69 us at fast_hot (was 4.69); power 448 uW at tt | answered at fs and sf on the loop bench; make crossings not rerun |
 | C9 | The window's edge figures, and the production trim's code, came from OUT's slew, not from the currents | Up M3 w=100 l=1.5 (was w=300), the NMOS switch pair nfet_01v8_lvt w=3 (PN follows OUT to mid-rail as PU does), a 5 x 5 um MIM from PN to VSS (docs/failures.md F25). Window bench at tt, extracted core, commit d4b7945, C1 at 20 pF and on a copy at 200 pF: trim code 16 at both (18 against 16 before); pulse losses at mid-rail 0.119 uA each side (0.19 and 0.06 uA before); mismatch -0.95 to +0.43% against -0.28 to -0.11%, flatness 0.44% against 0.05% (-0.33 to +1.19% and 0.67% against 0.07% before) | the code answered; the edges still differ by +0.55% (0.4 V) and -0.67% (VDD - 0.4 V), each switch saturating toward the far rail |
 | C1 | The README's first command fails on a fresh clone | `make` builds the core's layout before it simulates (the Makefile's sim target depends on layout); run as a new user in a clean clone with a clean venv and an empty HOME (see README, Results: the run named there) | answered |
-| C2 | The main command and CI are slow | each pulse of the window, trim and model benches is its own ngspice process in its own folder, with no `reset` between runs (bohem.bench.run_pulses), BOHEM_WORKERS side by side (the Makefile sets the machine's cores for `make`; a whole `signoff run` gives each run one core); operating points by source stepping, with no transient fallback (C3, F20: Newton iteration still fails, ~3 s an operating point); the timings of `make` against the serial window bench and of .ci/run are in README.md (Results) | answered, with the time of Newton's failure left |
+| C2 | The main command and CI are slow | each pulse of the window, trim and model benches is its own ngspice process in its own folder, with no `reset` between runs (bohem.bench.run_pulses), BOHEM_WORKERS side by side (the Makefile sets the machine's cores for `make`; a whole `signoff run` gives each run one core); operating points by source stepping, with no transient fallback (C3, F20: Newton iteration still fails, ~3 s an operating point); the timings of `make` against the serial window bench and of .ci/run are in README.md (Results) | answered; the later cuts (gmin stepping skipped where it fails at every point, longer time steps, the loop bench a process a case, idle cores) are D4 and D10 below |
 | C5 | The datasheet names a machine's temporary folder | bohem.datasheet and bohem.lockrecord name the run only; tests/test_datasheet.py checks that the run folder's path is not in the datasheet | answered |
 | C6 | Statements that are no longer true | cp_mirror_dn's and cp_mirror_up's headers say what the last runs simulated; docs/layout.md's "Not done" no longer says that the core is simulated as a schematic; F14 cut to its cause, attempts and fix | answered |
 | C8 | Power goes mostly to helpers | power bench at tt with the modes added (the whole run named in README.md, Results): the locked 500 uW row met; the new branches (the tracker ~0.1 uA, the late power-down line, the anti-windup's own bias lines 7.5 uA, the longer Up shifter's current) named in the cell headers | answered for the limit; no cut below it |
@@ -73,3 +73,6 @@ and follower as schematics.
 |---|---|---|---|
 | D1 | The range-2 window bench measured outside the window | the range-2 current rows (icp_r2, mismatch_r2, flatness_r2) take pulses of range 1's charge, 12.5 ns at 80 uA, each averaged over its settled part, 5 to 11.5 ns after the edge (a quarter of range 1's 20 ns: from 5 ns the current stays within 0.34% of its settled value, window bench in range 2 at slow_hot), each interval centred on its point; the bench prints the settled part's time and its span of V(OUT) (within 13 mV of the point); bohem/bench.py WIDTH_R2, SKIP_R2, tests/test_bench.py, tests/test_range.py. Window bench in range 2 (extracted core, limits unchanged): mismatch -3.36 to +4.34% at tt (was +5.03%), -2.71 to +4.29% at slow_hot, -4.40 to +3.80% at fast_hot, -2.41 to +4.26% at slow_cold; flatness at most 3.07%; icp error at most 0.64% | answered |
 | D9 | Quarter-width pulses would let x_peak_r2 pass with the follower unchanged | x_peak_r2 keeps four 50 ns pulses at 80 uA inside the window: UP from 0.4 V and from mid-rail, DN from VDD - 0.4 V and from mid-rail (bohem/window.py x_peak_runs; the run fails if OUT leaves the window); the short pulses do not count toward it. A faster follower in range 2 (failure note F24, attempt 3): 70.0 mV at slow_cold and 71.7 mV at fast_hot against 154 to 190, pm_fol_r2 57.3 deg at fast_hot | open: x_peak_r2 missed (signoff/pending) |
+| D2 | Waking from power-down put 0.5 to 1.6 pC into OUT at two crossings | the burst's path (pdwake deck copy with inner nets, ff 85 C 1.62 V): IREF's 10 uA took the IREF pin and VBN to 1.2 V for ~0.8 us after PD fell, VCN lagging behind the start-up device, every N unit ran against the PDL holds, the follower drove X to VDD and the off main switches passed ~3 uA into OUT. Fix: two nfets in series from VDD to VCN, on only while PD is low and PDL high (cp_bias XMPVCA, XMPVCB; docs/failures.md F26). pdwake (signoff sim, extracted core): pd_kick at most 15.4 fC at the four corners and the six crossings (1.48 fC at ff 85 C 1.62 V, was 1575; 7.9 fC at fs, was 553), pd_wake at most 6.78 us; the crossings record (make crossings) has the run | answered at the four corners and the six crossings |
+| D5 | The crossings record named a machine's folder | bohem.crossings gives every path of signoff's words from the project's root (from_root); tests/test_crossings.py::test_record_names_paths_from_the_project_root | answered |
+| D4, D10 | CI took twice its aim | gmin stepping skipped where it fails at every operating point (pulse runs, loop, charge, range, power, follower); the pulse runs' largest step 1 ns, the start-up deck's 2 ns, each shown equal on its figures at tt; the lead-in kept at 200 ns, since 50 ns moved a current by 0.018% (the operating point's tolerance settling through the slow loops); the loop bench one process a case; the model bench's DAC sweep, charge runs and pulses side by side; a command bench's processes on its own core and the machine's idle ones (bohem.spice.Cores); the trim's edge stage without a second measurement of the chosen code (docs/failures.md F28). `make run-times` prints where a run's time went | partly: the CI time is in README.md, Results, against the 25-minute aim (signoff/pending, ci-time) |
