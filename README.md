@@ -143,13 +143,22 @@ Magic and KLayout, LVS match, area 16,424 um2 (104.8 x 156.8 um), core_icp at mo
 by bench sources, within 5% of 20 uA) met at its three corners, the planted layout fault caught;
 verdict SIGNOFF PASS.
 
-Time: that `.ci/run` took 4,252 s in all (make check 4,248 s: the spec group 3,658 s, the faults
-526 s) with `make crossings` running beside it on the same 8 cores for its first hour; the
-previous landing's clean clone took 54 min 55 s (spec group 2,257 s, faults 1,017 s). What was cut
-(docs/failures.md F28): gmin stepping where it fails at every operating point, longer time steps
-where the figures stay within 0.01%, the loop bench one process a case, and each command bench's
-processes side by side on the cores the rest of the run leaves idle. `make run-times RUN=...`
-prints a run folder's time, one line a bench.
+Time: `.ci/run` on a clean clone of commit c2d5e2b (the cells, benches and figures of this
+README: the same spec table to the last digit as the run above), alone on the 8-core machine with
+an empty HOME, took 2,621 s (43.7 min): make check 2,618 s, the spec group 2,265 s, the faults
+311 s (the previous landing's clean clone: 54 min 55 s, spec 2,257 s, faults 1,017 s). The run
+above, with `make crossings` beside it, took 4,252 s. The spec group is bound by the cores: its
+bench runs add up to about 17,900 s, over 8 cores 2,240 s (`make run-times` on that run; core
+seconds a bench over its four corners or 30 samples): trim 3,630, follower 3,070 (818 at its
+slowest corner, gmin stepping failing at each of its 63 points before source stepping),
+model 2,270, window_r2 1,440, charge 1,270, loop 1,070, recovery 960, window 940, startup 760,
+loop_r2 600, dac 530, pdwake 440, range 310, detector 220, pump 220, noise 80, power 60, pdleak 30.
+What was cut (docs/failures.md F28): gmin stepping where it fails at every operating point, longer
+time steps where the figures stay within 0.01%, the loop bench one process a case, and each command
+bench's processes side by side on the cores the rest of the run leaves idle; what the cuts won went
+partly to range 2's X runs and faster follower. About 25 minutes on 8 cores is not reached
+(signoff/pending, ci-time). `make` on a fresh clone (a clean venv, an empty HOME) took 2 min 4 s
+(pip, the layout, the pump bench, the window bench with its pulses side by side).
 
 The model's lock-and-ripple record is docs/lock-record.md (`make lock-record` from the same run).
 

@@ -757,3 +757,9 @@ block deck outside the project) and whether it was on the schematic. All of them
     measures code 16 again and fails unless it agrees with the first stage.
   - Loop bench at tt after the change (three workers): every phase margin within 0.01 deg and
     every unity-gain frequency within 0.1% of the serial run, node d the same.
+- After: `.ci/run` on a clean clone of c2d5e2b, alone on 8 cores: 2,621 s (make check 2,618 s,
+  spec group 2,265 s, faults 311 s), every figure the same as the run on 1171e58. The spec group is
+  bound by the cores: its runs add up to about 17,900 core seconds (`make run-times`): trim 3,630,
+  follower 3,070 (gmin stepping kept), model 2,270, window_r2 1,440 (its four 50 ns X runs added),
+  charge 1,270, loop 1,070. The aim of about 25 minutes is not reached (signoff/pending, ci-time).
+
