@@ -9,7 +9,8 @@ pulse starts bench.interval_shift() below it, the DN pulse as far above). Prints
   window_code         the code the trim chose
 and, as lines that are not figures, where each pulse's settled part lies (its time after the edge)
 and each point's currents with its intervals' mean V(OUT). Each pulse runs as its own ngspice
-process in its own folder (bohem.bench.run_pulses), BOHEM_WORKERS of them side by side.
+process in its own folder (bohem.bench.run_pulses), side by side as bohem.spice.cores allows
+(BOHEM_WORKERS at once, or the run's own core and the machine's idle ones).
 
 With the argument 2 (python3 -m bohem.window 2) the pulses run in range 2 (RANGE high) with the
 range-1 code held, mismatch_pct is in percent of Icp2 = 80 uA, and it also prints icp_err_pct (Iup

@@ -95,9 +95,9 @@
 * d target itself, Iup and Idn the same to the printed nA and mismatch within 0.0003% (pump, four
 * corners), and mismatch within 0.001% at the nine window points (tt).
 * Simulated: this schematic with the extracted core, every bench of signoff/bohem.toml at the four
-* sign-off corners; loop and window also at the six crossings (crossings/crossings.toml); all of it
-* before the Up shifter line's l=8. With it: noise at the four corners, recovery and pump at
-* fast_hot, startup at slow_hot, power, pump and loop at tt (signoff sim, extracted core).
+* sign-off corners in the whole sign-off of .ci/run on a clean clone of c2d5e2b (this cell as it is,
+* extracted core); the shortest benches also at the six crossings (make crossings on c7aa68e,
+* docs/crossings.md).
 * Noise (the noise bench; design failures, F17): the Up replica's current reaches OUT through VCASP
 * and the Up M2's output conductance (M2 and M4 run in triode, gds near gm at fast_hot), and the Up
 * shifter line's sinks through XRS and M4's gds; the sinks are long (l=8) for it. The copy path

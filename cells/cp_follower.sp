@@ -187,7 +187,9 @@ XMTQ4 VSS tg2 X X sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 * VDD - 0.4 V; row pm_fol_r2, 50 deg). Simulated (extracted core): loop bench in range 2 at fast_hot,
 * follower 57.3 to 71.2 deg, UGF 8.6 to 15.9 MHz; X 71.7 mV behind OUT at most in a 50 ns UP pulse
 * from 0.4 V at fast_hot (x_peak_r2 missed: docs/failures.md F24); range 1 is as above, every branch
-* here being off. Every branch here is cut by its own
+* here being off. In the whole sign-off of .ci/run on a clean clone of c2d5e2b, every bench at the
+* four corners with this section: pm_fol_r2 at least 57.3 deg (fast_hot), x_peak_r2 61.0 to 70.1 mV,
+* pm_fol at least 61.2 deg (fast_hot), pd_idd at most 1.46 uA (fast_hot). Every branch here is cut by its own
 * switch while RG is low (range 1, power-down, waking: cp_mode's gated range line) and is fed from VBN
 * or VBP, which power-down takes to the rails as well. The switches sit on the tails' common nodes and
 * on both legs of each folded pair alike: no matched pair gains a device its twin lacks.
