@@ -766,7 +766,9 @@ def markdown(d: RunData, plots: list[Plot], out: Path, png_dir: Path, lock_png: 
     a("- Power-down (PD): everything off, OUT three-stated (a ~0.1 uA tracker holds the dummy "
       "node at V(OUT), so that the off output switches leak little), UP and DN ignored, a running "
       "IREF sunk at its pin; on waking, the bias comes up first and the rest is released once it "
-      "is there (rows pd_idd, pd_leak, pd_wake, pd_kick).")
+      "is there (rows pd_idd, pd_leak, pd_wake, pd_kick). Hold UP and DN low until the pd_wake "
+      "row's time has passed after PD falls: until then the mirrors are still settling, and the "
+      "first pulses after release can carry several times Icp.")
     a("- A second current range (RANGE): Icp2 = 80 uA, the trimmed 20 uA pump plus 60 uA "
       "boosters with their own steering, for fast lock (rows icp_r2 to power_r2).")
     a("- Output current noise: an estimate from .noise on a static state (UP and DN held high, "
@@ -805,7 +807,8 @@ def markdown(d: RunData, plots: list[Plot], out: Path, png_dir: Path, lock_png: 
       "OUT (else onto X) |")
     a("| TRIM0 to TRIM4 | static CMOS inputs | trim code, offset binary, TRIM4 the MSB: code 16 "
       "nominal, 0 = -8%, 31 = +7.5% of Iup; 0 V or VDD, held |")
-    a("| PD | static CMOS input | high: power-down, OUT three-stated, UP and DN ignored |")
+    a("| PD | static CMOS input | high: power-down, OUT three-stated, UP and DN ignored; after PD "
+      "falls, hold UP and DN low for the pd_wake row's time, while the mirrors settle |")
     a("| RANGE | static CMOS input | high: the second range, 80 uA, the trim code kept |")
     a("| OUT | analog output | to the loop filter; figures hold from 0.4 V to VDD - 0.4 V |")
     a("")

@@ -43,10 +43,11 @@ range of 80 uA (RANGE) for fast lock.
 
 Pins of cp_top: VDD VSS IREF UP DN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PD RANGE OUT (TRIM4 the MSB; code
 16 is mid-scale). PD high: power-down, everything off, OUT three-stated, UP and DN ignored, a running
-IREF sunk to VSS at its pin; the macro wakes within the pd_wake row's time after PD falls. RANGE
-high: the second range, Icp2 = 80 uA (the trimmed 20 uA pump plus cp_boost's 60 uA), the range-1
-trim code kept; with R2 of the user's filter halved the loop's bandwidth doubles at the same
-damping.
+IREF sunk to VSS at its pin; the macro wakes within the pd_wake row's time after PD falls. Hold UP
+and DN low until that time has passed: until then the mirrors are still settling, and the first
+pulses after release can carry several times Icp. RANGE high: the second range, Icp2 = 80 uA (the
+trimmed 20 uA pump plus cp_boost's 60 uA), the range-1 trim code kept; with R2 of the user's filter
+halved the loop's bandwidth doubles at the same damping.
 
 Why a booster for range 2: range 2 asks 80 uA within 5%, mismatch within 5% of 80 uA and each
 current within 10% of its mid-rail value, for fast lock, not a 1% match. Scaling the reference four

@@ -10,7 +10,7 @@ Bohem is a hard-macro charge pump on SKY130 1.8 V devices for the low-power freq
 - Current steering with dummy branches: both mirrors always conduct, to OUT or to the dummy node X, which a class-AB follower (5 pF MIM on X) holds at V(OUT), so that the mirrors' outputs do not jump when steered.
 - A 5-bit offset-binary DAC on the Up reference trims the match in steps of 0.5% of Icp, from -8% (code 0) to +7.5% (code 31); the code is on static pins.
 - Anti-windup in the bias block: while OUT is beyond about 0.27 V of a rail, each mirror's internal nodes are held near their replicas' levels, which limits the burst of current when OUT comes back (row recovery); the hold is off inside the window.
-- Power-down (PD): everything off, OUT three-stated (a ~0.1 uA tracker holds the dummy node at V(OUT), so that the off output switches leak little), UP and DN ignored, a running IREF sunk at its pin; on waking, the bias comes up first and the rest is released once it is there (rows pd_idd, pd_leak, pd_wake, pd_kick).
+- Power-down (PD): everything off, OUT three-stated (a ~0.1 uA tracker holds the dummy node at V(OUT), so that the off output switches leak little), UP and DN ignored, a running IREF sunk at its pin; on waking, the bias comes up first and the rest is released once it is there (rows pd_idd, pd_leak, pd_wake, pd_kick). Hold UP and DN low until the pd_wake row's time has passed after PD falls: until then the mirrors are still settling, and the first pulses after release can carry several times Icp.
 - A second current range (RANGE): Icp2 = 80 uA, the trimmed 20 uA pump plus 60 uA boosters with their own steering, for fast lock (rows icp_r2 to power_r2).
 - Output current noise: an estimate from .noise on a static state (UP and DN held high, OUT held at VDD/2), not a periodic noise analysis, which ngspice does not have (row noise_10k and the noise bench's 100 kHz and 1 MHz figures).
 - No digital logic beyond the mode gates: the switch drivers are transistors in the switch block.
@@ -38,7 +38,7 @@ The core, cp_core, is both mirrors and the switches; it is drawn (layout/cp_core
 | UP | CMOS input | from the phase detector, 0 V or VDD; high turns the Up source onto OUT (else onto X) |
 | DN | CMOS input | from the phase detector, 0 V or VDD; high turns the Down sink onto OUT (else onto X) |
 | TRIM0 to TRIM4 | static CMOS inputs | trim code, offset binary, TRIM4 the MSB: code 16 nominal, 0 = -8%, 31 = +7.5% of Iup; 0 V or VDD, held |
-| PD | static CMOS input | high: power-down, OUT three-stated, UP and DN ignored |
+| PD | static CMOS input | high: power-down, OUT three-stated, UP and DN ignored; after PD falls, hold UP and DN low for the pd_wake row's time, while the mirrors settle |
 | RANGE | static CMOS input | high: the second range, 80 uA, the trim code kept |
 | OUT | analog output | to the loop filter; figures hold from 0.4 V to VDD - 0.4 V |
 

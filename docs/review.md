@@ -76,3 +76,4 @@ and follower as schematics.
 | D2 | Waking from power-down put 0.5 to 1.6 pC into OUT at two crossings | the burst's path (pdwake deck copy with inner nets, ff 85 C 1.62 V): IREF's 10 uA took the IREF pin and VBN to 1.2 V for ~0.8 us after PD fell, VCN lagging behind the start-up device, every N unit ran against the PDL holds, the follower drove X to VDD and the off main switches passed ~3 uA into OUT. Fix: two nfets in series from VDD to VCN, on only while PD is low and PDL high (cp_bias XMPVCA, XMPVCB; docs/failures.md F26). pdwake, extracted core: pd_kick 2.6 fC at ff 85 C 1.62 V (was 1575) and 7.4 fC at fs (was 553), at most 7.4 fC at the six crossings (make crossings on c7aa68e, docs/crossings.md), at most 7.0 fC and pd_wake at most 7.12 us at the four corners (the whole sign-off of .ci/run on a clean clone of c2d5e2b) | answered at the four corners and the six crossings |
 | D5 | The crossings record named a machine's folder | bohem.crossings gives every path of signoff's words from the project's root (from_root); tests/test_crossings.py::test_record_names_paths_from_the_project_root | answered |
 | D4, D10 | CI took twice its aim | gmin stepping skipped where it fails at every operating point (pulse runs, loop, charge, range, power; the follower sweep keeps it, F28); the pulse runs' largest step 1 ns, the start-up deck's 2 ns, each shown equal on its figures at tt; the lead-in kept at 200 ns, since 50 ns moved a current by 0.018% (the operating point's tolerance settling through the slow loops); the loop bench one process a case; the model bench's DAC sweep, charge runs and pulses side by side; a command bench's processes on its own core and the machine's idle ones (bohem.spice.Cores); the trim's edge stage without a second measurement of the chosen code (docs/failures.md F28). `make run-times` prints where a run's time went | partly: the CI time is in README.md, Results, against the 25-minute aim (signoff/pending, ci-time) |
+| D13 | Pulses during the wake from power-down were not documented | datasheet (pin PD, power-down paragraph) and README: hold UP and DN low until the pd_wake time has passed after PD falls | answered |
